@@ -1,0 +1,25 @@
+Etaq DAC transient, 150 MHz image and 37.5 MHz gain
+.include ../spice/etaq.spice
+.include channel.inc
+.include dac_source.inc
+
+vsupply vdd 0 {vdd}
+.param tone=150meg
+xdac common dacp dacn dac_source amplitude=75m tone={tone}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn dacp dacn
+
+* Full-scale band edge: settle 80 ns, then keep 16 periods
+tran 10p 186.67n 80n 10p
+wrdata dac_band_edge.txt v(outp) v(outn) v(dacp) v(dacn)
+
+* Passband tone: settle 80 ns, then keep 4 periods
+alterparam tone=37.5meg
+reset
+tran 10p 186.67n 80n 10p
+wrdata dac_passband.txt v(outp) v(outn) v(dacp) v(dacn)
+.endc
+.end

@@ -1,0 +1,18 @@
+Etaq THD, 10 MHz at 300 mVpp differential
+.include ../spice/etaq.spice
+.include channel.inc
+.include dac_source.inc
+
+vsupply vdd 0 {vdd}
+xdac common dacp dacn dac_source amplitude=75m tone=10meg
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn dacp dacn
+
+* Settle 100 ns, then keep two periods
+tran 20p 300n 100n 20p
+wrdata thd_wave.txt v(outp) v(outn) v(dacp) v(dacn)
+.endc
+.end

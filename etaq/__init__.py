@@ -1,0 +1,1 @@
+"""Etaq measurement and model code."""

@@ -1,0 +1,127 @@
+"""Figures from simulated waveforms and frequency responses"""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot be made from the data given."""
+
+
+def _checked(*arrays):
+    arrays = [np.asarray(array) for array in arrays]
+    lengths = {len(array) for array in arrays}
+    if len(lengths) != 1 or lengths.pop() < 2:
+        raise MeasureError("arrays must be of one length, with two points or more")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasureError("data holds nan or inf")
+    return arrays
+
+
+# Waveforms
+
+def tone(time, value, frequency, start, stop):
+    """Complex amplitude of one frequency over [start, stop], which should hold whole periods."""
+    time, value = _checked(time, value)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+
+    # Resample uniformly at 64 points per period of the highest frequency asked for
+    points = max(4096, int(np.ceil((stop - start) * frequency * 64)))
+    grid = start + (stop - start) * np.arange(points) / points
+    sampled = np.interp(grid, time, value)
+    return 2.0 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))
+
+
+def thd_db(time, value, fundamental, start, stop, harmonics=10):
+    """Total harmonic distortion in dBc, harmonics 2 to `harmonics`, over whole periods."""
+    periods = (stop - start) * fundamental
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"the window holds {periods:g} periods, not a whole number")
+    first = abs(tone(time, value, fundamental, start, stop))
+    if first == 0:
+        raise MeasureError("no fundamental")
+    rest = [abs(tone(time, value, order * fundamental, start, stop)) for order in range(2, harmonics + 1)]
+    return 10 * np.log10(sum(part**2 for part in rest) / first**2)
+
+
+def gain_db(time, source, output, frequency, start, stop):
+    """Gain of one tone from source to output, in dB."""
+    into = abs(tone(time, source, frequency, start, stop))
+    if into == 0:
+        raise MeasureError("no tone at the source")
+    return 20 * np.log10(abs(tone(time, output, frequency, start, stop)) / into)
+
+
+def image_rejection_db(time, source, output, frequency, image, start, stop):
+    """How much further the image falls below the tone at the output than at the source, in dB."""
+    return gain_db(time, source, output, frequency, start, stop) - gain_db(time, source, output, image, start, stop)
+
+
+# Frequency responses
+
+def magnitude_at(frequency, response, at):
+    """|response| at one frequency, interpolated in log frequency."""
+    frequency, response = _checked(frequency, response)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep")
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(np.abs(response)))))
+
+
+def bandwidth_hz(frequency, response, reference=10e6):
+    """First frequency above the reference where the gain falls 3 dB below the gain there."""
+    frequency, response = _checked(frequency, response)
+    level = magnitude_at(frequency, response, reference) / np.sqrt(2)
+    decibels = 20 * np.log10(np.abs(response) / level)
+    above = frequency > reference
+    below = np.nonzero(above & (decibels < 0))[0]
+    if not len(below) or below[0] == 0:
+        raise MeasureError("the response never falls 3 dB within the sweep")
+    index = below[0]
+    fraction = decibels[index - 1] / (decibels[index - 1] - decibels[index])
+    return float(np.exp(np.log(frequency[index - 1]) + fraction * np.log(frequency[index] / frequency[index - 1])))
+
+
+def attenuation_db(frequency, response, at=600e6, reference=10e6):
+    """How far the gain at `at` lies below the gain at the reference, in dB."""
+    return float(20 * np.log10(magnitude_at(frequency, response, reference) / magnitude_at(frequency, response, at)))
+
+
+def best_code(bandwidths, target=150e6):
+    """The trim code whose bandwidth lies nearest the target; the lower code wins a tie."""
+    if not bandwidths:
+        raise MeasureError("no code was simulated")
+    return min(sorted(bandwidths), key=lambda code: abs(bandwidths[code] - target))
+
+
+# Loop stability
+
+def tian_loop_gain(voltage_run, current_run):
+    """Loop gain from Tian's probe.
+
+    Each run is (v, i): v is the node voltage on the probe's + side, where the current source injects, and i is
+    the current through the probe's voltage source from + to -. The voltage run drives the source with 1 V, the
+    current run drives the current source with 1 A.
+    """
+    v1, i1 = (np.asarray(part, dtype=complex) for part in voltage_run)
+    v2, i2 = (np.asarray(part, dtype=complex) for part in current_run)
+    _checked(v1, i1, v2, i2)
+    mixed = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+    return -1 / (1 - 1 / mixed)
+
+
+def phase_margin_deg(frequency, loop_gain):
+    """Worst phase margin over every crossing of unity loop gain."""
+    frequency, loop_gain = _checked(frequency, loop_gain)
+    magnitude = np.log(np.abs(loop_gain))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    crossings = np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]
+    if not len(crossings):
+        raise MeasureError("the loop gain never crosses unity within the sweep")
+    margins = []
+    for index in crossings:
+        fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+        margins.append(180 + phase[index] + fraction * (phase[index + 1] - phase[index]))
+    return float(min(margins))

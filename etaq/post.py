@@ -1,0 +1,81 @@
+"""Figures from the waveforms and sweeps that the benches write"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .spicedata import column, read_table
+
+
+def _waves(path):
+    table = read_table(path)
+    time = column(table, "time", path)
+    output = column(table, "v(outp)", path) - column(table, "v(outn)", path)
+    source = column(table, "v(dacp)", path) - column(table, "v(dacn)", path)
+    return time, source, output
+
+
+def thd(folder, tone, start, stop):
+    time, _, output = _waves(folder / "thd_wave.txt")
+    return {"thd_db": measure.thd_db(time, output, tone, start, stop)}
+
+
+def dac(folder, start, stop):
+    time, source, output = _waves(folder / "dac_band_edge.txt")
+
+    # The fourth harmonic of the 150 MHz tone falls on its 600 MHz image, so only H2 and H3 are summed
+    figures = {
+        "image_rejection_db": measure.image_rejection_db(time, source, output, 150e6, 600e6, start, stop),
+        "band_edge_thd_db": measure.thd_db(time, output, 150e6, start, stop, harmonics=3),
+        "band_edge_gain_db": measure.gain_db(time, source, output, 150e6, start, stop),
+    }
+    time, source, output = _waves(folder / "dac_passband.txt")
+    figures["tone_gain_db"] = measure.gain_db(time, source, output, 37.5e6, start, stop)
+    return figures
+
+
+def loop(folder):
+    figures = {}
+    for name in ("n", "p"):
+        runs = []
+        for kind in ("voltage", "current"):
+            path = folder / f"loop_{name}_{kind}.txt"
+            table = read_table(path)
+            runs.append((column(table, f"v(x{name})", path), column(table, f"i(vprobe_{name})", path)))
+            frequency = column(table, "frequency", path)
+        gain = measure.tian_loop_gain(*runs)
+        figures[f"pm_{name}_deg"] = measure.phase_margin_deg(frequency, gain)
+        figures[f"loop_gain_{name}_10mhz_db"] = 20 * np.log10(measure.magnitude_at(frequency, gain, 10e6))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figure", choices=("thd", "dac", "loop"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--tone", type=float, default=10e6)
+    parser.add_argument("--start", type=float, default=0.0)
+    parser.add_argument("--stop", type=float, default=0.0)
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    try:
+        if args.figure == "thd":
+            figures = thd(folder, args.tone, args.start, args.stop)
+        elif args.figure == "dac":
+            figures = dac(folder, args.start, args.stop)
+        else:
+            figures = loop(folder)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+"""Trim search: the channel's response at every code, and the code nearest 150 MHz"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .spicedata import column, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_CODE = 8
+CODES = range(16)
+
+
+def deck(header, netlist):
+    lines = [
+        "* Etaq trim search",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/spice/etaq.spice"',
+        f'.include "{ROOT}/benches/channel.inc"',
+        "vsupply vdd 0 {vdd}",
+        "vdacp dacp common dc 0 ac 0.5",
+        "vdacn dacn common dc 0 ac -0.5",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save outp outn",
+    ]
+    for code in CODES:
+        lines += [f"alter ecode{bit} gain={code >> bit & 1}" for bit in range(4)]
+        lines += ["ac dec 100 1meg 3g", f"wrdata code{code}.txt v(outp) v(outn)"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def responses(folder):
+    """{code: (frequency, differential response)} from the files that the deck wrote."""
+    found = {}
+    for code in CODES:
+        path = folder / f"code{code}.txt"
+        table = read_table(path)
+        found[code] = (column(table, "frequency", path), column(table, "v(outp)", path) - column(table, "v(outn)", path))
+    return found
+
+
+def figures(found):
+    bandwidths = {code: measure.bandwidth_hz(*response) for code, response in found.items()}
+    best = measure.best_code(bandwidths)
+    return {
+        "bw_mhz": bandwidths[best] / 1e6,
+        "atten_db": measure.attenuation_db(*found[best]),
+        "gain_db": 20 * np.log10(measure.magnitude_at(*found[DEFAULT_CODE], 10e6)),
+        "best_code": best,
+        "bw_default_mhz": bandwidths[DEFAULT_CODE] / 1e6,
+        "bw_code0_mhz": bandwidths[0] / 1e6,
+        "bw_code15_mhz": bandwidths[15] / 1e6,
+        "atten_default_db": measure.attenuation_db(*found[DEFAULT_CODE]),
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        print("error: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit header and the cells", file=sys.stderr)
+        return 1
+
+    # Simulate all 16 codes in one run, so one mismatch draw serves them all
+    print("trim: simulating 16 codes", file=sys.stderr)
+    (folder / "trim.sp").write_text(deck(header, netlist))
+    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "trim.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "Error" in done.stdout + done.stderr:
+        print(f"error: ngspice failed, see {folder / 'trim.log'}", file=sys.stderr)
+        return 1
+
+    try:
+        results = figures(responses(folder))
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

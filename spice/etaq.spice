@@ -1,0 +1,26 @@
+* Etaq channel
+.include biquad_n.spice
+.include biquad_p.spice
+
+.subckt etaq vdd vss inp inn outp outn iref vcm d3 d2 d1 d0
+
+* Bias lines and input common mode
+xbias vdd vss iref vcm vbn vbp bias
+
+* Filter and output buffer
+xfirst vdd vss inp inn firstp firstn vbp d3 d2 d1 d0 biquad_n
+xsecond vdd vss firstp firstn secondp secondn vbn vbp d3 d2 d1 d0 biquad_p
+xbuffer vdd vss secondp secondn outp outn vbn buffer
+
+* Estimated wire loads
+xwire_inp inp vss cparasitic c=4f
+xwire_inn inn vss cparasitic c=4f
+xwire_firstp firstp vss cparasitic c=6f
+xwire_firstn firstn vss cparasitic c=6f
+xwire_secondp secondp vss cparasitic c=6f
+xwire_secondn secondn vss cparasitic c=6f
+xwire_outp outp vss cparasitic c=8f
+xwire_outn outn vss cparasitic c=8f
+xwire_vbn vbn vss cparasitic c=20f
+xwire_vbp vbp vss cparasitic c=20f
+.ends

@@ -1,0 +1,154 @@
+"""Known answers for the measurement code"""
+
+import numpy as np
+import pytest
+
+from etaq import measure
+
+
+def sine_sum(time, parts):
+    return sum(amplitude * np.sin(2 * np.pi * frequency * time) for frequency, amplitude in parts)
+
+
+@pytest.fixture
+def time():
+    return np.linspace(0, 400e-9, 20001)
+
+
+def test_tone_amplitude(time):
+    wave = sine_sum(time, [(10e6, 0.3), (30e6, 0.01)])
+    assert abs(measure.tone(time, wave, 10e6, 100e-9, 300e-9)) == pytest.approx(0.3, rel=1e-4)
+    assert abs(measure.tone(time, wave, 30e6, 100e-9, 300e-9)) == pytest.approx(0.01, rel=1e-3)
+
+
+def test_thd_known_harmonics(time):
+    wave = sine_sum(time, [(10e6, 1.0), (20e6, 0.01), (30e6, 10**-2.5)])
+    expected = 10 * np.log10(1e-4 + 1e-5)
+    assert measure.thd_db(time, wave, 10e6, 100e-9, 300e-9) == pytest.approx(expected, abs=0.01)
+
+
+def test_thd_of_clean_sine_is_very_low(time):
+    wave = sine_sum(time, [(10e6, 0.15)])
+    assert measure.thd_db(time, wave, 10e6, 100e-9, 300e-9) < -100
+
+
+def test_thd_needs_whole_periods(time):
+    wave = sine_sum(time, [(10e6, 1.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, wave, 10e6, 100e-9, 275e-9)
+
+
+def test_gain_sign_and_order(time):
+    source = sine_sum(time, [(37.5e6, 0.15)])
+    output = 0.5 * source
+    assert measure.gain_db(time, source, output, 37.5e6, 0, 320e-9) == pytest.approx(-6.0206, abs=1e-3)
+    assert measure.gain_db(time, output, source, 37.5e6, 0, 320e-9) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_image_rejection_is_referred_to_the_source(time):
+    source = sine_sum(time, [(150e6, 1.0), (600e6, 0.25)])
+    output = sine_sum(time, [(150e6, 0.7), (600e6, 0.007)])
+    expected = 20 * np.log10(0.7 / 1.0) - 20 * np.log10(0.007 / 0.25)
+    assert measure.image_rejection_db(time, source, output, 150e6, 600e6, 0, 400e-9) == pytest.approx(expected, abs=0.01)
+    assert measure.image_rejection_db(time, output, source, 150e6, 600e6, 0, 400e-9) == pytest.approx(-expected, abs=0.01)
+
+
+def test_window_outside_the_run(time):
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, np.zeros_like(time), 10e6, 300e-9, 500e-9)
+
+
+def test_garbled_waveform_fails(time):
+    wave = sine_sum(time, [(10e6, 1.0)])
+    wave[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, wave, 10e6, 100e-9, 300e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time[:-1], wave, 10e6, 100e-9, 300e-9)
+
+
+def butterworth(frequency, corner, order):
+    poles = [np.exp(1j * np.pi * (2 * k + order + 1) / (2 * order)) for k in range(order)]
+    s = 1j * frequency / corner
+    return 0.8 / np.prod([s - pole for pole in poles], axis=0) * np.prod([-pole for pole in poles])
+
+
+def test_bandwidth_and_attenuation_of_butterworth():
+    frequency = np.logspace(6, np.log10(3e9), 801)
+    response = butterworth(frequency, 150e6, 4)
+    assert measure.bandwidth_hz(frequency, response) == pytest.approx(150e6, rel=2e-3)
+    assert measure.attenuation_db(frequency, response) == pytest.approx(10 * np.log10(1 + 4.0**8), abs=0.05)
+
+
+def test_bandwidth_of_first_order():
+    frequency = np.logspace(6, 10, 801)
+    response = 1 / (1 + 1j * frequency / 100e6)
+    # The reference at 10 MHz already sits 0.04 dB down
+    assert measure.bandwidth_hz(frequency, response) == pytest.approx(100e6 * np.sqrt(1.02), rel=2e-3)
+
+
+def test_bandwidth_outside_sweep_fails():
+    frequency = np.logspace(6, 8, 201)
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_hz(frequency, 1 / (1 + 1j * frequency / 1e9))
+
+
+def test_best_code_in_both_orders():
+    assert measure.best_code({0: 180e6, 1: 153e6, 2: 149e6}) == 2
+    assert measure.best_code({0: 149e6, 1: 153e6, 2: 180e6}) == 0
+    assert measure.best_code({2: 149e6, 1: 153e6, 0: 180e6}) == 2
+    assert measure.best_code({5: 153e6, 6: 147e6}) == 5
+    with pytest.raises(measure.MeasureError):
+        measure.best_code({})
+
+
+def probe_runs(forward, reverse, admittance_x, admittance_y):
+    """Tian's two runs on a loop whose x side sees -Yx vx + G vy and whose y side sees -Yy vy + H vx."""
+    total = admittance_x + admittance_y - forward - reverse
+    v1 = (admittance_y - forward) / total
+    i1 = (admittance_y - reverse) * v1 - admittance_y
+    v2 = 1 / total
+    i2 = (admittance_y - reverse) * v2
+    return (v1, i1), (v2, i2)
+
+
+def test_tian_loop_gain_matches_the_loaded_loop():
+    frequency = np.logspace(5, 10, 11)
+    s = 2j * np.pi * frequency
+    forward = -2e-3 + 0 * s
+    admittance_x, admittance_y = 1e-5 + s * 1e-13, s * 2e-13
+    gain = measure.tian_loop_gain(*probe_runs(forward, 0 * s, admittance_x, admittance_y))
+    np.testing.assert_allclose(gain, -forward / (admittance_x + admittance_y), rtol=1e-9)
+    assert gain[0].real > 0
+
+
+def test_tian_loop_gain_with_reverse_transfer():
+    s = 2j * np.pi * np.logspace(5, 10, 11)
+    forward, reverse = -2e-3 + 0 * s, 1e-5 + s * 1e-14
+    admittance_x, admittance_y = 1e-5 + s * 1e-13, s * 2e-13
+    gain = measure.tian_loop_gain(*probe_runs(forward, reverse, admittance_x, admittance_y))
+    np.testing.assert_allclose(gain, -(forward + reverse) / (admittance_x + admittance_y), rtol=1e-9)
+
+
+def test_phase_margin_of_integrator_and_two_pole_loop():
+    frequency = np.logspace(5, 11, 6001)
+    unity = 100e6
+    integrator = unity / (1j * frequency)
+    assert measure.phase_margin_deg(frequency, integrator) == pytest.approx(90, abs=0.05)
+    two_pole = integrator / (1 + 1j * frequency / unity)
+    assert measure.phase_margin_deg(frequency, two_pole) == pytest.approx(180 - 90 - np.degrees(np.arctan(0.78615)), abs=0.05)
+
+
+def test_phase_margin_takes_the_worst_crossing_in_both_orders():
+    frequency = np.array([1e6, 2e6, 3e6, 4e6, 5e6])
+    magnitude = np.array([2.0, 0.5, 2.0, 0.5, 0.5])
+    early_good = magnitude * np.exp(1j * np.radians([-100, -100, -150, -150, -150]))
+    early_bad = magnitude * np.exp(1j * np.radians([-150, -150, -100, -100, -100]))
+    assert measure.phase_margin_deg(frequency, early_good) == pytest.approx(30)
+    assert measure.phase_margin_deg(frequency, early_bad) == pytest.approx(30)
+
+
+def test_phase_margin_without_crossing_fails():
+    frequency = np.logspace(5, 9, 41)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(frequency, 0.5 / (1 + 1j * frequency / 1e7))

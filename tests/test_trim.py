@@ -1,0 +1,55 @@
+"""Trim search on known responses"""
+
+import numpy as np
+import pytest
+
+from etaq import trim
+from etaq.measure import MeasureError
+
+
+def response(corner, gain=0.8):
+    frequency = np.logspace(6, np.log10(3e9), 501)
+    s = 1j * frequency / corner
+    return frequency, gain / (s**2 + 1.414 * s + 1) / (s**2 + 1.414 * s + 1)
+
+
+def corners(top=200e6, step=0.04):
+    """Each code lowers the corner frequency by a fixed share, as the banks do."""
+    return {code: top / (1 + step * code) for code in trim.CODES}
+
+
+def test_best_code_and_figures():
+    found = {code: response(corner) for code, corner in corners().items()}
+    figures = trim.figures(found)
+    # Two Butterworth sections fall 3 dB at (sqrt(2) - 1) ** 0.25 of their corner
+    shrink = (np.sqrt(2) - 1) ** 0.25
+    assert figures["best_code"] == 2
+    assert figures["bw_mhz"] == pytest.approx(200 / 1.08 * shrink, rel=0.003)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(0.8), abs=0.01)
+    assert figures["bw_code0_mhz"] > figures["bw_default_mhz"] > figures["bw_code15_mhz"]
+    assert figures["atten_db"] > 30
+
+
+def test_code_order_does_not_matter():
+    found = {code: response(corner) for code, corner in corners().items()}
+    backwards = dict(reversed(list(found.items())))
+    assert trim.figures(backwards) == trim.figures(found)
+
+
+def test_missing_code_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        trim.responses(tmp_path)
+
+
+def test_deck_sets_each_code():
+    text = trim.deck("header.spice", "cells.spice")
+    assert text.count("ac dec") == 16
+    block = text.split("wrdata code7.txt")[0].split("wrdata code6.txt")[1]
+    assert "alter ecode0 gain=1" in block and "alter ecode2 gain=1" in block and "alter ecode3 gain=0" in block
+    assert '.include "cells.spice"' in text and '.include "header.spice"' in text
+
+
+def test_command_without_environment_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert trim.main() == 1
