@@ -1,0 +1,76 @@
+Etaq SSF loop gain, Tian's probe in each biquad
+
+vsupply vdd 0 {vdd}
+bref vdd iref i=20u tc1=3.332m
+xbias vdd 0 iref vcm vbn vbp bias
+
+* Drive the code at CMOS levels, default 1000
+ecode3 d3 0 vdd 0 1
+ecode2 d2 0 vdd 0 0
+ecode1 d1 0 vdd 0 0
+ecode0 d0 0 vdd 0 0
+
+* Quiet DAC at vcm through 50 ohm
+ecommon common 0 vcm 0 1
+rsourcep common inp 50
+rsourcen common inn 50
+
+* biquad_n with the positive loop broken between xd and xg
+xfirstp vdd 0 inp firstp xn xgn vbp ssf_n
+vprobe_n xn xgn dc 0 ac 1
+iprobe_n 0 xn dc 0 ac 0
+xc1fp firstp 0 d3 d2 d1 d0 0 bank_n_c1
+xc2fp xn firstp d3 d2 d1 d0 0 bank_n_c2
+xfirstn vdd 0 inn firstn xfn xfn vbp ssf_n
+xc1fn firstn 0 d3 d2 d1 d0 0 bank_n_c1
+xc2fn xfn firstn d3 d2 d1 d0 0 bank_n_c2
+
+* biquad_p with the positive loop broken between xd and xg
+xsecondp vdd 0 firstp secondp xp xgp vbn vbp ssf_p
+vprobe_p xp xgp dc 0 ac 0
+iprobe_p 0 xp dc 0 ac 0
+xc1sp secondp 0 d3 d2 d1 d0 0 bank_p_c1
+xc2sp secondp xp d3 d2 d1 d0 0 bank_p_c2
+xsecondn vdd 0 firstn secondn xsn xsn vbn vbp ssf_p
+xc1sn secondn 0 d3 d2 d1 d0 0 bank_p_c1
+xc2sn secondn xsn d3 d2 d1 d0 0 bank_p_c2
+
+* Buffer and load
+xbuffer vdd 0 secondp secondn outp outn vbn buffer
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* Estimated wire loads, as in the biquad and channel levels
+xwire_xn xn 0 cparasitic c=4f
+xwire_xfn xfn 0 cparasitic c=4f
+xwire_firstp firstp 0 cparasitic c=11f
+xwire_firstn firstn 0 cparasitic c=11f
+xwire_xp xp 0 cparasitic c=4f
+xwire_xsn xsn 0 cparasitic c=4f
+xwire_secondp secondp 0 cparasitic c=11f
+xwire_secondn secondn 0 cparasitic c=11f
+xwire_outp outp 0 cparasitic c=8f
+xwire_outn outn 0 cparasitic c=8f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save xn xp vprobe_n#branch vprobe_p#branch
+
+* Inject voltage, then current, in each loop
+ac dec 50 100k 20g
+wrdata loop_n_voltage.txt v(xn) i(vprobe_n)
+alter @vprobe_n[acmag] = 0
+alter @iprobe_n[acmag] = 1
+ac dec 50 100k 20g
+wrdata loop_n_current.txt v(xn) i(vprobe_n)
+alter @iprobe_n[acmag] = 0
+alter @vprobe_p[acmag] = 1
+ac dec 50 100k 20g
+wrdata loop_p_voltage.txt v(xp) i(vprobe_p)
+alter @vprobe_p[acmag] = 0
+alter @iprobe_p[acmag] = 1
+ac dec 50 100k 20g
+wrdata loop_p_current.txt v(xp) i(vprobe_p)
+.endc
+.end

@@ -1,0 +1,18 @@
+* Etaq output buffer
+.subckt buffer vdd vss inp inn outp outn vbn
+
+* Positive side
+* 4.3 mS at 350 uA, body on its own source in the isolated p-well
+* 0.3 um long for a low gds, which keeps the gain loss near 0.4 dB
+xfollowerp vdd inp outp outp sg13_lv_nmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* p-well of the follower, deep n-well on vdd
+xwellp outp vdd vss isolbox w=12u l=12u
+* 35 units, 350 uA
+xsinkp outp vbn vss vss sg13_lv_nmos w=140u l=1u ng=35 as=27.2p ad=27.2p ps=157.6u pd=157.6u
+
+* Negative side
+xfollowern vdd inn outn outn sg13_lv_nmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xwelln outn vdd vss isolbox w=12u l=12u
+xsinkn outn vbn vss vss sg13_lv_nmos w=140u l=1u ng=35 as=27.2p ad=27.2p ps=157.6u pd=157.6u
+
+.ends buffer
