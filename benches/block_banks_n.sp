@@ -1,9 +1,6 @@
 biquad_n bank testbench
 .include ../spice/biquad_n.spice
 
-* Give the floating switch nodes a DC path so that every code solves
-.option rshunt=1e12
-
 * Supply, reference and a live biquad_n for the node levels
 vdd vdd 0 {vdd}
 bref vdd iref i=20u tc1=3.332m

@@ -9,9 +9,6 @@ bref vdd irefmeter i=20u tc1=3.332m
 vrefmeter irefmeter iref 0
 xdut vddbias 0 iref vcm vbn vbp bias
 
-* Shunt every node to ground, which lets the slow operating point converge
-.option rshunt=1e12
-
 * Common-mode loop of the DAC, worst load
 iloadcm vcm 0 1u
 

@@ -13,13 +13,14 @@ set wr_vecnames
 save outp outn dacp dacn
 
 * Full-scale band edge: settle 80 ns, then keep 16 periods
-tran 10p 186.67n 80n 10p
+* Saving runs 1 ns either side of the measured window, which must lie inside the saved points.
+tran 10p 187.67n 79n 10p
 wrdata dac_band_edge.txt v(outp) v(outn) v(dacp) v(dacn)
 
 * Passband tone: settle 80 ns, then keep 4 periods
 alterparam tone=37.5meg
 reset
-tran 10p 186.67n 80n 10p
+tran 10p 187.67n 79n 10p
 wrdata dac_passband.txt v(outp) v(outn) v(dacp) v(dacn)
 .endc
 .end

@@ -12,7 +12,8 @@ set wr_vecnames
 save outp outn dacp dacn
 
 * Settle 100 ns, then keep two periods
-tran 20p 300n 100n 20p
+* Saving starts 1 ns early, because the first saved point lands just after tstart.
+tran 20p 300n 99n 20p
 wrdata thd_wave.txt v(outp) v(outn) v(dacp) v(dacn)
 .endc
 .end

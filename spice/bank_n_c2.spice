@@ -40,7 +40,8 @@ xc0_1 top s0 cap_cmim w=5.2u l=5.2u
 xc0_2 top s0 cap_cmim w=5.2u l=5.2u
 * 4.5 um per unit, Ron C pole above 3 GHz at slow with bot at the output peak
 xs0 s0 g0 bot vss sg13_lv_nmos w=9u l=0.5u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xf0 g0 vss d0 d0 sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 120 kohm gate feed, which keeps the gate defined in both states and lets it follow the output through Cgs
+xf0 d0 g0 vss rhigh w=0.5u l=40u
 
 * switch bit 1, 4 units
 xc1_1 top s1 cap_cmim w=5.2u l=5.2u
@@ -49,7 +50,7 @@ xc1_3 top s1 cap_cmim w=5.2u l=5.2u
 xc1_4 top s1 cap_cmim w=5.2u l=5.2u
 * 4.5 um per unit, Ron C pole above 3 GHz at slow with bot at the output peak
 xs1 s1 g1 bot vss sg13_lv_nmos w=18u l=0.5u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-xf1 g1 vss d1 d1 sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xf1 d1 g1 vss rhigh w=0.5u l=40u
 
 * switch bit 2, 8 units
 xc2_1 top s2 cap_cmim w=5.2u l=5.2u
@@ -62,7 +63,7 @@ xc2_7 top s2 cap_cmim w=5.2u l=5.2u
 xc2_8 top s2 cap_cmim w=5.2u l=5.2u
 * 4.5 um per unit, Ron C pole above 3 GHz at slow with bot at the output peak
 xs2 s2 g2 bot vss sg13_lv_nmos w=36u l=0.5u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
-xf2 g2 vss d2 d2 sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xf2 d2 g2 vss rhigh w=0.5u l=40u
 
 * switch bit 3, 16 units
 xc3_1 top s3 cap_cmim w=5.2u l=5.2u
@@ -83,6 +84,6 @@ xc3_15 top s3 cap_cmim w=5.2u l=5.2u
 xc3_16 top s3 cap_cmim w=5.2u l=5.2u
 * 4.5 um per unit, Ron C pole above 3 GHz at slow with bot at the output peak
 xs3 s3 g3 bot vss sg13_lv_nmos w=72u l=0.5u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u
-xf3 g3 vss d3 d3 sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xf3 d3 g3 vss rhigh w=0.5u l=40u
 
 .ends bank_n_c2

@@ -24,15 +24,16 @@ xcf18 top bot cap_cmim w=5u l=5u
 
 * bit 0, 1 unit
 xc0_1 top n0 cap_cmim w=5u l=5u
-* 6 um per LSB, Ron C pole above 3 GHz with x' at its slow peak
-xs0 n0 d0 bot vss sg13_lv_nmos w=6u l=0.2u ng=1
+* 6 um per LSB, 0.5 um long for the lower threshold of the reverse short-channel effect
+* Ron C pole above 3 GHz with x' at its slow peak
+xs0 n0 d0 bot vss sg13_lv_nmos w=6u l=0.5u ng=1
 + as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * bit 1, 2 units
 xc1_1 top n1 cap_cmim w=5u l=5u
 xc1_2 top n1 cap_cmim w=5u l=5u
 * 12 um, scaled with the bit
-xs1 n1 d1 bot vss sg13_lv_nmos w=12u l=0.2u ng=2
+xs1 n1 d1 bot vss sg13_lv_nmos w=12u l=0.5u ng=2
 + as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * bit 2, 4 units
@@ -41,7 +42,7 @@ xc2_2 top n2 cap_cmim w=5u l=5u
 xc2_3 top n2 cap_cmim w=5u l=5u
 xc2_4 top n2 cap_cmim w=5u l=5u
 * 24 um, scaled with the bit
-xs2 n2 d2 bot vss sg13_lv_nmos w=24u l=0.2u ng=4
+xs2 n2 d2 bot vss sg13_lv_nmos w=24u l=0.5u ng=4
 + as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * bit 3, 8 units
@@ -54,7 +55,7 @@ xc3_6 top n3 cap_cmim w=5u l=5u
 xc3_7 top n3 cap_cmim w=5u l=5u
 xc3_8 top n3 cap_cmim w=5u l=5u
 * 48 um, scaled with the bit
-xs3 n3 d3 bot vss sg13_lv_nmos w=48u l=0.2u ng=8
+xs3 n3 d3 bot vss sg13_lv_nmos w=48u l=0.5u ng=8
 + as=10.92p ad=9.12p ps=63.64u pd=51.04u
 
 .ends bank_p_c2
