@@ -36,5 +36,9 @@ Short switches in biquad_p's C2 banks
 The first cut drew the C2 switches of ``bank_p_c2`` 0.2 um long, against the plan's 0.5 um or more. At 0.2 um
 the reverse short-channel effect gives no threshold relief, and x' sits at 0.39 V at the slow corner, so these
 switches had the least overdrive of any in the channel. They are now 0.5 um long at the same widths (6 um per
-LSB). The off-state residual is unchanged (812 fF at code 0 at the slow corner), and the switch pole lies at
-5.6 GHz at slow, 4.2 GHz at slow and 85 C and 10.2 GHz at fast (``make blocks``, ``block_banks_p``).
+LSB). The off-state residual is unchanged (812 fF at code 0 at the slow corner), and the switch pole lies at 5.6
+GHz at slow, 4.2 GHz at slow and 85 C and 10.2 GHz at fast (``make blocks``, ``block_banks_p``). The longer
+channels add gate capacitance from x' to the code lines, which are AC ground. In the CI run that the README
+names, the typical bandwidth at the default code fell from 142.9 to 138.6 MHz against a ``signoff run`` of the
+work tree with the 0.2 um switches, the typical corner now picks code 6 instead of 7, and the worst 600 MHz
+attenuation fell from 53.2 to 50.4 dB, still far above 36 dB.

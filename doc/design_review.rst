@@ -28,7 +28,7 @@ Plan
        long M2, so its switches sit on x'.
      - ``trim`` at every corner, with the typical best code in 5 to 9; ``block_ssf_p`` drives biquad_p from a
        real biquad_n.
-     - Built. Typical picks code 7, and bandwidth and attenuation are met at every corner and in mismatch.
+     - Built. Typical picks code 6, and bandwidth and attenuation are met at every corner and in mismatch.
    * - DR2
      - The specification's Q = 0.5 sqrt(C1/C2) is half the nodal Q, and a model without gmb of M1n is 13% off
        in bandwidth.
@@ -54,21 +54,21 @@ Plan
        3 GHz and the fixed part re-proportioned for the residual.
      - ``block_banks_n`` and ``block_banks_p`` print capacitance and switch pole per code; ``trim`` prints the
        bandwidth at codes 0 and 15.
-     - Partly met. All switches are 0.5 um long. The C1 switch pole of bank_p_c1 is 2.2 GHz at slow and
-       85 C (``bank_p_c1_switch_pole`` in pending).
+     - Partly met. All switches are 0.5 um long. The C1 switch poles lie at 2.7 GHz in bank_n_c1 and
+       2.2 GHz in bank_p_c1 at slow and 85 C (``c1_switch_pole`` in pending).
    * - DR5
      - Q2 = 0.95 left about 50 degrees of loop margin once gm spread, before parasitic poles.
      - high
      - Q1 = 0.71 at 165 MHz and Q2 = 0.80 at 178 MHz.
      - phase_margin_nmos and phase_margin_pmos at every corner, each loop with its real neighbours.
-     - Met. The worst margins are 64.9 degrees (NMOS loop) and 53.1 degrees (PMOS loop).
+     - Met. The worst margins are 65.1 degrees (NMOS loop) and 53.8 degrees (PMOS loop).
    * - DR6
      - A full-scale 150 MHz tone cut followers at gm/Id 15 off.
      - medium
      - Followers near gm/Id 7, M2n sized for its swing.
      - ``dac`` prints band_edge_thd_db at every corner.
      - Met as recorded. The first cut runs M1n near gm/Id 13 (F5), and a full-scale 150 MHz tone gives
-       -49.4 to -53.0 dBc.
+       -49.3 to -55.1 dBc.
    * - DR7
      - M2n at 0.8 mS had a Vdsat above the output trough and went triode on negative peaks.
      - high
@@ -133,14 +133,15 @@ First cut
      - low
      - None while the band-edge THD holds.
      - band_edge_thd_db from ``dac`` at every corner.
-     - Recorded, -49.4 to -53.0 dBc.
+     - Recorded, -49.3 to -55.1 dBc.
    * - F6
      - At slow and 85 C, biquad_n's output rises to 0.349 V and M4 of ssf_p leaves saturation at the
        positive peak.
      - medium
      - A level that follows an M2n replica's Vdsat, F2's lower x, and margins printed at slow, 85 C.
      - ``block_ssf_n`` and ``block_ssf_p`` at slow and 85 C (``make blocks``); the mismatch rows at 85 C.
-     - Open. M4 of ssf_p has -18 mV at the peak (``headroom_m4p_slow_hot`` in pending).
+     - Open. At slow and 85 C, M4 of ssf_p has -18 mV at the peak and M3 of ssf_n -56 mV
+       (``headroom_slow_hot`` in pending).
    * - F7
      - The PMOS half had no block benches.
      - high

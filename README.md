@@ -19,25 +19,25 @@ moves and the pole quality factors stay put. Cryogenic behaviour lies outside th
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from `signoff run signoff/etaq.toml` in the work tree on 2026-12-22, before the switches of bank_p_c2 were lengthened to 0.5 um. The mismatch rows hold 30 samples at the slow corner at each of -40 and 85 C. The model is not built yet, so model_agreement is not measured.
+All figures come from the schematic, because no block is drawn yet. They are from the CI run of commit 79b43c5 on 2026-12-22 (`bash .ci/run` in a fresh clone, `signoff run signoff/etaq.toml`, verdict SIGNOFF OPEN). The mismatch rows hold 30 fixed-seed samples at the slow corner at each of -40 and 85 C. The model is not built yet, so model_agreement is not measured. That CI run took 6 minutes 4 seconds on 8 cores, 5 minutes of it in the sign-off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth at the best trim code | at least 135, at most 165 | 147.7 | MHz | typical | 147.7 | 152.28 | met on the schematic |
-| Gain at 10 MHz at the default trim code | at least -4, at most 0 | -2.4379 | dB | fast | -2.4379 | -2.07 | met on the schematic |
-| Attenuation at 600 MHz below the 10 MHz gain, at the best trim code | at least 36 | 53.16 | dB | fast | 53.16 | 54.828 | met on the schematic |
-| THD for 300 mVpp differential input at 10 MHz | at most -40 | -55.284 | dBc | slow | -60.003 | -55.284 | met on the schematic |
-| THD for 300 mVpp differential input at 10 MHz, stretch | at most -46 | -55.284 | dBc | slow | -60.003 | -55.284 | met on the schematic (stretch) |
-| Differential output noise from 1 to 150 MHz, rms | at most 300 | 143.81 | uV | typical | 143.81 | 143.81 | met on the schematic |
-| Differential output noise from 1 to 150 MHz, rms, stretch | at most 200 | 143.81 | uV | typical | 143.81 | 143.81 | met on the schematic (stretch) |
-| -3 dB bandwidth at the best trim code, every mismatch sample | at least 135, at most 165 | 146.7 | MHz | slow temp=-40 sample 7 | 146.7 | 152.9 | met on the schematic |
-| Gain at 10 MHz at the default trim code, every mismatch sample | at least -4, at most 0 | -2.4666 | dB | slow temp=85 sample 21 | -2.4666 | -2.0565 | met on the schematic |
-| THD for 300 mVpp differential input at 10 MHz, every mismatch sample | at most -36 | -52.677 | dBc | slow temp=-40 sample 4 | -59.293 | -52.677 | met on the schematic |
+| -3 dB bandwidth at the best trim code | at least 135, at most 165 | 152.33 | MHz | fast | 150.2 | 152.33 | met on the schematic |
+| Gain at 10 MHz at the default trim code | at least -4, at most 0 | -2.4348 | dB | fast | -2.4348 | -2.0667 | met on the schematic |
+| Attenuation at 600 MHz below the 10 MHz gain, at the best trim code | at least 36 | 50.443 | dB | fast | 50.443 | 53.053 | met on the schematic |
+| THD for 300 mVpp differential input at 10 MHz | at most -40 | -55.252 | dBc | slow | -59.951 | -55.252 | met on the schematic |
+| THD for 300 mVpp differential input at 10 MHz, stretch | at most -46 | -55.252 | dBc | slow | -59.951 | -55.252 | met on the schematic (stretch) |
+| Differential output noise from 1 to 150 MHz, rms | at most 300 | 144.48 | uV | typical | 144.48 | 144.48 | met on the schematic |
+| Differential output noise from 1 to 150 MHz, rms, stretch | at most 200 | 144.48 | uV | typical | 144.48 | 144.48 | met on the schematic (stretch) |
+| -3 dB bandwidth at the best trim code, every mismatch sample | at least 135, at most 165 | 146.14 | MHz | slow temp=-40 sample 13 | 146.14 | 153.61 | met on the schematic |
+| Gain at 10 MHz at the default trim code, every mismatch sample | at least -4, at most 0 | -2.4635 | dB | slow temp=85 sample 21 | -2.4635 | -2.0531 | met on the schematic |
+| THD for 300 mVpp differential input at 10 MHz, every mismatch sample | at most -36 | -52.65 | dBc | slow temp=-40 sample 4 | -58.975 | -52.65 | met on the schematic |
 | Supply current at 1.2 V, from a transient | at most 2.6 | 1.5852 | mA | typical | 1.5852 | 1.5852 | met on the schematic |
-| Phase margin of the NMOS SSF loop | at least 45 | 64.853 | deg | typical | 64.853 | 65.669 | met on the schematic |
-| Phase margin of the PMOS SSF loop | at least 45 | 53.107 | deg | fast | 53.107 | 54.896 | met on the schematic |
-| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient | at least 36 | 48.566 | dB | fast | 48.566 | 50.148 | met on the schematic |
-| Gain of a 37.5 MHz DAC tone, transient | at least -4, at most 0 | -2.0846 | dB | typical | -2.0846 | -2.0846 | met on the schematic |
+| Phase margin of the NMOS SSF loop | at least 45 | 65.108 | deg | typical | 65.108 | 65.859 | met on the schematic |
+| Phase margin of the PMOS SSF loop | at least 45 | 53.791 | deg | fast | 53.791 | 54.897 | met on the schematic |
+| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient | at least 36 | 46.713 | dB | fast | 46.713 | 48.734 | met on the schematic |
+| Gain of a 37.5 MHz DAC tone, transient | at least -4, at most 0 | -2.0443 | dB | typical | -2.0443 | -2.0443 | met on the schematic |
 | Largest error of the model's -3 dB bandwidth over the 16 trim codes | at most 5 |  | % |  |  |  | not measured |
 
 ## Pins
