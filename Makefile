@@ -1,6 +1,7 @@
 # Etaq
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIG = signoff/etaq.toml
 
@@ -14,7 +15,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Simulate the channel at the typical corner
-sim: deps
+sim: deps layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner typical --samples 0
 	$(SIGNOFF) sim $(CONFIG) dac --corner typical --samples 0
 
@@ -29,14 +30,61 @@ blocks: deps
 	  for case in $(BLOCK_CASES); do \
 	    corner=$${case%%:*}; at=$$(echo "$$case" | sed -n 's/^[a-z]*://p'); \
 	    log=build/blocks/$$bench.$$(echo "$$case" | tr ':=' '__').log; \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 $${at:+--at $$at} > $$log 2>&1 || { cat $$log; exit 1; }; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 --schematic $${at:+--at $$at} > $$log 2>&1 || { cat $$log; exit 1; }; \
 	    echo "$$bench $$case:" $$(grep -hE '^[a-z0-9_]+ = ' build/signoff/etaq.sim.$$bench/spec/$$bench/*/run.log | tr -d ' '); \
 	  done; \
 	done
 
+CROSSINGS_CONFIG = crossings/etaq_crossings.toml
+CROSSINGS = slow_cold fast_hot_low slow_bcs fast_wcs
+
+.PHONY: crossings
+
+# Run every block bench at every crossing, outside CI
+# A missed row is a result here, so the target fails only on a run that left a row with no value,
+# or on any other error of signoff sim. A failed run is marked and shown as such in the tables.
+crossings:
+	@mkdir -p build/crossings
+
+# Keep the commit and any uncommitted change with the logs, which name no source state of their own
+	@git rev-parse HEAD > build/crossings/commit.txt
+	@git diff HEAD -- spice benches > build/crossings/tree.diff
+	@failed=0; \
+	for bench in $(BLOCKS); do \
+	  for crossing in $(CROSSINGS); do \
+	    run=build/crossings/$$bench.$$crossing; \
+	    rm -f $$run.log $$run.sim.log $$run.failed; \
+	    $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$crossing --samples 0 -j 1 --out $$run > $$run.sim.log 2>&1; \
+	    status=$$?; \
+	    cp $$run/spec/$$bench/$$crossing/run.log $$run.log 2>/dev/null; \
+	    if [ $$status -ne 0 ] && { grep -q ', not measured' $$run.sim.log || ! grep -q '^row .*, missed' $$run.sim.log; }; then \
+	      head -n 1 $$run.sim.log > $$run.failed; failed=1; \
+	      echo "$$bench $$crossing: failed"; cat $$run.sim.log; \
+	    else \
+	      echo "$$bench $$crossing:" $$(grep -hE '^[a-z0-9_]+ = ' $$run.log | tr -d ' '); \
+	    fi; \
+	  done; \
+	done; \
+	$(PYTHON) crossings/table.py --config $(CROSSINGS_CONFIG) --logs build/crossings > build/crossings/tables.rst || exit 1; \
+	echo "crossings: tables in build/crossings/tables.rst"; \
+	exit $$failed
+	@git diff HEAD -- spice benches | cmp -s - build/crossings/tree.diff || \
+	  { echo "crossings: error: spice/ or benches/ changed during the run, so the logs mix two versions" >&2; exit 1; }
+
 # Run the whole sign-off
-signoff: deps
+signoff: deps layout
+	$(SIGNOFF) run signoff/biquad_n.toml
 	$(SIGNOFF) run $(CONFIG)
+
+.PHONY: layout layout-png
+
+# Draw biquad_n with IHP's PCells into build/gds/biquad_n.gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad_n.py
+
+# Render build/gds/biquad_n.gds to doc/layout.png
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
 
 clean:
 	rm -rf build spec

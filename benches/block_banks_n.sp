@@ -11,7 +11,7 @@ vcode3 d3 0 {vdd}
 vcode2 d2 0 0
 vcode1 d1 0 0
 vcode0 d0 0 0
-xlive vdd 0 inp inn outp outn vbp d3 d2 d1 d0 biquad_n
+xlive vdd 0 inp inn outp outn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
 
 * Bank copies held at the live levels, with their own code lines
 vbank3 b3 0 0
@@ -30,7 +30,7 @@ set num_threads=1
 * Copy the operating levels of one half
 op
 let out_level = v(outp)
-let x_level = v(xlive.xp)
+let x_level = v(loopp)
 echo "out_v = $&out_level"
 echo "x_v = $&x_level"
 set supply = $&v(vdd)
@@ -51,23 +51,28 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c2 = imag(admittance2)/(2*pi*100e6)*1e15
   echo "c1_ff_code$code = $&c1"
   echo "c2_ff_code$code = $&c2"
-  let g1 = real(admittance1)/(2*pi*100e6)^2
-  let g2 = real(admittance2)/(2*pi*100e6)^2
   if $code = 0
     set c1_zero = $&c1
     set c2_zero = $&c2
-    set g1_zero = $&g1
-    set g2_zero = $&g2
   end
 
-  * Take the switch pole from the loss the switched part adds
-  if ($code = 1) or ($code = 15)
-    let tau1 = (g1 - $g1_zero)/((c1 - $c1_zero)*1e-15)
-    let tau2 = (g2 - $g2_zero)/((c2 - $c2_zero)*1e-15)
-    let pole1 = 1/(2*pi*tau1)/1e9
-    let pole2 = 1/(2*pi*tau2)/1e9
-    echo "c1_pole_ghz_code$code = $&pole1"
-    echo "c2_pole_ghz_code$code = $&pole2"
+  * Take the switch pole from its on-resistance and the units it switches
+  * The loss method fails at the fast corner, where the off switches of code 0 lose more than an on one.
+  if $code = 1
+    let conductance1 = @n.xbankc1.xs0.nsg13_lv_nmos[gds]
+    let conductance2 = @n.xbankc2.xs0.nsg13_lv_nmos[gds]
+    let pole1 = conductance1/(2*pi*(c1 - $c1_zero)*1e-15)/1e9
+    let pole2 = conductance2/(2*pi*(c2 - $c2_zero)*1e-15)/1e9
+    echo "c1_pole_ghz_bit0 = $&pole1"
+    echo "c2_pole_ghz_bit0 = $&pole2"
+  end
+  if $code = 8
+    let conductance1 = @n.xbankc1.xs3.nsg13_lv_nmos[gds]
+    let conductance2 = @n.xbankc2.xs3.nsg13_lv_nmos[gds]
+    let pole1 = conductance1/(2*pi*(c1 - $c1_zero)*1e-15)/1e9
+    let pole2 = conductance2/(2*pi*(c2 - $c2_zero)*1e-15)/1e9
+    echo "c1_pole_ghz_bit3 = $&pole1"
+    echo "c2_pole_ghz_bit3 = $&pole2"
   end
   destroy ac1
 end

@@ -15,14 +15,14 @@ iloadcm vcm 0 1u
 * Probe units
 xunitn proben vbn 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vproben proben 0 0.3
-xunitp probep vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xunitp probep vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 vprobep probep 0 0.66
 
 * Real biquad_n at the default code, driven at vcm through 50 ohm
 ecommon common 0 vcm 0 1
 rsourcep common inp 50
 rsourcen common inn 50
-xfirst vdd 0 inp inn firstp firstn vbp d3 d2 d1 d0 biquad_n
+xfirst vdd 0 inp inn firstp firstn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
 ecode3 d3 0 vdd 0 1
 vcode2 d2 0 0
 vcode1 d1 0 0
@@ -33,11 +33,11 @@ vcode0 d0 0 0
 xloadn loadn vbn 0 0 sg13_lv_nmos w=336u l=1u ng=84 as=65.04p ad=63.84p ps=376.5u pd=367.9u
 vloadn loadn 0 0.3
 * 46 units of biquad_p
-xloadp loadp vbp vdd vdd sg13_lv_pmos w=368u l=1u ng=46 as=72.32p ad=69.92p ps=402.1u pd=385.5u
+xloadp loadp vbp vdd vdd sg13_lv_pmos w=736u l=1u ng=92 as=142.2p ad=139.8p ps=787.6u pd=771u
 vloadp loadp 0 0.75
 
 * M1n replica at its own current, drain at the planned x level
-xfollower followerd vcm followers 0 sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xfollower followerd vcm followers 0 sg13_lv_nmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 vfollowerd followerd 0 0.66
 bfollower followers 0 i=120u tc1=3.332m
 
@@ -53,6 +53,7 @@ let vbp_v = v(vbp)
 let unit_n_ua = -i(vproben)*1e6
 let unit_p_ua = i(vprobep)*1e6
 let level_v = v(xdut.level)
+let vdsat_v = v(xdut.vdsat)
 let out_n_v = v(firstp)
 let out_n_predicted_v = v(followers)
 echo "vcm_v = $&vcm_v"
@@ -63,6 +64,7 @@ echo "iref_v = $&iref_v"
 echo "unit_n_ua = $&unit_n_ua"
 echo "unit_p_ua = $&unit_p_ua"
 echo "level_v = $&level_v"
+echo "vdsat_v = $&vdsat_v"
 echo "out_n_v = $&out_n_v"
 echo "out_n_predicted_v = $&out_n_predicted_v"
 
@@ -74,15 +76,15 @@ echo "out_n_above_window_mv = $&out_n_above_window_mv"
 
 * Report margins of the bias devices
 let diode_margin_mv = (@n.xdut.xdiode.nsg13_lv_nmos[vds] - @n.xdut.xdiode.nsg13_lv_nmos[vdss])*1e3
-let cascode_diode_margin_mv = (@n.xdut.xcasdiode.nsg13_lv_nmos[vds] - @n.xdut.xcasdiode.nsg13_lv_nmos[vdss])*1e3
 let sink_p_margin_mv = (@n.xdut.xsinkp.nsg13_lv_nmos[vds] - @n.xdut.xsinkp.nsg13_lv_nmos[vdss])*1e3
-let cascode_p_margin_mv = (@n.xdut.xcasp.nsg13_lv_nmos[vds] - @n.xdut.xcasp.nsg13_lv_nmos[vdss])*1e3
+let source_sat_margin_mv = (@n.xdut.xsourcesat.nsg13_lv_pmos[vds] - @n.xdut.xsourcesat.nsg13_lv_pmos[vdss])*1e3
+let sink_sat_margin_mv = (@n.xdut.xsatsink.nsg13_lv_nmos[vds] - @n.xdut.xsatsink.nsg13_lv_nmos[vdss])*1e3
 let source_cm_margin_mv = (@n.xdut.xsourcecm.nsg13_lv_pmos[vds] - @n.xdut.xsourcecm.nsg13_lv_pmos[vdss])*1e3
 let replica_margin_mv = (@n.xdut.xreplica.nsg13_lv_nmos[vds] - @n.xdut.xreplica.nsg13_lv_nmos[vdss])*1e3
 echo "diode_margin_mv = $&diode_margin_mv"
-echo "cascode_diode_margin_mv = $&cascode_diode_margin_mv"
 echo "sink_p_margin_mv = $&sink_p_margin_mv"
-echo "cascode_p_margin_mv = $&cascode_p_margin_mv"
+echo "source_sat_margin_mv = $&source_sat_margin_mv"
+echo "sink_sat_margin_mv = $&sink_sat_margin_mv"
 echo "source_cm_margin_mv = $&source_cm_margin_mv"
 echo "replica_margin_mv = $&replica_margin_mv"
 

@@ -21,7 +21,7 @@ vcode2 d2 0 0
 vcode1 d1 0 0
 vcode0 d0 0 0
 
-xdut vddn 0 inp inn outp outn vbp d3 d2 d1 d0 biquad_n
+xdut vddn 0 inp inn outp outn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
 
 * Load each output with the input device of biquad_p at its levels
 vloadsource loadsource 0 0.75
@@ -41,7 +41,7 @@ let worst4 = 1
 op
 let supply = v(vdd)
 let out_v = v(outp)
-let x_v = v(xdut.xp)
+let x_v = v(loopp)
 let vcm_v = v(vcm)
 let idd_ma = i(vsense)*1e3
 echo "vcm_v = $&vcm_v"
@@ -62,7 +62,7 @@ foreach shift 0.075 -0.075
   let worst2 = min(worst2*1e3, m2)/1e3
   let worst3 = min(worst3*1e3, m3)/1e3
   let worst4 = min(worst4*1e3, m4)/1e3
-  echo "shift $shift: out $&v(outp) x $&v(xdut.xp)"
+  echo "shift $shift: out $&v(outp) x $&v(loopp)"
   destroy all
 end
 alter voffset dc = 0

@@ -23,7 +23,7 @@ vcode1 d1 0 0
 vcode0 d0 0 0
 
 * Drive biquad_p from a real biquad_n
-xfirst vdd 0 inp inn midp midn vbp d3 d2 d1 d0 biquad_n
+xfirst vdd 0 inp inn midp midn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
 xdut vddp 0 midp midn outp outn vbn vbp d3 d2 d1 d0 biquad_p
 
 * Load each output with the real buffer

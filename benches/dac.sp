@@ -1,4 +1,6 @@
 Etaq DAC transient, 150 MHz image and 37.5 MHz gain
+.include ../spice/biquad_n.spice
+.include ../spice/biquad_p.spice
 .include ../spice/etaq.spice
 .include channel.inc
 .include dac_source.inc

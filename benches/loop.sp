@@ -1,4 +1,5 @@
 Etaq SSF loop gain, Tian's probe in each biquad
+.include ../spice/biquad_n.spice
 
 vsupply vdd 0 {vdd}
 bref vdd iref i=20u tc1=3.332m
@@ -15,15 +16,10 @@ ecommon common 0 vcm 0 1
 rsourcep common inp 50
 rsourcen common inn 50
 
-* biquad_n with the positive loop broken between xd and xg
-xfirstp vdd 0 inp firstp xn xgn vbp ssf_n
+* biquad_n with the positive loop broken between x and the M2 gate feed
+xfirst vdd 0 inp inn firstp firstn vbp d3 d2 d1 d0 xn xgn xfn xfn biquad_n
 vprobe_n xn xgn dc 0 ac 1
 iprobe_n 0 xn dc 0 ac 0
-xc1fp firstp 0 d3 d2 d1 d0 0 bank_n_c1
-xc2fp xn firstp d3 d2 d1 d0 0 bank_n_c2
-xfirstn vdd 0 inn firstn xfn xfn vbp ssf_n
-xc1fn firstn 0 d3 d2 d1 d0 0 bank_n_c1
-xc2fn xfn firstn d3 d2 d1 d0 0 bank_n_c2
 
 * biquad_p with the positive loop broken between xd and xg
 xsecondp vdd 0 firstp secondp xp xgp vbn vbp ssf_p
@@ -40,11 +36,7 @@ xbuffer vdd 0 secondp secondn outp outn vbn buffer
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-* Estimated wire loads, as in the biquad and channel levels
-xwire_xn xn 0 cparasitic c=4f
-xwire_xfn xfn 0 cparasitic c=4f
-xwire_firstp firstp 0 cparasitic c=11f
-xwire_firstn firstn 0 cparasitic c=11f
+* Estimated wire loads of biquad_p and the channel level
 xwire_xp xp 0 cparasitic c=4f
 xwire_xsn xsn 0 cparasitic c=4f
 xwire_secondp secondp 0 cparasitic c=11f

@@ -1,4 +1,6 @@
 Etaq output noise, 1 to 150 MHz
+.include ../spice/biquad_n.spice
+.include ../spice/biquad_p.spice
 .include ../spice/etaq.spice
 .include channel.inc
 

@@ -1,4 +1,6 @@
 Etaq supply current after power-up
+.include ../spice/biquad_n.spice
+.include ../spice/biquad_p.spice
 .include ../spice/etaq.spice
 .include channel.inc
 

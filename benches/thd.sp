@@ -1,4 +1,6 @@
 Etaq THD, 10 MHz at 300 mVpp differential
+.include ../spice/biquad_n.spice
+.include ../spice/biquad_p.spice
 .include ../spice/etaq.spice
 .include channel.inc
 .include dac_source.inc

@@ -42,3 +42,124 @@ channels add gate capacitance from x' to the code lines, which are AC ground. In
 names, the typical bandwidth at the default code fell from 142.9 to 138.6 MHz against a ``signoff run`` of the
 work tree with the 0.2 um switches, the typical corner now picks code 6 instead of 7, and the worst 600 MHz
 attenuation fell from 53.2 to 50.4 dB, still far above 36 dB.
+
+M2n in triode, and the width of the NMOS SSF window
+---------------------------------------------------
+
+In the first cut M2n (2 um by 0.13 um at 200 uA) ran 98 to 120 mV into triode at the output trough, because
+biquad_n's output sat 146 to 165 mV below Vdsat of M2n plus 110 mV. Simply raising the output does not help.
+The drain of M1n is M2n's gate, so M1n and M2n share one window: with a 63 mV output swing, both keep 50 mV only
+if Vgs less Vdsat of M2n exceeds Vdsat of M1n plus 226 mV. Device sweeps of the kit's sg13_lv NMOS at 200 uA
+give Vgs less Vdsat of 0.41 V at 2 um, 0.37 V at 3 um and 0.28 V at 10 um at ff and 85 C, against about 0.40 V
+needed there. A narrow M2n holds M1n but puts x above 0.85 V, where M3 loses its headroom at slow and 85 C, and
+raises every level of biquad_p. Three attempts without a change of circuit are recorded here, all with
+``block_ssf_n`` (``signoff sim``) at the three corners:
+
+* M2n at 3 um with the old level: M2n at -57 to -68 mV, M1n 138 to 355 mV.
+* M2n at 6, 10 and 16 um with the old level: M2n at -7 to +35 mV, and M1n at the fast corner at +23, -44
+  and -94 mV.
+* M2n at 3 um with a level that follows its Vdsat: M2n at +50 mV, and M1n at the fast corner near +30 mV,
+  while the output rose to 0.42 V at the fast corner and the vcm source lost its headroom at 1.08 V.
+
+The fix moves x above M2n's gate. A divider of rhigh (``xshift`` and ``xbottom`` in ssf_n) feeds M2n's gate
+from x, so x sits about 1.3 times M2n's Vgs, and a MIM across the upper leg keeps the loop gain at high
+frequency. M2n is now 12 um by 0.13 um at about 130 uA. In ``make blocks`` M2n keeps 53.5 to 87.7 mV, M1n
+66.9 to 409 mV and M3 90 to 474 mV at typical, slow, fast and slow at 85 C, and x lies at 0.65 V at the fast
+corner and 0.84 V at the slow corner.
+
+The divider's noise reaches the output almost unattenuated near f0. A voltage in series with M2n's gate
+appears at the output through sC2/gm1 over the biquad's denominator, whose magnitude is about one at f0.
+With a 10 kohm divider the channel's noise rose from 127 to 216 uV (``signoff sim`` of ``noise`` at
+typical). A larger bypass capacitor of 216 fF lowered it to 143 uV but moved the frequency where the divider
+turns into a capacitive one below f0, so Q1 fell from 0.70 to 0.60. The divider was therefore made four times
+wider instead (2.5 kohm seen from the gate, 40 uA), which gives 155 uV with Q1 at 0.70. M3 now carries 150 uA
+so that M1n keeps about 110 uA, and M4 of ssf_n carries 20 uA instead of 80 uA, which lowers gm2 and brings
+Q1 back up. The divider also loads x, so the NMOS loop gain at 10 MHz fell from 28 to 18.6 dB at typical.
+THD is still -79 dBc there (``signoff sim`` of ``thd``).
+
+biquad_n's output level from an M2n replica
+-------------------------------------------
+
+The first cut set biquad_n's output from a PTAT current in a rppd resistor, which rose to 0.349 V at slow and
+85 C and pushed M4 of ssf_p out of saturation. The level now follows the Vdsat of an M2n replica. A diode
+(``xsatdiode``, one M2n finger at M2n's current density) less the Vgs of a wide follower near threshold
+(``xsatfollower``, 160 um) gives the Vdsat, and 1.4 kohm of rhigh on top adds the rest of the swing and margin. rhigh's
+temperature coefficient nearly cancels the PTAT current, so that part stays at 36 to 47 mV over
+temperature. In ``make blocks`` the output lies 4.6 to 37.4 mV above Vdsat of M2n plus 110 mV.
+
+A composite replica (a diode over a narrower triode device on the same gate) was tried first. Its gate sits
+near Vgs plus Vdsat of M2n, 0.9 V at slow and 85 C, which left its PMOS source 174 mV into triode at 1.08 V.
+The follower's sink (``xsatsink``) carries 50 uA, of which 30 uA come down the vcm chain. A smaller share made
+the level move by 33 mV between 1.32 and 1.08 V at the fast corner.
+
+Headroom at 1.08 V and 85 C
+---------------------------
+
+At slow and 85 C every PMOS source runs at 1.08 V with its Vdsat at its highest. Three changes give them
+50 mV:
+
+* Every PMOS unit on vbp is 16 um wide per 10 uA instead of 8 um, which lowers its Vdsat by about 35 mV at
+  slow and 85 C. M4 of ssf_p keeps 51.2 mV there and 123 mV at the slow corner (``make blocks``).
+* M1n is 24 um by 0.3 um, whose lower threshold takes about 60 mV off vcm. The vcm source keeps 136 mV at
+  slow and 85 C and 219 mV at ff, 1.08 V and 85 C.
+* The cascode of the PMOS reference branch is gone (F3). Its sink's drain now sits within 0.4 V of the
+  diode's, at a cost of about 2% of the PMOS unit current, and keeps 390 mV or more.
+
+``make crossings`` shows every margin of every block at 53.5 mV or more at the four crossings
+(``doc/crossings.rst``).
+
+Equal fixed parts, and Q over the code
+--------------------------------------
+
+The eight banks are now written by ``spice/make_banks.py`` from one table. C1 and C2 of each biquad have the
+same fixed part in LSBs with the off-state residual counted: C1 over C2 stays at 1.530 to 1.534 in
+``block_banks_p`` over all 16 codes at every corner. biquad_n holds 16 fixed and 15 switched units in each
+C1 bank and 30 and 30 in each C2 bank, 182 active units in all. The unit is 5.3 um in biquad_n, and 6.35 and
+5.2 um in biquad_p's C1 and C2 banks, sized so that the typical corner picks code 7. Every switch pole lies at
+3.7 GHz or above at slow and 85 C, from the switch's on-conductance and the units that it switches.
+
+biquad_n's Q stays within 0.680 to 0.704 over the codes at typical (``block_ssf_n``). biquad_p's Q still
+moves from 0.89 at code 0 to 0.76 at code 15, although its capacitor ratio does not move. It rises with f0
+in the way that a parasitic pole near 1 GHz in the PMOS loop would cause. Switches five times narrower in
+either bank left it at 0.88 to 0.74, and an M2 of ssf_p with a third of the gate area left it at 0.95 to
+0.79, so it stays open as ``q_over_codes`` in ``signoff/pending``.
+
+Wiring capacitance of the drawn biquad_n
+----------------------------------------
+
+The first extraction of biquad_n (``signoff run signoff/biquad_n.toml``, Magic, C only) put 390 and 413 fF of
+wiring on outp and outn and 335 and 347 fF on xp and xn, against the 4 to 5 fF estimated in the schematic.
+Most of it is the Metal3 bus channel under the array and the straps that interleave the two halves. biquad_n's
+f0 at code 1000 fell by about 21% at every corner, and the channel's bandwidth at the default code fell from
+145.9 to 122.5 MHz at typical, so that typical picked code 2. Reordering the tracks and moving them down to
+Metal2 and Metal3 took f0 from 103 to 121 MHz. The rest was taken up by the units: biquad_n's unit is now
+4.5 um instead of 5.3 um, with its switch widths scaled by the same area, and the extracted channel picks
+code 7 at typical again (``signoff sim signoff/etaq.toml trim`` at the three corners).
+
+Loop probe on the extracted core
+--------------------------------
+
+The loop bench broke each SSF loop inside biquad_n between M1's drain and the divider that feeds M2's gate.
+The extracted netlist joins the two, so biquad_n now brings both nodes out as ports (``xp``, ``xgp``, ``xn``,
+``xgn``), which the level ``etaq`` joins. The layout draws them as separate buses with labels, and the loop
+bench inserts Tian's probe between them on the extracted core.
+
+Switch poles read from the bank loss
+------------------------------------
+
+The bank testbenches took each switch pole from the loss that a switched bit adds over code 0. At ff and 85 C
+the off switches of code 0 lose more than an on one, so ``block_banks_p`` printed a negative C1 pole
+(-33 GHz at the fast corner and -72,000 GHz at ff, 1.08 V and 85 C). Both bank testbenches now take the pole from the
+switch's on-conductance (gds at zero Vds) and the capacitance that its bit switches in, for bit 0 and bit 3.
+``make blocks`` gives 3.66 GHz or more at slow and 85 C, close to the 3.43 GHz that the loss method gave
+there.
+
+A drawn level included twice by the trim search
+-----------------------------------------------
+
+Once biquad_n took its layout key, ``signoff`` handed the trim search a cell netlist that already held the
+extracted biquad_n, while its deck still included ``spice/etaq.spice``, which included ``spice/biquad_n.spice``.
+ngspice took one of the two definitions without a warning. ``etaq.spice`` no longer includes the levels.
+The decks include ``biquad_n.spice``, ``biquad_p.spice`` and ``etaq.spice`` themselves, so ``signoff`` can drop the
+drawn one, and ``etaq/trim.py`` includes a level only when the cell netlist does not define it (tests in
+``tests/test_trim.py``).

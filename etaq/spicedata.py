@@ -7,16 +7,17 @@ import numpy as np
 from .measure import MeasureError
 
 
-def read_table(path):
+def read_table(path, min_rows=2):
     """{name: array} from a file that wrdata wrote with wr_singlescale and wr_vecnames.
 
     A complex vector fills two columns under one name, and comes back complex.
+    An operating point gives a single row, so it is read with min_rows=1.
     """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
+    if len(lines) < 1 + min_rows:
         raise MeasureError(f"{path} holds no data")
     names, rows = lines[0], lines[1:]
     try:

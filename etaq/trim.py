@@ -13,13 +13,23 @@ from .spicedata import column, read_table
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_CODE = 8
 CODES = range(16)
+LEVELS = ("biquad_n", "biquad_p")
 
 
-def deck(header, netlist):
+def drawn_levels(netlist):
+    """Levels that the cell netlist already holds, extracted from their layout."""
+    text = Path(netlist).read_text().lower()
+    return {name for name in LEVELS if f".subckt {name} " in text}
+
+
+def deck(header, netlist, drawn=()):
     lines = [
         "* Etaq trim search",
         f'.include "{header}"',
         f'.include "{netlist}"',
+    ]
+    lines += [f'.include "{ROOT}/spice/{name}.spice"' for name in LEVELS if name not in drawn]
+    lines += [
         f'.include "{ROOT}/spice/etaq.spice"',
         f'.include "{ROOT}/benches/channel.inc"',
         "vsupply vdd 0 {vdd}",
@@ -29,6 +39,8 @@ def deck(header, netlist):
         "set wr_singlescale",
         "set wr_vecnames",
         "save outp outn",
+        "op",
+        "wrdata rest.txt v(outp) v(outn)",
     ]
     for code in CODES:
         lines += [f"alter ecode{bit} gain={code >> bit & 1}" for bit in range(4)]
@@ -44,6 +56,13 @@ def responses(folder):
         table = read_table(path)
         found[code] = (column(table, "frequency", path), column(table, "v(outp)", path) - column(table, "v(outn)", path))
     return found
+
+
+def offset_mv(folder):
+    """Differential output at rest, at the default code, in mV."""
+    path = folder / "rest.txt"
+    table = read_table(path, min_rows=1)
+    return 1e3 * float(column(table, "v(outp)", path)[0] - column(table, "v(outn)", path)[0])
 
 
 def figures(found):
@@ -70,7 +89,7 @@ def main():
 
     # Simulate all 16 codes in one run, so one mismatch draw serves them all
     print("trim: simulating 16 codes", file=sys.stderr)
-    (folder / "trim.sp").write_text(deck(header, netlist))
+    (folder / "trim.sp").write_text(deck(header, netlist, drawn_levels(netlist)))
     done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "trim.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "Error" in done.stdout + done.stderr:
@@ -79,6 +98,7 @@ def main():
 
     try:
         results = figures(responses(folder))
+        results["offset_mv"] = offset_mv(folder)
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,38 +1,47 @@
 * Etaq bias
 .subckt bias vdd vss iref vcm vbn vbp
 
-* Reference stack
+* Reference diode
 * 2 units, 20 uA from iref
-xdiode nref nref vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* cascode diode, twice the mirror cascode's width
-* The wider diode lowers the cascode gate by about 30 mV, which keeps the mirror cascode saturated at slow.
-xcasdiode iref iref nref vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xdiode iref iref vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * Filter the NMOS gate line
 * The resistor is kept small so that both lines settle to 2% within 300 ns of the supply ramp.
 * A larger one lowers the line noise but leaves vcm 12% low when the supply testbench samples it.
-xfiltern nref vbn vss rhigh w=0.5u l=1.84u
+xfiltern iref vbn vss rhigh w=0.5u l=1.84u
 * 2 pF decoupling
 xdecapn vbn vss cap_cmim w=36u l=36u
 
 * PMOS reference branch
+* No cascode on the sink, because at 1.08 V and -40 C it would leave the sink or itself
+* short of headroom. Its drain sits within 0.4 V of the diode's, which costs about 2% of current.
 * 2 units, 20 uA
-xsinkp sinkp vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xcasp pgate iref sinkp vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xsinkp pgate vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * 2 units, diode
-xdiodep pgate pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* 16 um per 10 uA, low Vdsat for the PMOS sources at 1.08 V and 85 C
+xdiodep pgate pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * Filter the PMOS gate line
 xfilterp pgate vbp vss rhigh w=0.5u l=1.84u
 xdecapp vbp vdd cap_cmim w=36u l=36u
 
 * Common-mode reference
-* 3 units, 30 uA
-xsourcecm vcm vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
-* M1n replica, a quarter of its width at a quarter of its current
-xreplica vcm vcm level vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* 9 kohm, 0.25 V at 27 C
-* The level rises with the PTAT current as the Vdsat of M2n does, and the swing and margin ride on it.
-xlevel level vss vss rppd w=1u l=35u
+* 3 units, 30 uA down the chain
+xsourcecm vcm vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+* M1n replica at its current density
+xreplica vcm vcm level vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* rest of the swing and margin
+* rhigh, whose negative temperature coefficient nearly cancels the PTAT current
+xmargin level vdsat vss rhigh w=1u l=0.7u
+
+* M2n Vdsat replica
+* One M2n finger at M2n's current density, less the Vgs of a wide follower near threshold.
+* 3 units, 30 uA into the diode
+xsourcesat satgate vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+xsatdiode satgate satgate vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xsatfollower vdd satgate vdsat vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+* 5 units, 50 uA, of which the common-mode chain brings 30 uA
+* A smaller follower share made the level move by 33 mV with the supply.
+xsatsink vdsat vbn vss vss sg13_lv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
 .ends bias

@@ -1,14 +1,12 @@
 * Etaq channel
-.include biquad_n.spice
-.include biquad_p.spice
-
 .subckt etaq vdd vss inp inn outp outn iref vcm d3 d2 d1 d0
 
 * Bias lines and input common mode
 xbias vdd vss iref vcm vbn vbp bias
 
 * Filter and output buffer
-xfirst vdd vss inp inn firstp firstn vbp d3 d2 d1 d0 biquad_n
+* Close each SSF loop of biquad_n at its x node
+xfirst vdd vss inp inn firstp firstn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
 xsecond vdd vss firstp firstn secondp secondn vbn vbp d3 d2 d1 d0 biquad_p
 xbuffer vdd vss secondp secondn outp outn vbn buffer
 

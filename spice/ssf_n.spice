@@ -2,17 +2,27 @@
 .subckt ssf_n vdd vss in out xd xg vbp
 
 * follower
-* 120 uA at gm/Id near 13, short for a low Vdsat at 85 C
-xm1 xd in out vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* 110 uA in weak inversion; 0.3 um long, whose lower threshold keeps vcm low enough
+* for its PMOS source at 1.08 V
+xm1 xd in out vss sg13_lv_nmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 
 * feedback device
-* 200 uA in strong inversion, narrow so that its Vgs holds x above M1's Vdsat
-xm2 out xg vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 130 uA, wide enough for a Vdsat near 0.2 V under the output trough
+xm2 out gate vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+
+* level shift from x to the M2 gate
+* x sits about 30% above M2's Vgs, which gives M1 its drain headroom at the fast corner,
+* where M2's Vgs alone would leave M1 in triode at the input peak.
+* 2.5 kohm seen from the gate, because the gate's noise reaches the output near f0.
+* The cap keeps the divider from adding a pole to the loop.
+xshift xg gate vss rhigh w=4u l=8.2u
+xbottom gate vss vss rhigh w=4u l=23u
+xbypass xg gate cap_cmim w=5.7u l=5.7u
 
 * current sources
-* 12 units, 120 uA into x
-xm3 xd vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=12 as=20.64p ad=18.24p ps=117.16u pd=100.56u
-* 8 units, 80 uA into the output
-xm4 out vbp vdd vdd sg13_lv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+* 15 units, 150 uA into x, of which 40 uA go down the divider
+xm3 xd vbp vdd vdd sg13_lv_pmos w=240u l=1u ng=30 as=48p ad=45.6p ps=268u pd=251.4u
+* 2 units, 20 uA into the output; a small share keeps gm2 low for Q1
+xm4 out vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 .ends ssf_n

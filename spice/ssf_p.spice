@@ -3,7 +3,7 @@
 
 * follower in its own n-well, body on the output
 * 70 uA at gm/Id near 17; short, so that its Cgs stays small against C1
-* and its Vsg keeps the output at 0.79 V at the slow corner
+* and its Vsg keeps the output near 0.78 V at the slow corner
 xm1 xd in out out sg13_lv_pmos w=54u l=0.2u ng=10
 + as=11.88p ad=10.26p ps=69.2u pd=57.8u
 
@@ -17,8 +17,8 @@ xm2 out xg vss vss sg13_lv_nmos w=64u l=0.8u ng=16
 * 7 units, 70 uA out of x'
 xm3 xd vbn vss vss sg13_lv_nmos w=28u l=1u ng=7
 + as=5.92p ad=5.92p ps=34.96u pd=34.96u
-* 23 units, 230 uA into the output
-xm4 out vbp vdd vdd sg13_lv_pmos w=184u l=1u ng=23
-+ as=36.16p ad=36.16p ps=201.04u pd=201.04u
+* 23 units, 230 uA into the output, 16 um per unit for its headroom at 1.08 V and 85 C
+xm4 out vbp vdd vdd sg13_lv_pmos w=368u l=1u ng=46
++ as=72.32p ad=69.92p ps=402.1u pd=385.5u
 
 .ends ssf_p

@@ -53,3 +53,43 @@ def test_command_without_environment_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert trim.main() == 1
+
+
+def test_offset_sign_and_scale(tmp_path):
+    (tmp_path / "rest.txt").write_text(" v(vdd) v(outp) v(outn)\n 1.2 0.3125 0.3100\n")
+    assert trim.offset_mv(tmp_path) == pytest.approx(2.5, abs=1e-9)
+    (tmp_path / "rest.txt").write_text(" v(vdd) v(outp) v(outn)\n 1.2 0.3100 0.3125\n")
+    assert trim.offset_mv(tmp_path) == pytest.approx(-2.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("text", ["", " v(vdd) v(outp) v(outn)\n", " v(vdd) v(outp)\n 1.2 0.31\n", " v(vdd) v(outp) v(outn)\n 1.2 0.31 x\n"])
+def test_bad_rest_point_fails(tmp_path, text):
+    (tmp_path / "rest.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        trim.offset_mv(tmp_path)
+
+
+def test_deck_saves_the_rest_point():
+    text = trim.deck("header.spice", "cells.spice")
+    assert text.index("wrdata rest.txt") < text.index("alter ecode0")
+
+
+def test_drawn_level_is_not_included_twice(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.SUBCKT biquad_n vdd vss inp inn outp outn vbp d3 d2 d1 d0\n.ends\n")
+    drawn = trim.drawn_levels(netlist)
+    assert drawn == {"biquad_n"}
+    text = trim.deck("header.spice", str(netlist), drawn)
+    assert "spice/biquad_n.spice" not in text and "spice/biquad_p.spice" in text
+
+
+def test_schematic_levels_are_included(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt bias vdd vss iref vcm vbn vbp\n.ends\n.subckt biquad_nx a\n.ends\n")
+    text = trim.deck("header.spice", str(netlist), trim.drawn_levels(netlist))
+    assert "spice/biquad_n.spice" in text and "spice/biquad_p.spice" in text
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        trim.drawn_levels(tmp_path / "absent.spice")

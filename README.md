@@ -19,26 +19,56 @@ moves and the pole quality factors stay put. Cryogenic behaviour lies outside th
 
 ## Results
 
-All figures come from the schematic, because no block is drawn yet. They are from the CI run of commit 79b43c5 on 2026-12-22 (`bash .ci/run` in a fresh clone, `signoff run signoff/etaq.toml`, verdict SIGNOFF OPEN). The mismatch rows hold 30 fixed-seed samples at the slow corner at each of -40 and 85 C. The model is not built yet, so model_agreement is not measured. That CI run took 6 minutes 4 seconds on 8 cores, 5 minutes of it in the sign-off.
+The figures below are from the CI run of commit 0b40ae0 on 2026-12-22 (`bash .ci/run` in a fresh clone with an
+empty HOME, verdict SIGNOFF OPEN for `signoff/etaq.toml` and SIGNOFF PASS for `signoff/biquad_n.toml`). Every
+row runs the channel with biquad_n extracted from its layout (Magic, capacitance only) and the other blocks as
+schematics with estimated wire loads. `signoff` prints such mixed runs as "met on the schematic", because not
+every block is drawn. The mismatch rows hold 30 fixed-seed samples at the slow corner at each of -40 and 85 C.
+The model is not built yet, so model_agreement is not measured. The whole CI run took 18 minutes 16 seconds on
+8 cores, 17 minutes 10 seconds of it in the sign-off of `signoff/etaq.toml`. A second CI run, of commit 9d3f404, which
+changed only documents and the planted layout patch's line numbers, gave the same figures in 23 minutes 50 seconds.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| -3 dB bandwidth at the best trim code | at least 135, at most 165 | 152.33 | MHz | fast | 150.2 | 152.33 | met on the schematic |
-| Gain at 10 MHz at the default trim code | at least -4, at most 0 | -2.4348 | dB | fast | -2.4348 | -2.0667 | met on the schematic |
-| Attenuation at 600 MHz below the 10 MHz gain, at the best trim code | at least 36 | 50.443 | dB | fast | 50.443 | 53.053 | met on the schematic |
-| THD for 300 mVpp differential input at 10 MHz | at most -40 | -55.252 | dBc | slow | -59.951 | -55.252 | met on the schematic |
-| THD for 300 mVpp differential input at 10 MHz, stretch | at most -46 | -55.252 | dBc | slow | -59.951 | -55.252 | met on the schematic (stretch) |
-| Differential output noise from 1 to 150 MHz, rms | at most 300 | 144.48 | uV | typical | 144.48 | 144.48 | met on the schematic |
-| Differential output noise from 1 to 150 MHz, rms, stretch | at most 200 | 144.48 | uV | typical | 144.48 | 144.48 | met on the schematic (stretch) |
-| -3 dB bandwidth at the best trim code, every mismatch sample | at least 135, at most 165 | 146.14 | MHz | slow temp=-40 sample 13 | 146.14 | 153.61 | met on the schematic |
-| Gain at 10 MHz at the default trim code, every mismatch sample | at least -4, at most 0 | -2.4635 | dB | slow temp=85 sample 21 | -2.4635 | -2.0531 | met on the schematic |
-| THD for 300 mVpp differential input at 10 MHz, every mismatch sample | at most -36 | -52.65 | dBc | slow temp=-40 sample 4 | -58.975 | -52.65 | met on the schematic |
-| Supply current at 1.2 V, from a transient | at most 2.6 | 1.5852 | mA | typical | 1.5852 | 1.5852 | met on the schematic |
-| Phase margin of the NMOS SSF loop | at least 45 | 65.108 | deg | typical | 65.108 | 65.859 | met on the schematic |
-| Phase margin of the PMOS SSF loop | at least 45 | 53.791 | deg | fast | 53.791 | 54.897 | met on the schematic |
-| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient | at least 36 | 46.713 | dB | fast | 46.713 | 48.734 | met on the schematic |
-| Gain of a 37.5 MHz DAC tone, transient | at least -4, at most 0 | -2.0443 | dB | typical | -2.0443 | -2.0443 | met on the schematic |
-| Largest error of the model's -3 dB bandwidth over the 16 trim codes | at most 5 |  | % |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| -3 dB bandwidth at the best trim code | at least 135, at most 165 | 152.2 | MHz | slow | 149.82 | 152.2 | met | biquad_n extracted, other blocks schematic |
+| Gain at 10 MHz at the default trim code | at least -4, at most 0 | -2.538 | dB | fast | -2.538 | -2.1323 | met | biquad_n extracted, other blocks schematic |
+| Attenuation at 600 MHz below the 10 MHz gain, at the best trim code | at least 36 | 47.427 | dB | slow | 47.427 | 50.105 | met | biquad_n extracted, other blocks schematic |
+| THD for 300 mVpp differential input at 10 MHz | at most -40 | -70.166 | dBc | fast | -78.273 | -70.166 | met | biquad_n extracted, other blocks schematic |
+| THD for 300 mVpp differential input at 10 MHz, stretch | at most -46 | -70.166 | dBc | fast | -78.273 | -70.166 | met (stretch) | biquad_n extracted, other blocks schematic |
+| Differential output noise from 1 to 150 MHz, rms | at most 300 | 153.75 | uV | typical | 153.75 | 153.75 | met | biquad_n extracted, other blocks schematic |
+| Differential output noise from 1 to 150 MHz, rms, stretch | at most 200 | 153.75 | uV | typical | 153.75 | 153.75 | met (stretch) | biquad_n extracted, other blocks schematic |
+| -3 dB bandwidth at the best trim code, every mismatch sample | at least 135, at most 165 | 153.26 | MHz | slow temp=-40 sample 17 | 146.94 | 153.26 | met | biquad_n extracted, other blocks schematic |
+| Gain at 10 MHz at the default trim code, every mismatch sample | at least -4, at most 0 | -2.4914 | dB | slow temp=85 sample 1 | -2.4914 | -2.1204 | met | biquad_n extracted, other blocks schematic |
+| THD for 300 mVpp differential input at 10 MHz, every mismatch sample | at most -36 | -71.243 | dBc | slow temp=85 sample 23 | -79.648 | -71.243 | met | biquad_n extracted, other blocks schematic |
+| Supply current at 1.2 V, from a transient | at most 2.6 | 1.6805 | mA | typical | 1.6805 | 1.6805 | met | biquad_n extracted, other blocks schematic |
+| Phase margin of the NMOS SSF loop | at least 45 | 62.346 | deg | slow | 62.346 | 66.95 | met | biquad_n extracted, other blocks schematic |
+| Phase margin of the PMOS SSF loop | at least 45 | 53.771 | deg | fast | 53.771 | 54.649 | met | biquad_n extracted, other blocks schematic |
+| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient | at least 36 | 42.41 | dB | slow | 42.41 | 43.826 | met | biquad_n extracted, other blocks schematic |
+| Gain of a 37.5 MHz DAC tone, transient | at least -4, at most 0 | -1.9213 | dB | typical | -1.9213 | -1.9213 | met | biquad_n extracted, other blocks schematic |
+| Largest error of the model's -3 dB bandwidth over the 16 trim codes | at most 5 |  | % |  |  |  | not measured | none |
+
+### Output offset
+
+No row holds the output offset, which becomes LO leakage after the mixer. The trim bench prints the
+differential output at rest at the default code (`offset_mv`), and the same CI run gives these figures over
+its mismatch samples:
+
+| Condition | Samples | Least (mV) | Greatest (mV) | Mean (mV) | Standard deviation (mV) |
+|---|---|---|---|---|---|
+| slow, 1.08 V, -40 C | 30 | -4.09 | 3.93 | 0.37 | 1.95 |
+| slow, 1.08 V, 85 C | 30 | -4.29 | 4.41 | 0.56 | 1.96 |
+
+### Layout
+
+biquad_n and its four trim banks are drawn by `layout/biquad_n.py` with the kit's PCells (`make layout`, which
+writes `build/gds/biquad_n.gds`). All 182 MIM units of the banks sit in one array of 16 by 15 with a ring of 58
+dummy units, each bank common-centroid and the two halves interleaved, and M1 and M2 of the two halves sit in
+one common-centroid row. The core measures 246 by 140 um (34,391 um2). In the CI run above it has no DRC
+error, matches its schematic in LVS, and extracts in a few seconds. A planted layout fault (one LSB unit of
+bank_n_c1 left off its switch in each half) is caught by LVS. `doc/layout.png` is generated from the GDS by
+`layout/plot_layout.py` (`make layout-png`).
+
+![biquad_n layout](doc/layout.png)
 
 ## Pins
 
@@ -58,13 +88,15 @@ You need ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, P
 
 | Command | What it does |
 |---|---|
-| `make sim` | Simulates the whole channel at the typical corner: the trim search over all 16 codes (AC) and the DAC transient |
+| `make sim` | Draws biquad_n and simulates the whole channel at the typical corner with biquad_n extracted: the trim search over all 16 codes (AC) and the DAC transient |
 | `make test` | Runs the tests of the measurement code |
-| `make blocks` | Runs every block bench at typical, slow, fast and slow at 85 C, and prints its operating margins |
-| `make signoff` | Runs `signoff run signoff/etaq.toml`, every row at every corner and in mismatch |
+| `make blocks` | Runs every block bench on the schematic at typical, slow, fast and slow at 85 C, and prints its operating margins |
+| `make layout` | Draws biquad_n into `build/gds/biquad_n.gds` |
+| `make crossings` | Runs every block bench at the corner crossings from `crossings/etaq_crossings.toml`, outside CI (`doc/crossings.rst`) |
+| `make signoff` | Runs `signoff run` on `signoff/biquad_n.toml` (DRC, LVS, extraction) and `signoff/etaq.toml` (every row at every corner and in mismatch) |
 
-CI runs `bash .ci/run`, which calls `make test` and `make blocks`, prints `signoff/pending`, and then runs the
-sign-off whole.
+CI runs `bash .ci/run`, which calls `make test`, `make blocks` and `make layout`, prints `signoff/pending`, and then
+runs `signoff run` whole on every configuration in `signoff/`.
 
 ## Sign-off
 
@@ -78,6 +110,6 @@ reset test or digital flow applies to it.
 
 The circuit is hand-written SPICE, one block a file under `spice/`: the leaf cells `bias`, `ssf_n`, `ssf_p`,
 `bank_n_c1`, `bank_n_c2`, `bank_p_c1`, `bank_p_c2` and `buffer`, and the levels `biquad_n`, `biquad_p` and
-`etaq`, which only connect leaves. The testbenches are plain ngspice decks under `benches/`, except the trim
+`etaq`, which only connect leaves. `spice/make_banks.py` writes the eight bank files from one table. The testbenches are plain ngspice decks under `benches/`, except the trim
 search, which is a command bench (`etaq/trim.py`). `doc/design_review.rst` keeps the review findings and where
 each one stands, and `doc/design_notes.rst` keeps the design failures met so far with their causes and fixes.
