@@ -19,14 +19,14 @@ moves and the pole quality factors stay put. Cryogenic behaviour lies outside th
 
 ## Results
 
-The figures below are from the CI run of commit 0b40ae0 on 2026-12-22 (`bash .ci/run` in a fresh clone with an
+The figures below are from the CI run of commit a6b3911 on 2026-12-22 (`bash .ci/run` in a fresh clone with an
 empty HOME, verdict SIGNOFF OPEN for `signoff/etaq.toml` and SIGNOFF PASS for `signoff/biquad_n.toml`). Every
 row runs the channel with biquad_n extracted from its layout (Magic, capacitance only) and the other blocks as
 schematics with estimated wire loads. `signoff` prints such mixed runs as "met on the schematic", because not
 every block is drawn. The mismatch rows hold 30 fixed-seed samples at the slow corner at each of -40 and 85 C.
-The model is not built yet, so model_agreement is not measured. The whole CI run took 18 minutes 16 seconds on
-8 cores, 17 minutes 10 seconds of it in the sign-off of `signoff/etaq.toml`. A second CI run, of commit 9d3f404, which
-changed only documents and the planted layout patch's line numbers, gave the same figures in 23 minutes 50 seconds.
+The model is not built yet, so model_agreement is not measured. The whole CI run took 9 minutes 46 seconds on
+8 cores with the machine otherwise idle, 8 minutes 31 seconds of it in the sign-off of `signoff/etaq.toml`.
+Earlier runs of the same circuit on a busier machine took 18 to 24 minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
