@@ -8,7 +8,7 @@ CONFIG = signoff/etaq.toml
 BLOCKS = block_bias block_ssf_n block_ssf_p block_banks_n block_banks_p block_buffer
 BLOCK_CASES = typical slow fast slow:temp=85
 
-.PHONY: deps sim test blocks signoff clean
+.PHONY: deps sim test blocks yield signoff clean
 
 # Install the Python packages
 deps:
@@ -71,6 +71,20 @@ crossings:
 	@git diff HEAD -- spice benches | cmp -s - build/crossings/tree.diff || \
 	  { echo "crossings: error: spice/ or benches/ changed during the run, so the logs mix two versions" >&2; exit 1; }
 
+# Estimate the mismatch rows' yield from the model, at the slow corner at -40 and 85 C
+# The model bench runs once at each temperature with no mismatch, and the estimate draws the mismatch itself.
+YIELD_SAMPLES = 1000
+YIELD_SEED = 1
+
+yield: deps layout
+	@mkdir -p build/yield
+	$(SIGNOFF) sim $(CONFIG) model --corner slow --samples 0 --at temp=-40 -j 1 --out build/yield/cold
+	$(SIGNOFF) sim $(CONFIG) model --corner slow --samples 0 --at temp=85 -j 1 --out build/yield/hot
+	$(PYTHON) -m model.yield_estimate --samples $(YIELD_SAMPLES) --seed $(YIELD_SEED) \
+	  --params build/yield/cold/spec/model/slow*/model.json \
+	  --params build/yield/hot/spec/model/slow*/model.json \
+	  --report build/yield/report.md
+
 # Run the whole sign-off
 signoff: deps layout
 	$(SIGNOFF) run signoff/biquad_n.toml
@@ -85,6 +99,19 @@ layout:
 # Render build/gds/biquad_n.gds to doc/layout.png
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
+
+PLOTS = build/plots
+
+.PHONY: plots
+
+# Simulate the trim, dac and thd benches at typical, and draw their plots into doc/
+plots: deps layout
+	$(SIGNOFF) sim $(CONFIG) trim --corner typical --samples 0 -j 1 --out $(PLOTS)/trim
+	$(SIGNOFF) sim $(CONFIG) dac --corner typical --samples 0 -j 1 --out $(PLOTS)/dac
+	$(SIGNOFF) sim $(CONFIG) thd --corner typical --samples 0 -j 1 --out $(PLOTS)/thd
+	$(PYTHON) plots/response.py --run $(PLOTS)/trim/spec/trim/typical --out doc/response.png
+	$(PYTHON) plots/dac_image.py --run $(PLOTS)/dac/spec/dac/typical --out doc/dac_image.png
+	$(PYTHON) plots/thd_spectrum.py --run $(PLOTS)/thd/spec/thd/typical --out doc/thd_spectrum.png
 
 clean:
 	rm -rf build spec

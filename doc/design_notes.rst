@@ -124,6 +124,15 @@ in the way that a parasitic pole near 1 GHz in the PMOS loop would cause. Switch
 either bank left it at 0.88 to 0.74, and an M2 of ssf_p with a third of the gate area left it at 0.95 to
 0.79, so it stays open as ``q_over_codes`` in ``signoff/pending``.
 
+The model (``model/``, parameters of the typical corner in ``tests/cases/model_typical.json``) places the
+cause at x'. bank_p_c2's switches sit on x', so every unit switched in adds its bottom-plate, switch and
+junction capacitance there: the x' branch of the C2 bank grows from 55 fF at code 0 to 548 fF at code 15, from
+8% to 43% of C2. The model's full-nodal Q of biquad_p runs from 0.892 at code 0 to 0.757 at code 15. Held at
+its code-8 value of 316 fF, the x' capacitance alone leaves 0.835 to 0.779, so it carries more than half of
+the movement (one-off model runs, not a bench). Moving bank_p_c2's switches to the output side, as in
+biquad_n's C2 banks, would put that capacitance on the output, where it grows with C1; it is not tried here,
+because it moves biquad_p's levels and every corner, crossing and mismatch figure with them.
+
 Wiring capacitance of the drawn biquad_n
 ----------------------------------------
 
@@ -163,3 +172,25 @@ ngspice took one of the two definitions without a warning. ``etaq.spice`` no lon
 The decks include ``biquad_n.spice``, ``biquad_p.spice`` and ``etaq.spice`` themselves, so ``signoff`` can drop the
 drawn one, and ``etaq/trim.py`` includes a level only when the cell netlist does not define it (tests in
 ``tests/test_trim.py``).
+
+Compression of full-scale tones at the band edge
+------------------------------------------------
+
+The ``dac`` bench measures the full-scale (300 mVpp differential) 150 MHz tone at the output as
+``band_edge_gain_db``, a figure that no row holds. In the CI run that the README names it gives -7.96, -13.18
+and -5.45 dB at typical, slow and fast, against -6.18, -10.31 and -4.31 dB from the AC response at code 8
+(``trim``), so full-scale tones at the band edge lose 1.1 to 2.9 dB. The same bench at one fifth of the
+amplitude (``signoff sim signoff/etaq.toml dac --corner typical`` on a copy whose ``dac_source`` has amplitude
+15m) gives -6.26 dB and a band-edge THD of -70 dBc, against -46 to -50 dBc at full scale, so the loss is
+large-signal.
+
+Cause: at 150 MHz the current of C1 and C2 into biquad_n's output reaches 170 uA at its peak at full scale
+(model, typical, code 8), and only M2n, biased at 131 uA, can sink it, so M2n cuts off over part of each cycle.
+The plan budgeted the followers' current against the signal, not M2n's.
+
+Fix: more current in M2n through a larger M4 of ssf_n, about 150 uA more per side, which the supply current
+allows (1.68 of 2.6 mA). It is not made: no row of the specification holds band-edge tones at full scale,
+every row is met with the compression in place (image rejection 42.4 dB or more), and the change would move
+M2n's Vgs, x and the divider's levels, which every headroom margin, crossing and the drawn biquad_n depend on.
+The datasheet states the compression.
+

@@ -38,7 +38,9 @@ Plan
      - The model writes the nodal equations with gmb of M1n, and the datasheet states the relation that
        holds.
      - A model test on a known gm and C1/C2, and the model_agreement row.
-     - Open. The model is not built yet (``model`` and ``etaq:spec:model_agreement`` in pending).
+     - Built. The nodal equations with ideal devices give Q = sqrt(gm1' C1/(gm2 C2)) (1.11 for biquad_n and
+       0.85 for biquad_p at typical, code 8), against 0.46 and 0.63 from 0.5 sqrt(C1/C2), and the
+       model's bandwidth lies within 0.41% of the transistors' at every corner (``doc/datasheet.rst``).
    * - DR3
      - Half an M2n replica's Vgs as the vcm level put biquad_n's output at 0.35 V at the slow corner and M4
        of biquad_p in triode on every positive peak.

@@ -19,19 +19,36 @@ def _checked(*arrays):
 
 # Waveforms
 
-def tone(time, value, frequency, start, stop):
-    """Complex amplitude of one frequency over [start, stop], which should hold whole periods."""
+def _resampled(time, value, start, stop, points):
     time, value = _checked(time, value)
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time must rise")
     if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
+
+
+def tone(time, value, frequency, start, stop):
+    """Complex amplitude of one frequency over [start, stop], which should hold whole periods."""
 
     # Resample uniformly at 64 points per period of the highest frequency asked for
     points = max(4096, int(np.ceil((stop - start) * frequency * 64)))
-    grid = start + (stop - start) * np.arange(points) / points
-    sampled = np.interp(grid, time, value)
+    grid, sampled = _resampled(time, value, start, stop, points)
     return 2.0 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))
+
+
+def spectrum(time, value, start, stop, points=16384):
+    """Peak amplitude at every multiple of 1 / (stop - start) up to half the resampling rate.
+
+    The window should hold whole periods of every tone, because no window function is applied.
+    """
+    _, sampled = _resampled(time, value, start, stop, points)
+    amplitude = 2.0 * np.abs(np.fft.rfft(sampled)) / points
+    amplitude[0] /= 2
+    if points % 2 == 0:
+        amplitude[-1] /= 2
+    return np.arange(len(amplitude)) / (stop - start), amplitude
 
 
 def thd_db(time, value, fundamental, start, stop, harmonics=10):

@@ -53,6 +53,22 @@ def test_image_rejection_is_referred_to_the_source(time):
     assert measure.image_rejection_db(time, output, source, 150e6, 600e6, 0, 400e-9) == pytest.approx(-expected, abs=0.01)
 
 
+def test_spectrum_bins(time):
+    wave = 0.05 + sine_sum(time, [(10e6, 0.3), (30e6, 0.01)])
+    frequency, amplitude = measure.spectrum(time, wave, 100e-9, 300e-9, points=4096)
+    assert frequency[1] == pytest.approx(5e6) and len(frequency) == 2049
+    assert amplitude[0] == pytest.approx(0.05, rel=1e-4)
+    assert amplitude[2] == pytest.approx(0.3, rel=1e-4)
+    assert amplitude[6] == pytest.approx(0.01, rel=1e-3)
+    assert amplitude[6] == pytest.approx(abs(measure.tone(time, wave, 30e6, 100e-9, 300e-9)), rel=1e-6)
+    assert max(amplitude[3], amplitude[4]) < 1e-5
+
+
+def test_spectrum_window_outside_the_run(time):
+    with pytest.raises(measure.MeasureError):
+        measure.spectrum(time, np.sin(time), 300e-9, 500e-9)
+
+
 def test_window_outside_the_run(time):
     with pytest.raises(measure.MeasureError):
         measure.tone(time, np.zeros_like(time), 10e6, 300e-9, 500e-9)

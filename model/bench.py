@@ -1,0 +1,542 @@
+"""Model bench: parameters from block simulations, the model at every code, and its agreement with the transistors"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from etaq import trim
+from etaq.measure import MeasureError
+
+from . import nodal, params as parameters
+from .params import CODES, DEVICE_KEYS, DEVICES, ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Banks and passive parts are measured here, near the band edge
+FREQUENCY = 150e6
+SOURCE_OHM = 50.0
+LOAD_F = 0.5e-12
+
+# Current step of the reference for each device's gm exponent
+STEP = 0.05
+
+# Devices of the operating-point deck: instance path, and PSP device name inside the kit's subcircuit
+OP_DEVICES = {
+    "m1n": ("xfirst.xm1", "nsg13_lv_nmos"),
+    "m2n": ("xfirst.xm2", "nsg13_lv_nmos"),
+    "m3n": ("xfirst.xm3", "nsg13_lv_pmos"),
+    "m4n": ("xfirst.xm4", "nsg13_lv_pmos"),
+    "m1p": ("xsecond.xm1", "nsg13_lv_pmos"),
+    "m2p": ("xsecond.xm2", "nsg13_lv_nmos"),
+    "m3p": ("xsecond.xm3", "nsg13_lv_nmos"),
+    "m4p": ("xsecond.xm4", "nsg13_lv_pmos"),
+    "follower": ("xbuffer.xfollowerp", "nsg13_lv_nmos"),
+    "sink": ("xbuffer.xsinkp", "nsg13_lv_nmos"),
+    "reference": ("xbias.xdiode", "nsg13_lv_nmos"),
+    "mirror": ("xbias.xsinkp", "nsg13_lv_nmos"),
+    "reference_p": ("xbias.xdiodep", "nsg13_lv_pmos"),
+}
+PRINTED_KEYS = tuple(key for key in DEVICE_KEYS if key != "exponent")
+
+# Estimated wire loads of the schematic levels, by file and instance, and the model node each loads
+WIRES = {
+    "etaq": {"xwire_inp": "in", "xwire_firstp": "first", "xwire_secondp": "second", "xwire_outp": "out"},
+    "biquad_p": {"xwire_xp": "x2", "xwire_outp": "second"},
+}
+
+# The channel's chain at DC, as spice/etaq.spice joins the blocks, one half of each
+CHAIN = """vsupply vdd 0 {vdd}
+bref vdd iref i=20u tc1=3.332m
+istep vdd iref dc 0
+xbias vdd 0 iref vcm vbn vbp bias
+ecommon common 0 vcm 0 1
+rsource common in 50
+xfirst vdd 0 in first x1 x1 vbp ssf_n
+xsecond vdd 0 first second x2 x2 vbn vbp ssf_p
+xbuffer vdd 0 second second out spare vbn buffer"""
+
+
+# Netlists
+
+def instances(text, subckt):
+    """{instance: (nodes, model, parameters)} of one subcircuit in a SPICE netlist."""
+    lines, inside, found = [], False, {}
+    for raw in text.lower().splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+        elif words[0] == ".ends":
+            inside = False
+        elif inside:
+            positional = [word for word in words if "=" not in word]
+            found[words[0]] = (positional[1:-1], positional[-1], " ".join(word for word in words if "=" in word))
+    if not found:
+        raise ModelError(f"the netlist has no subcircuit {subckt}")
+    return found
+
+
+def instance(text, subckt, name):
+    found = instances(text, subckt)
+    if name not in found:
+        raise ModelError(f"{subckt} has no instance {name}")
+    return found[name]
+
+
+def copy(text, subckt, name, new_name, nodes):
+    """One instance of a subcircuit placed again on other nodes."""
+    old_nodes, model, values = instance(text, subckt, name)
+    if len(old_nodes) != len(nodes):
+        raise ModelError(f"{subckt}.{name} has {len(old_nodes)} nodes, not {len(nodes)}")
+    return f"{new_name} {' '.join(nodes)} {model} {values}"
+
+
+def wire_loads(texts):
+    """{node: farads} of the estimated wire loads before the kit's scale, from the schematic levels."""
+    loads = {node: 0.0 for node in parameters.WIRE_NODES}
+    for level, wires in WIRES.items():
+        for name, node in wires.items():
+            _, model, values = instance(texts[level], level, name)
+            match = re.search(r"\bc=([0-9.e+-]+)f\b", values)
+            if model != "cparasitic" or not match:
+                raise ModelError(f"{level}.{name} is not a cparasitic with c in fF")
+            loads[node] += float(match.group(1)) * 1e-15
+    return loads
+
+
+BANKS = ("bank_n_c1", "bank_n_c2", "bank_p_c1", "bank_p_c2")
+
+
+def bank_units(text, bank):
+    """Fixed units, units per LSB, area in um2 and the name of one fixed unit of a bank, from its subcircuit."""
+    units = {name: entry for name, entry in instances(text, bank).items() if entry[1] == "cap_cmim"}
+    fixed_units = [name for name, (nodes, _, _) in units.items() if nodes[1] == "bot"]
+    fixed = len(fixed_units)
+    per_bit = [sum(1 for nodes, _, _ in units.values() if nodes[1] == f"s{bit}") for bit in range(4)]
+    if not fixed or per_bit != [per_bit[0] << bit for bit in range(4)]:
+        raise ModelError(f"{bank} does not hold binary-weighted units")
+    areas = set()
+    for _, _, values in units.values():
+        sizes = dict(pair.split("=") for pair in values.split())
+        areas.add(round(_length_um(sizes["w"]) * _length_um(sizes["l"]), 6))
+    if len(areas) != 1:
+        raise ModelError(f"{bank} holds units of more than one size")
+    return {"fixed": fixed, "per_lsb": per_bit[0], "area_um2": areas.pop()}, fixed_units[0]
+
+
+def _length_um(text):
+    match = re.fullmatch(r"([0-9.e+-]+)(u?)", text)
+    if not match:
+        raise ModelError(f"cannot read the length {text}")
+    return float(match.group(1)) * (1 if match.group(2) else 1e6)
+
+
+# Decks
+
+def _header(title, header, netlist, extra=()):
+    return [f"* {title}", f'.include "{header}"', f'.include "{netlist}"'] + list(extra)
+
+
+def _control(lines):
+    return [".control", "set num_threads=1", "set numdgt=12"] + lines + [".endc", ".end", ""]
+
+
+def _device_lines(suffix):
+    lines = []
+    for name, (path, psp) in OP_DEVICES.items():
+        for key in PRINTED_KEYS:
+            lines.append(f"let {name}_{key}{suffix} = @n.{path}.{psp}[{key}]")
+        lines.append(f"print {' '.join(f'{name}_{key}{suffix}' for key in PRINTED_KEYS)}")
+    return lines
+
+
+def op_deck(header, netlist, text):
+    """The chain's operating point, passive parts held at its levels, and a second point with more reference current."""
+    copies = [
+        "* Divider resistors and bypass cap of ssf_n, and the buffer's well, at the chain's levels",
+        "vshiftx shiftx 0 dc 0 ac 1",
+        "vshiftxg shiftxg 0 dc 0 ac 0",
+        copy(text, "ssf_n", "xshift", "xshiftx", ["shiftx", "shiftxg", "0"]),
+        "vshiftgx shiftgx 0 dc 0 ac 0",
+        "vshiftg shiftg 0 dc 0 ac 1",
+        copy(text, "ssf_n", "xshift", "xshiftg", ["shiftgx", "shiftg", "0"]),
+        "vbottomg bottomg 0 dc 0 ac 1",
+        copy(text, "ssf_n", "xbottom", "xbottomg", ["bottomg", "0", "0"]),
+        "vbypassx bypassx 0 dc 0 ac 1",
+        "vbypassg bypassg 0 dc 0 ac 0",
+        copy(text, "ssf_n", "xbypass", "xbypassx", ["bypassx", "bypassg"]),
+        "vwell well 0 dc 0 ac 1",
+        copy(text, "buffer", "xwellp", "xwellcopy", ["well", "vdd", "0"]),
+        "* The corner's temperature, for the model's thermal noise",
+        "btemper temper 0 v=temper",
+        "vwireunit wireunit 0 dc 0 ac 1",
+        "xwireunit wireunit 0 cparasitic c=1f",
+        "* One MIM unit of each bank",
+    ]
+    for bank in BANKS:
+        copies += [f"vunit_{bank} unit_{bank} 0 dc 0 ac 1", copy(text, bank, bank_units(text, bank)[1], f"xunit_{bank}", [f"unit_{bank}", "0"])]
+    lines = ["op"] + _device_lines("")
+    lines += [
+        "let level_x = v(x1)",
+        "let level_gate = v(xfirst.gate)",
+        "let level_out = v(out)",
+        "let temperature = v(temper)",
+        "print level_x level_gate level_out temperature",
+        "alter vshiftx dc = $&level_x",
+        "alter vshiftxg dc = $&level_gate",
+        "alter vshiftgx dc = $&level_x",
+        "alter vshiftg dc = $&level_gate",
+        "alter vbottomg dc = $&level_gate",
+        "alter vbypassx dc = $&level_x",
+        "alter vbypassg dc = $&level_gate",
+        "alter vwell dc = $&level_out",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        "let shift_xx = -i(vshiftx)",
+        "let shift_gx = -i(vshiftxg)",
+        "let shift_gg = -i(vshiftg)",
+        "let shift_xg = -i(vshiftgx)",
+        "let bottom_gg = -i(vbottomg)",
+        "let bypass_xx = -i(vbypassx)",
+        "let well_yy = -i(vwell)",
+        "let wire_yy = -i(vwireunit)",
+        "print shift_xx shift_gx shift_gg shift_xg bottom_gg bypass_xx well_yy wire_yy",
+    ]
+    lines += [f"let unit_{bank}_yy = -i(vunit_{bank})" for bank in BANKS]
+    lines += [
+        f"print {' '.join(f'unit_{bank}_yy' for bank in BANKS)}",
+        "setplot op1",
+        f"let step_current = @n.xbias.xdiode.nsg13_lv_nmos[ids]*{STEP}",
+        "alter istep dc = $&step_current",
+        "op",
+    ]
+    lines += _device_lines("_step")
+    return "\n".join(_header("Etaq model operating point", header, netlist, [CHAIN] + copies) + _control(lines))
+
+
+def _code_lines(code, sources):
+    """Set every code line of one code: sources are named with the bit at the end."""
+    return [f"alter {sources}{bit} dc = {'$supply' if code >> bit & 1 else '0'}" for bit in range(4)]
+
+
+def banks_p_deck(header, netlist):
+    """Copies of biquad_p's banks at the chain's levels, measured at every code."""
+    copies = [
+        "* biquad_p's banks at the chain's levels, on their own code lines",
+        "vbank3 b3 0 dc 0",
+        "vbank2 b2 0 dc 0",
+        "vbank1 b1 0 dc 0",
+        "vbank0 b0 0 dc 0",
+        "vc1 c1top 0 dc 0 ac 1",
+        "xc1 c1top 0 b3 b2 b1 b0 0 bank_p_c1",
+        "* C2 driven from its output side, then from its x side",
+        "vc2outtop c2outtop 0 dc 0 ac 1",
+        "vc2outbot c2outbot 0 dc 0 ac 0",
+        "xc2out c2outtop c2outbot b3 b2 b1 b0 0 bank_p_c2",
+        "vc2xtop c2xtop 0 dc 0 ac 0",
+        "vc2xbot c2xbot 0 dc 0 ac 1",
+        "xc2x c2xtop c2xbot b3 b2 b1 b0 0 bank_p_c2",
+    ]
+    lines = [
+        "op",
+        "set supply = $&v(vdd)",
+        "let level_out = v(second)",
+        "let level_x = v(x2)",
+        "alter vc1 dc = $&level_out",
+        "alter vc2outtop dc = $&level_out",
+        "alter vc2outbot dc = $&level_x",
+        "alter vc2xtop dc = $&level_out",
+        "alter vc2xbot dc = $&level_x",
+    ]
+    for code in range(CODES):
+        lines += _code_lines(code, "vbank")
+        lines += [
+            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+            f"let c1_code{code} = -i(vc1)",
+            f"let c2_oo_code{code} = -i(vc2outtop)",
+            f"let c2_xo_code{code} = -i(vc2outbot)",
+            f"let c2_ox_code{code} = -i(vc2xtop)",
+            f"let c2_xx_code{code} = -i(vc2xbot)",
+            f"print c1_code{code} c2_oo_code{code} c2_xo_code{code} c2_ox_code{code} c2_xx_code{code}",
+        ]
+    return "\n".join(_header("Etaq model, biquad_p banks", header, netlist, [CHAIN] + copies) + _control(lines))
+
+
+def banks_n_deck(header, netlist, drawn):
+    """biquad_n as the netlist holds it, in differential mode, driven by current at x and then at out, input grounded."""
+    extra = [] if "biquad_n" in drawn else [f'.include "{ROOT}/spice/biquad_n.spice"']
+    extra += [
+        "vsupply vdd 0 {vdd}",
+        "bref vdd iref i=20u tc1=3.332m",
+        "xbias vdd 0 iref vcm vbn vbp bias",
+        "einp inp 0 vcm 0 1",
+        "einn inn 0 vcm 0 1",
+        "ecode3 d3 0 vdd 0 1",
+        "ecode2 d2 0 vdd 0 0",
+        "ecode1 d1 0 vdd 0 0",
+        "ecode0 d0 0 vdd 0 0",
+        "xfirst vdd 0 inp inn firstp firstn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n",
+        "* Opposite currents into the two halves",
+        "ixp 0 loopp dc 0 ac 0",
+        "ixn loopn 0 dc 0 ac 0",
+        "ioutp 0 firstp dc 0 ac 0",
+        "ioutn firstn 0 dc 0 ac 0",
+    ]
+    lines = []
+    for code in range(CODES):
+        lines += [f"alter ecode{bit} gain={code >> bit & 1}" for bit in range(4)]
+        for port, drive in (("x", (1, 0)), ("o", (0, 1))):
+            lines += [
+                f"alter @ixp[acmag] = {drive[0]}",
+                f"alter @ixn[acmag] = {drive[0]}",
+                f"alter @ioutp[acmag] = {drive[1]}",
+                f"alter @ioutn[acmag] = {drive[1]}",
+                f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                f"let z_x{port}_code{code} = (v(loopp) - v(loopn))/2",
+                f"let z_o{port}_code{code} = (v(firstp) - v(firstn))/2",
+                f"print z_x{port}_code{code} z_o{port}_code{code}",
+            ]
+    return "\n".join(_header("Etaq model, biquad_n two-port", header, netlist, extra) + _control(lines))
+
+
+# Simulation
+
+PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s*,\s*([-+0-9.eE]+))?\s*$")
+
+
+def printed(text):
+    """{name: value} of the values that print wrote, complex where it wrote two parts."""
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            real = float(match.group(2))
+            values[match.group(1)] = complex(real, float(match.group(3))) if match.group(3) else real
+    return values
+
+
+def value(values, name, kind=float):
+    if name not in values:
+        raise ModelError(f"the simulation printed no {name}")
+    found = values[name]
+    if kind is float:
+        if isinstance(found, complex) or not np.isfinite(found):
+            raise ModelError(f"{name} is not a finite real number")
+        return float(found)
+    found = complex(found)
+    if not np.isfinite(found):
+        raise ModelError(f"{name} is not finite")
+    return found
+
+
+def simulate(folder, name, text):
+    """Run one deck in the folder; its output, or ModelError."""
+    print(f"model: simulating {name}", file=sys.stderr)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0 or "Error" in output:
+        raise ModelError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
+    return output
+
+
+# Parameters
+
+def devices_from(values):
+    devices = {}
+    for name in OP_DEVICES:
+        found = {key: value(values, f"{name}_{key}") for key in PRINTED_KEYS}
+        stepped = {key: value(values, f"{name}_{key}_step") for key in ("ids", "gm")}
+        current = np.log(abs(stepped["ids"] / found["ids"]))
+        if abs(current) < 0.2 * STEP:
+            raise ModelError(f"{name}'s current hardly moved with the reference, so its gm exponent is unknown")
+        found["exponent"] = float(np.log(stepped["gm"] / found["gm"]) / current)
+        devices[name] = found
+    return devices
+
+
+def passives_from(values):
+    omega = 2 * np.pi * FREQUENCY
+    shift_x = value(values, "shift_xx", complex)
+    shift_gx = value(values, "shift_gx", complex)
+    shift_g = value(values, "shift_gg", complex)
+    shift_xg = value(values, "shift_xg", complex)
+    bottom = value(values, "bottom_gg", complex)
+    well = value(values, "well_yy", complex)
+    divider = {
+        "g_shift": -shift_gx.real,
+        "g_bottom": bottom.real,
+        "c_shift_x": (shift_x + shift_gx).imag / omega,
+        "c_shift_gate": (shift_g + shift_xg).imag / omega,
+        "c_bottom_gate": bottom.imag / omega,
+        "c_bypass": value(values, "bypass_xx", complex).imag / omega,
+    }
+    wire_scale = value(values, "wire_yy", complex).imag / omega / 1e-15
+    return divider, well.real, well.imag / omega, wire_scale
+
+
+def branch(admittance, omega):
+    """Capacitance and loss conductance of one admittance at omega."""
+    return {"c": admittance.imag / omega, "g": admittance.real}
+
+
+def pi_branches(matrix, omega, names):
+    """Branches of a pi network (a to b, a to ground, b to ground) from the reciprocal part of a 2x2 admittance.
+
+    The shunts of a switched bank's pi can lose negative conductance, as any pi equivalent of a capacitor,
+    switch and junction tee does, so no branch is forced into a series R and C.
+    """
+    across = -(matrix[0, 1] + matrix[1, 0]) / 2
+    return {
+        names[0]: branch(across, omega),
+        names[1]: branch(matrix[0, 0] - across, omega),
+        names[2]: branch(matrix[1, 1] - across, omega),
+    }
+
+
+def banks_p_from(values):
+    omega = 2 * np.pi * FREQUENCY
+    banks = {"c1": [], "c2": [], "c2_out": [], "c2_x": []}
+    for code in range(CODES):
+        banks["c1"].append(branch(value(values, f"c1_code{code}", complex), omega))
+        matrix = np.array([
+            [value(values, f"c2_oo_code{code}", complex), value(values, f"c2_ox_code{code}", complex)],
+            [value(values, f"c2_xo_code{code}", complex), value(values, f"c2_xx_code{code}", complex)],
+        ])
+        for name, found in pi_branches(matrix, omega, ("c2", "c2_out", "c2_x")).items():
+            banks[name].append(found)
+    return banks
+
+
+def banks_n_from(values, model):
+    """biquad_n's banks and wiring per code.
+
+    The drawn core's banks cannot be simulated apart, so the whole core is measured as a two-port at (x, out)
+    in differential mode, which counts the coupling between the halves, and the model's own ssf_n is taken
+    off. What is left is the banks, the wiring and the switches, plus a small antisymmetric part that the
+    drawn core's gate wiring adds to M2n's drive and that the model keeps as a coupling from x to out.
+    """
+    omega = 2 * np.pi * FREQUENCY
+    own = nodal.ssf_n_two_port(model, FREQUENCY)
+    banks = {"c1": [], "c2": [], "x": [], "coupling": []}
+    for code in range(CODES):
+        impedance = np.array([
+            [value(values, f"z_xx_code{code}", complex), value(values, f"z_xo_code{code}", complex)],
+            [value(values, f"z_ox_code{code}", complex), value(values, f"z_oo_code{code}", complex)],
+        ])
+        rest = np.linalg.inv(impedance) - own
+        for name, found in pi_branches(rest, omega, ("c2", "x", "c1")).items():
+            banks[name].append(found)
+        banks["coupling"].append(branch((rest[1, 0] - rest[0, 1]) / 2, omega))
+    return banks
+
+
+def build(folder, header, netlist):
+    """Simulate the blocks and return the model's parameters."""
+    text = Path(netlist).read_text()
+    drawn = trim.drawn_levels(netlist)
+    if "biquad_p" in drawn:
+        raise ModelError("biquad_p is drawn, but the model takes its wire loads from its schematic")
+    texts = {level: (ROOT / "spice" / f"{level}.spice").read_text() for level in WIRES}
+
+    values = printed(simulate(folder, "op", op_deck(header, netlist, text)))
+    devices = devices_from(values)
+    divider, well_s, well_f, wire_scale = passives_from(values)
+    units_f = {bank: value(values, f"unit_{bank}_yy", complex).imag / (2 * np.pi * FREQUENCY) for bank in BANKS}
+    divider["bypass_area_um2"] = np.prod([_length_um(size) for size in re.findall(r"[wl]=(\S+)", instance(text, "ssf_n", "xbypass")[2])])
+    model = {
+        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        "frequency_hz": FREQUENCY,
+        "source_ohm": SOURCE_OHM,
+        "load_f": LOAD_F,
+        "well_f": well_f,
+        "well_s": well_s,
+        "temperature_c": value(values, "temperature"),
+        "devices": devices,
+        "divider": divider,
+        "wire_f": {node: farads * wire_scale for node, farads in wire_loads(texts).items()},
+    }
+
+    values = printed(simulate(folder, "banks_p", banks_p_deck(header, netlist)))
+    banks = {"p": banks_p_from(values)}
+    values = printed(simulate(folder, "banks_n", banks_n_deck(header, netlist, drawn)))
+    banks["n"] = banks_n_from(values, model)
+    model["banks"] = banks
+
+    model["units"] = {"n": {}, "p": {}}
+    for bank in BANKS:
+        units, _ = bank_units(text, bank)
+        units["unit_f"] = units_f[bank]
+        _, biquad, name = bank.split("_")
+        model["units"][biquad][name] = units
+    return parameters.check(model)
+
+
+def datasheet(model):
+    """f0 and Q of each biquad at the default code: closed form, the specification's Q, and two nodal solutions.
+
+    The ideal solution holds the closed form's own inputs, so it shows which relation the circuit follows.
+    The full solution holds every device and parasitic, each section loaded by the next.
+    """
+    closed, ideal, full = nodal.closed_form(model), nodal.ideal_sections(model), nodal.sections(model)
+    results = {}
+    for biquad in ("n", "p"):
+        results[f"f0_{biquad}_mhz"] = closed[biquad]["omega0"] / (2 * np.pi * 1e6)
+        results[f"q_{biquad}"] = closed[biquad]["q"]
+        results[f"q_{biquad}_spec"] = closed[biquad]["q_spec"]
+        results[f"q_{biquad}_ideal"] = ideal[biquad]["q"]
+        results[f"f0_{biquad}_full_mhz"] = full[biquad][0] / 1e6
+        results[f"q_{biquad}_full"] = full[biquad][1]
+        holds = "Q = sqrt(gm1' C1/(gm2 C2))"
+        if abs(ideal[biquad]["q"] - closed[biquad]["q_spec"]) < abs(ideal[biquad]["q"] - closed[biquad]["q"]):
+            holds = "the specification's Q = 0.5 sqrt(C1/C2)"
+        print(f"model: biquad_{biquad}'s nodal equations with ideal devices give Q {ideal[biquad]['q']:.3f}, "
+              f"sqrt(gm1' C1/(gm2 C2)) gives {closed[biquad]['q']:.3f} and 0.5 sqrt(C1/C2) gives "
+              f"{closed[biquad]['q_spec']:.3f}, so {holds} holds", file=sys.stderr)
+    return results
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        print("error: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit header and the cells", file=sys.stderr)
+        return 1
+    try:
+        model = build(folder, header, netlist)
+        parameters.save(model, folder / "model.json")
+        model = parameters.load(folder / "model.json")
+
+        # Transistors: the trim bench's own deck
+        drawn = trim.drawn_levels(netlist)
+        simulate(folder, "trim", trim.deck(header, netlist, drawn))
+        transistors = nodal.bandwidths(trim.responses(folder))
+
+        results, _ = nodal.figures(nodal.responses(model), transistors)
+        results.update(datasheet(model))
+        total, parts = nodal.noise(model)
+        results["noise_uvrms"] = total
+        results.update({f"noise_{name}_uvrms": part for name, part in sorted(parts.items(), key=lambda item: -item[1])})
+    except (ModelError, MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, number in results.items():
+        if not np.isfinite(number):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -84,16 +84,20 @@ bank_n_c1 left off its switch in each half) is caught by LVS. `doc/layout.png` i
 ## Getting started
 
 You need ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with pip, and
-`signoff`, the project's sign-off tool. The two commands below install the Python packages they use.
+`signoff`, the project's sign-off tool. `signoff` is needed to run and judge the benches: its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. The two commands below install the Python packages they use
+(numpy, scipy, matplotlib and pytest, from `requirements.txt`).
 
 | Command | What it does |
 |---|---|
 | `make sim` | Draws biquad_n and simulates the whole channel at the typical corner with biquad_n extracted: the trim search over all 16 codes (AC) and the DAC transient |
-| `make test` | Runs the tests of the measurement code |
+| `make test` | Runs the tests of the measurement code, the model and the plot scripts |
 | `make blocks` | Runs every block bench on the schematic at typical, slow, fast and slow at 85 C, and prints its operating margins |
 | `make layout` | Draws biquad_n into `build/gds/biquad_n.gds` |
 | `make crossings` | Runs every block bench at the corner crossings from `crossings/etaq_crossings.toml`, outside CI (`doc/crossings.rst`) |
-| `make signoff` | Runs `signoff run` on `signoff/biquad_n.toml` (DRC, LVS, extraction) and `signoff/etaq.toml` (every row at every corner and in mismatch) |
+| `make signoff` | Runs `signoff run` on `signoff/biquad_n.toml` (DRC, LVS, extraction) and `signoff/etaq.toml` (every row at every corner and in mismatch, and the planted faults) |
+| `make yield` | Runs the model bench at the slow corner at -40 and 85 C and the model's 1,000-sample yield estimate, into `build/yield/report.md` |
+| `make plots` | Simulates the trim, DAC and THD benches at typical and draws the datasheet's plots into `doc/` |
 
 CI runs `bash .ci/run`, which calls `make test`, `make blocks` and `make layout`, prints `signoff/pending`, and then
 runs `signoff run` whole on every configuration in `signoff/`.
@@ -104,12 +108,23 @@ runs `signoff run` whole on every configuration in `signoff/`.
 with 30 fixed-seed mismatch samples at the slow corner at -40 and 85 C. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
 which also lists the parts of the specification that are not built yet. Etaq has no logic, so no logic bench,
-reset test or digital flow applies to it.
+reset test or OpenROAD flow is owed.
 
 ## Design
 
 The circuit is hand-written SPICE, one block a file under `spice/`: the leaf cells `bias`, `ssf_n`, `ssf_p`,
 `bank_n_c1`, `bank_n_c2`, `bank_p_c1`, `bank_p_c2` and `buffer`, and the levels `biquad_n`, `biquad_p` and
-`etaq`, which only connect leaves. `spice/make_banks.py` writes the eight bank files from one table. The testbenches are plain ngspice decks under `benches/`, except the trim
-search, which is a command bench (`etaq/trim.py`). `doc/design_review.rst` keeps the review findings and where
-each one stands, and `doc/design_notes.rst` keeps the design failures met so far with their causes and fixes.
+`etaq`, which only connect leaves. `spice/make_banks.py` writes the eight bank files from one table. The
+testbenches are plain ngspice decks under `benches/`, except the trim search (`etaq/trim.py`) and the model
+(`model/bench.py`), which are command benches. The model in `model/` writes the nodal equations of the channel
+with parameters from block simulations at the same corner, and gives the bandwidth at every code, the closed-form
+omega0 and Q of each biquad, ripple, image rejection, output noise and a 1,000-sample yield estimate
+(`model/yield_estimate.py`). `doc/datasheet.rst` gives every figure with its source and run,
+`doc/design_review.rst` keeps the review findings and where each one stands, and `doc/design_notes.rst` keeps the
+design failures met so far with their causes and fixes.
+
+Three planted faults, each a patch under `tests/faults/` whose first lines say that it is a deliberate test bug,
+check that the sign-off catches a designer's slip: a bank_n_c1 unit of the layout left off its switch (LVS,
+`signoff/biquad_n.toml`), biquad_p's C2 bank with a dropped digit in its fixed part, which moves the model's Q
+and bandwidth of biquad_p (the PMOS phase margin row), and biquad_p's two gate lines swapped at its instance
+(the supply current row), both in `signoff/etaq.toml`.
