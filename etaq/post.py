@@ -11,7 +11,8 @@ from . import measure
 from .spicedata import column, read_table
 
 
-def _waves(path):
+def waves(path):
+    """Time, source and output of a transient table, each differential."""
     table = read_table(path)
     time = column(table, "time", path)
     output = column(table, "v(outp)", path) - column(table, "v(outn)", path)
@@ -20,12 +21,12 @@ def _waves(path):
 
 
 def thd(folder, tone, start, stop):
-    time, _, output = _waves(folder / "thd_wave.txt")
+    time, _, output = waves(folder / "thd_wave.txt")
     return {"thd_db": measure.thd_db(time, output, tone, start, stop)}
 
 
 def dac(folder, start, stop):
-    time, source, output = _waves(folder / "dac_band_edge.txt")
+    time, source, output = waves(folder / "dac_band_edge.txt")
 
     # The fourth harmonic of the 150 MHz tone falls on its 600 MHz image, so only H2 and H3 are summed
     figures = {
@@ -33,7 +34,7 @@ def dac(folder, start, stop):
         "band_edge_thd_db": measure.thd_db(time, output, 150e6, start, stop, harmonics=3),
         "band_edge_gain_db": measure.gain_db(time, source, output, 150e6, start, stop),
     }
-    time, source, output = _waves(folder / "dac_passband.txt")
+    time, source, output = waves(folder / "dac_passband.txt")
     figures["tone_gain_db"] = measure.gain_db(time, source, output, 37.5e6, start, stop)
     return figures
 

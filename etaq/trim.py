@@ -80,12 +80,21 @@ def figures(found):
     }
 
 
-def main():
+def environment():
+    """(run folder, kit header, cell netlist) that signoff hands a command bench, or None after an error line."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         print("error: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit header and the cells", file=sys.stderr)
+        return None
+    return folder, header, netlist
+
+
+def main():
+    found = environment()
+    if found is None:
         return 1
+    folder, header, netlist = found
 
     # Simulate all 16 codes in one run, so one mismatch draw serves them all
     print("trim: simulating 16 codes", file=sys.stderr)

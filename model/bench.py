@@ -506,11 +506,10 @@ def datasheet(model):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        print("error: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit header and the cells", file=sys.stderr)
+    found = trim.environment()
+    if found is None:
         return 1
+    folder, header, netlist = found
     try:
         model = build(folder, header, netlist)
         parameters.save(model, folder / "model.json")
