@@ -151,7 +151,7 @@ channel with biquad_n extracted.
      - 53.77
      - extracted
      - CI, ``loop``
-   * - Rejection of the 600 MHz image of a full-scale 150 MHz DAC tone (dB)
+   * - Rejection of the 600 MHz image of a full-scale 150 MHz DAC tone, code 8 (dB)
      - 36 or more
      - 43.68
      - 42.41
@@ -295,14 +295,14 @@ Figures of the model over all 16 codes, from the CI run's ``model`` bench:
      - 0.05
      - 0.07
      - 0.04
-   * - Image rejection, 600 MHz at the output below the source, least over the codes (dB)
-     - 42.2
-     - 46.5
-     - 39.2
+   * - Image rejection of a 150 MHz tone's 600 MHz image, least over the codes (dB)
+     - 40.7
+     - 43.2
+     - 37.9
    * - Image rejection at code 8 (dB)
-     - 52.8
-     - 56.7
-     - 49.6
+     - 46.7
+     - 46.4
+     - 45.3
    * - Gain at 10 MHz, code 8 (dB)
      - -2.334
      - -2.130
@@ -312,8 +312,10 @@ Figures of the model over all 16 codes, from the CI run's ``model`` bench:
      - 150.7
      - 160.3
 
-Image rejection is -20 log10 \|H(600 MHz)\|, referred to the source as the ``function`` row's DAC transient
-refers it; the least value is at code 0, the widest bandwidth, which no corner picks. The model's noise sums
+Image rejection is 20 log10 (\|H(150 MHz)\| / \|H(600 MHz)\|), how much further the image falls below the tone
+at the output than at the source, as the ``function`` row takes it from the DAC transient; the least value is at
+code 0, the widest bandwidth, which no corner picks. At code 8 the full-scale transient gives 1.5 to 4.0 dB less
+(43.68, 42.41 and 43.83 dB), because the tone is compressed at full scale (`Large signals at the band edge`_). The model's noise sums
 the white and flicker channel noise that PSP reports for each device (``sid`` and ``sfl``), the thermal noise
 of the rhigh divider, the 50 ohm source and the banks' switch loss, each through its transimpedance to the
 output. Its 157.2 uVrms at typical lies 2.2% above the 153.75 uVrms of ``.noise``. Its largest parts at typical
@@ -395,6 +397,8 @@ small-signal response at code 8: -7.96 dB against -6.18 dB at typical, -13.18 ag
 response of ``trim``). A run of the same bench at one fifth of full scale (amplitude 15 mV per side, outside
 CI, ``signoff sim signoff/etaq.toml dac --corner typical`` on a copy with that amplitude) gives -6.26 dB, with a
 band-edge THD of -70 dBc against -46 to -50 dBc at full scale, so the loss is large-signal compression. The
+same small run gives an image rejection of 46.15 dB, against 43.68 dB at full scale and 46.66 dB from the
+model. The
 model places it in biquad_n: at 150 MHz and full scale the current of C1 and C2 into biquad_n's output reaches
 170 uA at its peak (typical, code 8), and only M2n, biased at 131 uA, can take it, so M2n cuts off over part
 of each cycle. The rows hold at full scale (image rejection 42.4 dB or more). A user who needs full-scale

@@ -426,9 +426,10 @@ def ripple_db(frequency, transfer, reference=10e6):
     return peaking, droop
 
 
-def image_rejection_db(frequency, transfer, image=600e6):
-    """The DAC image at the output below the same image at the source, in dB: -20 log10 |H(600 MHz)|."""
-    return -20 * np.log10(measure.magnitude_at(frequency, transfer, image))
+def image_rejection_db(frequency, transfer, tone=150e6, image=600e6):
+    """How much further the 600 MHz image of a 150 MHz tone falls below the tone at the output than at the
+    source, in dB: 20 log10 (|H(150 MHz)| / |H(600 MHz)|), as the DAC transient's function row takes it."""
+    return 20 * np.log10(measure.magnitude_at(frequency, transfer, tone) / measure.magnitude_at(frequency, transfer, image))
 
 
 def figures(found, transistors=None):

@@ -332,10 +332,14 @@ def test_margin_and_normal_fit_take_the_nearer_limit_in_both_orders():
 
 # Image rejection and noise
 
-def test_image_rejection_of_a_known_gain():
-    # A flat gain of 0.01 passes the image 40 dB down; a gain of 0.02 would give 34 dB
+def test_image_rejection_of_a_known_response():
+    # 0.5 at 150 MHz and 0.005 at 600 MHz: the image falls 40 dB further than the tone; swapped, -40 dB
     frequency = nodal.sweep()
-    assert nodal.image_rejection_db(frequency, np.full(len(frequency), 0.01 + 0j)) == pytest.approx(40.0, abs=1e-6)
+    transfer = np.where(frequency < 300e6, 0.5, 0.005) + 0j
+    assert nodal.image_rejection_db(frequency, transfer) == pytest.approx(40.0, abs=1e-6)
+    swapped = np.where(frequency < 300e6, 0.005, 0.5) + 0j
+    assert nodal.image_rejection_db(frequency, swapped) == pytest.approx(-40.0, abs=1e-6)
+    assert nodal.image_rejection_db(frequency, np.full(len(frequency), 0.01 + 0j)) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_resistor_noise_through_an_rc():
