@@ -20,9 +20,10 @@ Every figure below names its source and its run.
   because not every block is drawn.
 * **Model**: the numpy and scipy model in ``model/``, which takes its parameters from block simulations at the
   same corner (see `Model`_).
-* The figures of the rows come from the CI run that the README names (``bash .ci/run`` in a fresh clone,
-  ``signoff run signoff/etaq.toml``). The model's own figures come from the ``model`` bench of the same run.
-  The yield comes from ``make yield`` and the plots from ``make plots``, each named below.
+* The figures of the rows come from the CI run of commit 85fa523 on 2026-12-22, which the README names
+  (``bash .ci/run`` in a fresh clone, ``signoff run signoff/etaq.toml``, SIGNOFF PASS). "CI" below means that
+  run. The model's own figures come from the ``model`` bench of the same run. The yield comes from
+  ``make yield`` and the plots from ``make plots``, each run on the same commit.
 
 Pins
 ----
@@ -181,7 +182,7 @@ Mismatch
 --------
 
 Row 6 of the specification: 30 fixed-seed mismatch samples at the slow corner (ss, 1.08 V) at each of -40 and
-85 C, each sample trimmed to its own best code. Extracted, from the CI run that the README names.
+85 C, each sample trimmed to its own best code. Extracted, from CI.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +333,7 @@ and 0.33% um, each over the square root of the device's area), and the area mism
 ``capacitors_mod_mismatch.lib``). The currents move through the mirrors to first order, each gm moves with its
 current by the exponent that the bench measures, and the sample is trimmed to its own best code.
 
-Figures from ``make yield`` at the commit that the README names:
+Figures from ``make yield`` at commit 85fa523 (``build/yield/report.md``):
 
 .. list-table::
    :header-rows: 1
@@ -380,7 +381,7 @@ code within about half a code step of 150 MHz, so its spread is mostly the trim'
 11.6 MHz or more inside each limit. The gain sits 1.48 dB or more inside its window, more than 100 of its
 standard deviations.
 
-Against the 30-sample transistor run of the same CI run: the transistors' bandwidth spans 146.94 to
+Against the 30-sample transistor run of CI: the transistors' bandwidth spans 146.94 to
 153.26 MHz, against 146.60 to 153.30 MHz in the model's 1,000 samples, and their gain spans -2.491 to -2.120 dB
 over both temperatures, against -2.522 to -2.077 dB. The model's ranges are slightly wider, as 1,000 samples
 reach further into the tails than 30. The model leaves out the mismatch of the rhigh divider and of the

@@ -19,14 +19,15 @@ moves and the pole quality factors stay put. Cryogenic behaviour lies outside th
 
 ## Results
 
-The figures below are from the CI run of commit a6b3911 on 2026-12-22 (`bash .ci/run` in a fresh clone with an
-empty HOME, verdict SIGNOFF OPEN for `signoff/etaq.toml` and SIGNOFF PASS for `signoff/biquad_n.toml`). Every
-row runs the channel with biquad_n extracted from its layout (Magic, capacitance only) and the other blocks as
-schematics with estimated wire loads. `signoff` prints such mixed runs as "met on the schematic", because not
-every block is drawn. The mismatch rows hold 30 fixed-seed samples at the slow corner at each of -40 and 85 C.
-The model is not built yet, so model_agreement is not measured. The whole CI run took 9 minutes 46 seconds on
-8 cores with the machine otherwise idle, 8 minutes 31 seconds of it in the sign-off of `signoff/etaq.toml`.
-Earlier runs of the same circuit on a busier machine took 18 to 24 minutes.
+The figures below are from the CI run of commit 85fa523 on 2026-12-22 (`bash .ci/run` in a fresh clone with an
+empty HOME and the specification's folder beside it), which ended in SIGNOFF PASS for both `signoff/biquad_n.toml`
+and `signoff/etaq.toml`. Every transistor row runs the channel with biquad_n extracted from its layout (Magic,
+capacitance only) and the other blocks as schematics with estimated wire loads. `signoff` prints such mixed runs
+as "met on the schematic", because not every block is drawn. The mismatch rows hold 30 fixed-seed samples at the
+slow corner at each of -40 and 85 C. The model's row compares the model's bandwidth with the same extracted
+channel's at all 16 codes. The whole CI run took 11 minutes 34 seconds on 8 cores with the machine otherwise
+idle, 10 minutes 25 seconds of it in the sign-off of `signoff/etaq.toml`, whose two planted faults reuse its
+clean run. `doc/datasheet.rst` gives every figure at each corner, the model's figures and the yield estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -35,8 +36,8 @@ Earlier runs of the same circuit on a busier machine took 18 to 24 minutes.
 | Attenuation at 600 MHz below the 10 MHz gain, at the best trim code | at least 36 | 47.427 | dB | slow | 47.427 | 50.105 | met | biquad_n extracted, other blocks schematic |
 | THD for 300 mVpp differential input at 10 MHz | at most -40 | -70.166 | dBc | fast | -78.273 | -70.166 | met | biquad_n extracted, other blocks schematic |
 | THD for 300 mVpp differential input at 10 MHz, stretch | at most -46 | -70.166 | dBc | fast | -78.273 | -70.166 | met (stretch) | biquad_n extracted, other blocks schematic |
-| Differential output noise from 1 to 150 MHz, rms | at most 300 | 153.75 | uV | typical | 153.75 | 153.75 | met | biquad_n extracted, other blocks schematic |
-| Differential output noise from 1 to 150 MHz, rms, stretch | at most 200 | 153.75 | uV | typical | 153.75 | 153.75 | met (stretch) | biquad_n extracted, other blocks schematic |
+| Differential output noise from 1 to 150 MHz, rms | at most 300 | 153.75 | uV | typical | 153.75 | 153.75 | met | biquad_n extracted, other blocks schematic, from .noise |
+| Differential output noise from 1 to 150 MHz, rms, stretch | at most 200 | 153.75 | uV | typical | 153.75 | 153.75 | met (stretch) | biquad_n extracted, other blocks schematic, from .noise |
 | -3 dB bandwidth at the best trim code, every mismatch sample | at least 135, at most 165 | 153.26 | MHz | slow temp=-40 sample 17 | 146.94 | 153.26 | met | biquad_n extracted, other blocks schematic |
 | Gain at 10 MHz at the default trim code, every mismatch sample | at least -4, at most 0 | -2.4914 | dB | slow temp=85 sample 1 | -2.4914 | -2.1204 | met | biquad_n extracted, other blocks schematic |
 | THD for 300 mVpp differential input at 10 MHz, every mismatch sample | at most -36 | -71.243 | dBc | slow temp=85 sample 23 | -79.648 | -71.243 | met | biquad_n extracted, other blocks schematic |
@@ -45,7 +46,7 @@ Earlier runs of the same circuit on a busier machine took 18 to 24 minutes.
 | Phase margin of the PMOS SSF loop | at least 45 | 53.771 | deg | fast | 53.771 | 54.649 | met | biquad_n extracted, other blocks schematic |
 | Rejection of the 600 MHz image of a 150 MHz DAC tone, transient | at least 36 | 42.41 | dB | slow | 42.41 | 43.826 | met | biquad_n extracted, other blocks schematic |
 | Gain of a 37.5 MHz DAC tone, transient | at least -4, at most 0 | -1.9213 | dB | typical | -1.9213 | -1.9213 | met | biquad_n extracted, other blocks schematic |
-| Largest error of the model's -3 dB bandwidth over the 16 trim codes | at most 5 |  | % |  |  |  | not measured | none |
+| Largest error of the model's -3 dB bandwidth over the 16 trim codes | at most 5 | 0.40164 | % | slow | 0.3325 | 0.40164 | met | model against biquad_n extracted, other blocks schematic |
 
 ### Output offset
 
@@ -125,6 +126,8 @@ design failures met so far with their causes and fixes.
 
 Three planted faults, each a patch under `tests/faults/` whose first lines say that it is a deliberate test bug,
 check that the sign-off catches a designer's slip: a bank_n_c1 unit of the layout left off its switch (LVS,
-`signoff/biquad_n.toml`), biquad_p's C2 bank with a dropped digit in its fixed part, which moves the model's Q
-and bandwidth of biquad_p (the PMOS phase margin row), and biquad_p's two gate lines swapped at its instance
-(the supply current row), both in `signoff/etaq.toml`.
+`signoff/biquad_n.toml`), biquad_p's C2 bank with a dropped digit in its fixed part (the PMOS phase margin row,
+40.0 degrees at typical), and biquad_p's two gate lines swapped at its instance (the supply current row, 5.46 mA),
+both in `signoff/etaq.toml`. The CI run above catches all three. The dropped digit moves the model too: on a
+patched copy, `signoff sim signoff/etaq.toml model --corner typical` gives biquad_p a closed-form Q of 1.39
+instead of 0.85 and the channel 182.7 MHz instead of 144.8 MHz at code 8.
