@@ -90,6 +90,20 @@ def environment():
     return folder, header, netlist
 
 
+def run_deck(folder, name, text):
+    """Write NAME.sp into the folder, run ngspice on it there and keep its output in NAME.log.
+
+    Returns the output, or raises measure.MeasureError if ngspice failed or reported an error.
+    """
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0 or "Error" in output:
+        raise measure.MeasureError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
+    return output
+
+
 def main():
     found = environment()
     if found is None:
@@ -98,14 +112,8 @@ def main():
 
     # Simulate all 16 codes in one run, so one mismatch draw serves them all
     print("trim: simulating 16 codes", file=sys.stderr)
-    (folder / "trim.sp").write_text(deck(header, netlist, drawn_levels(netlist)))
-    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "trim.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "Error" in done.stdout + done.stderr:
-        print(f"error: ngspice failed, see {folder / 'trim.log'}", file=sys.stderr)
-        return 1
-
     try:
+        run_deck(folder, "trim", deck(header, netlist, drawn_levels(netlist)))
         results = figures(responses(folder))
         results["offset_mv"] = offset_mv(folder)
     except measure.MeasureError as error:

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -338,15 +337,12 @@ def value(values, name, kind=float):
 
 
 def simulate(folder, name, text):
-    """Run one deck in the folder; its output, or ModelError."""
+    """Run one deck in the folder as the trim bench runs its own; its output, or ModelError."""
     print(f"model: simulating {name}", file=sys.stderr)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0 or "Error" in output:
-        raise ModelError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
-    return output
+    try:
+        return trim.run_deck(folder, name, text)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 # Parameters

@@ -23,6 +23,14 @@ def sweep():
 BOLTZMANN = 1.380649e-23
 
 
+def _solved(matrix, vector):
+    """x of matrix x = vector over every batch index, or ModelError for singular equations."""
+    try:
+        return np.linalg.solve(matrix, vector[..., None])[..., 0]
+    except np.linalg.LinAlgError as error:
+        raise ModelError(f"the nodal equations are singular: {error}") from None
+
+
 class Network:
     """Nodal admittance matrix over a batch of frequencies (and samples).
 
@@ -117,10 +125,7 @@ class Network:
         """Z(node, k) for every node k: the voltage at `node` for 1 A injected at k, from one adjoint solve."""
         vector = np.zeros(self.y.shape[:-1], dtype=complex)
         vector[..., self.index[node]] = 1.0
-        try:
-            return np.linalg.solve(np.swapaxes(self.y, -1, -2), vector[..., None])[..., 0]
-        except np.linalg.LinAlgError as error:
-            raise ModelError(f"the nodal equations are singular: {error}") from None
+        return _solved(np.swapaxes(self.y, -1, -2), vector)
 
     def noise_at(self, node):
         """{source: density in V2/Hz at `node`} of every noise source, each |Z(node, a) - Z(node, b)|^2 times its current."""
@@ -140,10 +145,7 @@ class Network:
         vector = np.zeros(self.y.shape[:-1], dtype=complex)
         for node, current in currents.items():
             vector[..., self.index[node]] = current
-        try:
-            voltages = np.linalg.solve(self.y, vector[..., None])[..., 0]
-        except np.linalg.LinAlgError as error:
-            raise ModelError(f"the nodal equations are singular: {error}") from None
+        voltages = _solved(self.y, vector)
         return {node: voltages[..., number] for number, node in enumerate(self.nodes)}
 
 

@@ -93,3 +93,16 @@ def test_schematic_levels_are_included(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         trim.drawn_levels(tmp_path / "absent.spice")
+
+
+def test_failed_deck_fails_and_keeps_its_log(tmp_path):
+    # An instance of a subcircuit that no file defines: ngspice reports an error and the run must fail
+    with pytest.raises(MeasureError, match="bad.sp"):
+        trim.run_deck(tmp_path, "bad", "* bad deck\nx1 a 0 nosuch\n.end\n")
+    assert (tmp_path / "bad.sp").is_file() and (tmp_path / "bad.log").read_text()
+
+
+def test_good_deck_returns_its_output(tmp_path):
+    deck = "* divider\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    output = trim.run_deck(tmp_path, "good", deck)
+    assert "v(b) = 7.500000e-01" in output
