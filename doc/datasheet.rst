@@ -20,7 +20,7 @@ Every figure below names its source and its run.
   because not every block is drawn.
 * **Model**: the numpy and scipy model in ``model/``, which takes its parameters from block simulations at the
   same corner (see `Model`_).
-* The figures of the rows come from the CI run of commit 85fa523 on 2026-12-22, which the README names
+* The figures of the rows come from the CI run of commit 51e08ac on 2026-12-22, which the README names
   (``bash .ci/run`` in a fresh clone, ``signoff run signoff/etaq.toml``, SIGNOFF PASS). "CI" below means that
   run. The model's own figures come from the ``model`` bench of the same run. The yield comes from
   ``make yield`` and the plots from ``make plots``, each run on the same commit.
@@ -333,7 +333,7 @@ and 0.33% um, each over the square root of the device's area), and the area mism
 ``capacitors_mod_mismatch.lib``). The currents move through the mirrors to first order, each gm moves with its
 current by the exponent that the bench measures, and the sample is trimmed to its own best code.
 
-Figures from ``make yield`` at commit 85fa523 (``build/yield/report.md``):
+Figures from ``make yield`` at commit 51e08ac (``build/yield/report.md``):
 
 .. list-table::
    :header-rows: 1

@@ -194,3 +194,24 @@ every row is met with the compression in place (image rejection 42.4 dB or more)
 M2n's Vgs, x and the divider's levels, which every headroom margin, crossing and the drawn biquad_n depend on.
 The datasheet states the compression.
 
+
+The model's image rejection against the function row
+----------------------------------------------------
+
+The model first gave image rejection as -20 log10 \|H(600 MHz)\|, the image at the output below the image at
+the source: 52.8 dB at typical, code 8, against 43.68 dB from the DAC transient's ``function`` row. A run of
+the ``dac`` bench at one fifth of full scale still gave 46.15 dB, and again with reltol 1e-6, abstol 1e-14 and
+vntol 1e-8 46.14 dB, so the gap was neither large-signal nor numerical. The row measures how much further the
+image falls below the 150 MHz tone at the output than at the source, 20 log10 (\|H(150 MHz)\| / \|H(600 MHz)\|),
+which the tone's 6.2 dB loss at the band edge takes off. The model now takes it the same way (46.66 dB at
+typical, code 8, in the CI run that the README names), and a test holds the definition in both orders.
+
+A planted fault that the trim absorbed
+--------------------------------------
+
+The fault that moves the model was first a dropped digit in biquad_n's C2 bank (30 fixed units typed as 3).
+The layout script refused the odd unit count, so the fault's build failed, which is no catch. With 10 and 20
+fixed units instead, the trim took up the change: the fast corner still trimmed to 154.1 and 152.5 MHz on the
+schematic (``signoff sim signoff/etaq.toml trim --corner fast --schematic`` on a patched copy), and no row
+missed. The fault became a dropped digit in biquad_p's C2 bank (16 fixed units typed as 1), which the PMOS
+phase margin row refuses at every corner (40.0 to 40.5 degrees against 45) while the trim cannot hide it.

@@ -5,7 +5,7 @@ paths of a qubit-control chip. It passes 150 MHz from a current-steering DAC clo
 attenuates the DAC's images near 600 MHz. It is built from two super-source-follower (SSF) biquads and a
 source-follower buffer on IHP SG13G2 sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 85 C), pseudo-differential
 with no common-mode feedback. A 4-bit code trims every filter capacitor by the same ratio, so the bandwidth
-moves and the pole quality factors stay put. Cryogenic behaviour lies outside the kit's models and is not claimed.
+moves and the pole quality factors stay nearly put (biquad_p's drifts, `q_over_codes` in `signoff/pending`). Cryogenic behaviour lies outside the kit's models and is not claimed.
 
 ```
  iref ──► bias ──► gate lines, vcm (to the DAC's common-mode loop)
@@ -17,17 +17,21 @@ moves and the pole quality factors stay put. Cryogenic behaviour lies outside th
  d[3:0] ─────────┴────────────┘ (8 banks, one shared code)
 ```
 
+The Q and f0 in the diagram are the plan's targets. The model's figures for the built channel (typical, code 8:
+biquad_n 156.5 MHz and Q 0.67, biquad_p 166.3 MHz and Q 0.80, each loaded by the next stage) are in
+`doc/datasheet.rst`.
+
 ## Results
 
-The figures below are from the CI run of commit 85fa523 on 2026-12-22 (`bash .ci/run` in a fresh clone with an
+The figures below are from the CI run of commit 51e08ac on 2026-12-22 (`bash .ci/run` in a fresh clone with an
 empty HOME and the specification's folder beside it), which ended in SIGNOFF PASS for both `signoff/biquad_n.toml`
 and `signoff/etaq.toml`. Every transistor row runs the channel with biquad_n extracted from its layout (Magic,
 capacitance only) and the other blocks as schematics with estimated wire loads. `signoff` prints such mixed runs
 as "met on the schematic", because not every block is drawn. The mismatch rows hold 30 fixed-seed samples at the
 slow corner at each of -40 and 85 C. The model's row compares the model's bandwidth with the same extracted
-channel's at all 16 codes. The whole CI run took 11 minutes 34 seconds on 8 cores with the machine otherwise
-idle, 10 minutes 25 seconds of it in the sign-off of `signoff/etaq.toml`, whose two planted faults reuse its
-clean run. `doc/datasheet.rst` gives every figure at each corner, the model's figures and the yield estimate.
+channel's at all 16 codes. The whole CI run took 9 minutes 39 seconds on 8 cores with the machine otherwise
+idle, 8 minutes 52 seconds of it in the sign-off of `signoff/etaq.toml`, whose two planted faults reuse its
+clean run. The CI run of commit 85fa523 gave the same figures in 11 minutes 34 seconds. `doc/datasheet.rst` gives every figure at each corner, the model's figures and the yield estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
