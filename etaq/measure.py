@@ -76,6 +76,53 @@ def image_rejection_db(time, source, output, frequency, image, start, stop):
     return gain_db(time, source, output, frequency, start, stop) - gain_db(time, source, output, image, start, stop)
 
 
+def _whole_periods(frequencies, start, stop):
+    for frequency in frequencies:
+        periods = (stop - start) * frequency
+        if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+            raise MeasureError(f"the window holds {periods:g} periods of {frequency:g} Hz, not a whole number")
+
+
+def intermodulation(time, value, first, second, start, stop):
+    """Amplitudes of the two tones and of the third-order products 2 f1 - f2 and 2 f2 - f1, keyed by frequency."""
+    if first <= 0 or second <= 0 or first == second:
+        raise MeasureError("two distinct positive tones are needed")
+    products = (2 * first - second, 2 * second - first)
+    if min(products) <= 0:
+        raise MeasureError("a third-order product falls at or below 0 Hz")
+    _whole_periods((first, second) + products, start, stop)
+    return {frequency: abs(tone(time, value, frequency, start, stop)) for frequency in (first, second) + products}
+
+
+def im3_dbc(time, value, first, second, start, stop):
+    """The worse third-order product against the weaker tone, in dBc."""
+    found = intermodulation(time, value, first, second, start, stop)
+    weaker = min(found[first], found[second])
+    if weaker == 0:
+        raise MeasureError("a tone is missing from the waveform")
+    worse = max(found[2 * first - second], found[2 * second - first])
+    return float(20 * np.log10(max(worse, 1e-30) / weaker))
+
+
+def compression_db(small_signal_db, large_signal_db):
+    """How far a large tone's gain falls below the small-signal gain, in dB, positive for compression."""
+    for number in (small_signal_db, large_signal_db):
+        if not np.isfinite(number):
+            raise MeasureError("a gain is not finite")
+    return float(small_signal_db - large_signal_db)
+
+
+def swing(time, current, rest, start, stop):
+    """Largest |i - rest| / |rest| over [start, stop], from the simulated points themselves."""
+    time, current = _checked(time, current)
+    if not np.isfinite(rest) or rest == 0:
+        raise MeasureError("the current at rest is zero or not finite")
+    inside = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return float(np.max(np.abs(current[inside] - rest)) / abs(rest))
+
+
 # Frequency responses
 
 def magnitude_at(frequency, response, at):
@@ -103,6 +150,20 @@ def bandwidth_hz(frequency, response, reference=10e6):
 def attenuation_db(frequency, response, at=600e6, reference=10e6):
     """How far the gain at `at` lies below the gain at the reference, in dB."""
     return float(20 * np.log10(magnitude_at(frequency, response, reference) / magnitude_at(frequency, response, at)))
+
+
+def peaking_db(frequency, response, reference=10e6):
+    """Largest gain above the reference gain from the reference up to the -3 dB edge, in dB, 0 where there is none."""
+    frequency, response = _checked(frequency, response)
+    level = magnitude_at(frequency, response, reference)
+
+    # A response that never falls 3 dB within the sweep is taken over the whole sweep
+    falls = np.any((frequency > reference) & (np.abs(response) < level / np.sqrt(2)))
+    edge = bandwidth_hz(frequency, response, reference) if falls else frequency[-1]
+    band = (frequency >= reference) & (frequency <= edge)
+    if not np.any(band):
+        return 0.0
+    return max(0.0, float(20 * np.log10(np.abs(response[band]).max() / level)))
 
 
 def best_code(bandwidths, target=150e6):

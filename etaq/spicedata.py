@@ -46,3 +46,26 @@ def column(table, name, path="table"):
     if name not in table:
         raise MeasureError(f"{path} has no column {name}")
     return table[name]
+
+
+def instances(text, subckt):
+    """{instance: (nodes, model, parameters)} of one subcircuit in a SPICE netlist, all in lower case."""
+    lines, inside, found = [], False, {}
+    for raw in text.lower().splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+        elif words[0] == ".ends":
+            inside = False
+        elif inside:
+            positional = [word for word in words if "=" not in word]
+            found[words[0]] = (positional[1:-1], positional[-1], " ".join(word for word in words if "=" in word))
+    if not found:
+        raise MeasureError(f"the netlist has no subcircuit {subckt}")
+    return found

@@ -71,6 +71,7 @@ def figures(found):
     return {
         "bw_mhz": bandwidths[best] / 1e6,
         "atten_db": measure.attenuation_db(*found[best]),
+        "peaking_db": measure.peaking_db(*found[best]),
         "gain_db": 20 * np.log10(measure.magnitude_at(*found[DEFAULT_CODE], 10e6)),
         "best_code": best,
         "bw_default_mhz": bandwidths[DEFAULT_CODE] / 1e6,

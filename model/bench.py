@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from etaq import trim
+from etaq import spicedata, trim
 from etaq.measure import MeasureError
 
 from . import nodal, params as parameters
@@ -63,25 +63,10 @@ xbuffer vdd 0 second second out spare vbn buffer"""
 
 def instances(text, subckt):
     """{instance: (nodes, model, parameters)} of one subcircuit in a SPICE netlist."""
-    lines, inside, found = [], False, {}
-    for raw in text.lower().splitlines():
-        line = raw.split(";")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == subckt
-        elif words[0] == ".ends":
-            inside = False
-        elif inside:
-            positional = [word for word in words if "=" not in word]
-            found[words[0]] = (positional[1:-1], positional[-1], " ".join(word for word in words if "=" in word))
-    if not found:
-        raise ModelError(f"the netlist has no subcircuit {subckt}")
-    return found
+    try:
+        return spicedata.instances(text, subckt)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def instance(text, subckt, name):

@@ -413,16 +413,17 @@ def bw_error_pct(model, transistors):
 
 
 def ripple_db(frequency, transfer, reference=10e6):
-    """Peaking above the reference gain and droop below it within the -3 dB band, both in dB and both at least 0.
+    """Peaking above the reference gain (measure.peaking_db) and droop below it within the -3 dB band, both in dB
+    and both at least 0.
 
     The droop is taken up to the band's last maximum, so the roll-off into the -3 dB point does not count.
     """
+    peaking = measure.peaking_db(frequency, transfer, reference)
     edge = measure.bandwidth_hz(frequency, transfer, reference)
     level = measure.magnitude_at(frequency, transfer, reference)
     frequency = np.asarray(frequency)
     decibels = 20 * np.log10(np.abs(np.asarray(transfer)) / level)
     band = frequency <= edge
-    peaking = max(0.0, float(decibels[band].max()))
     last = int(np.argmax(np.where(band, decibels, -np.inf)))
     droop = max(0.0, float(-decibels[: last + 1].min()))
     return peaking, droop

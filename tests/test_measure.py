@@ -168,3 +168,124 @@ def test_phase_margin_without_crossing_fails():
     frequency = np.logspace(5, 9, 41)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin_deg(frequency, 0.5 / (1 + 1j * frequency / 1e7))
+
+
+# Peaking
+
+def biquad(frequency, f0, q):
+    s = 1j * frequency / f0
+    return 1 / (1 + s / q + s**2)
+
+
+def test_peaking_of_a_biquad_with_q_of_one():
+    # Q = 1 peaks at 20 log10(Q / sqrt(1 - 1/(4 Q^2))) = 1.249 dB; at f0 = 1 GHz the 10 MHz gain is the DC gain
+    frequency = np.logspace(6, np.log10(3e9), 3001)
+    assert measure.peaking_db(frequency, biquad(frequency, 1e9, 1.0)) == pytest.approx(1.249, abs=0.005)
+
+
+def test_peaking_grows_with_q():
+    frequency = np.logspace(6, np.log10(3e9), 3001)
+    expected = 20 * np.log10(2 / np.sqrt(1 - 1 / 16))
+    assert measure.peaking_db(frequency, biquad(frequency, 500e6, 2.0)) == pytest.approx(expected, abs=0.01)
+
+
+def test_monotonic_and_flat_responses_do_not_peak():
+    frequency = np.logspace(6, np.log10(3e9), 801)
+    assert measure.peaking_db(frequency, butterworth(frequency, 150e6, 4)) == pytest.approx(0.0, abs=1e-9)
+    assert measure.peaking_db(frequency, biquad(frequency, 150e6, 0.5)) == pytest.approx(0.0, abs=1e-9)
+    assert measure.peaking_db(frequency, 0.8 + 0 * frequency) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_peaking_counts_only_the_band_above_the_reference():
+    # A bump below 10 MHz and none above it
+    frequency = np.logspace(6, np.log10(3e9), 801)
+    response = butterworth(frequency, 150e6, 4) * np.where(frequency < 5e6, 1.5, 1.0)
+    assert measure.peaking_db(frequency, response) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_garbled_response_fails():
+    frequency = np.logspace(6, np.log10(3e9), 801)
+    response = biquad(frequency, 1e9, 1.0)
+    response[300] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.peaking_db(frequency, response)
+    with pytest.raises(measure.MeasureError):
+        measure.peaking_db(frequency[:-1], biquad(frequency, 1e9, 1.0))
+    with pytest.raises(measure.MeasureError):
+        measure.peaking_db([], [])
+
+
+# Two tones
+
+@pytest.fixture
+def two_tone_time():
+    return np.linspace(0, 281e-9, 28101)
+
+
+def test_im3_of_a_known_cubic(two_tone_time):
+    # y = x + a x^3 with two tones of amplitude A: each product is 3/4 a A^3 and each tone A + 9/4 a A^3
+    a, amplitude = -0.5, 0.15
+    x = sine_sum(two_tone_time, [(130e6, amplitude), (140e6, amplitude)])
+    y = x + a * x**3
+    expected = 20 * np.log10(0.75 * abs(a) * amplitude**2 / (1 + 2.25 * a * amplitude**2))
+    assert expected == pytest.approx(-41.25, abs=0.01)
+    assert measure.im3_dbc(two_tone_time, y, 130e6, 140e6, 80e-9, 280e-9) == pytest.approx(expected, abs=0.1)
+    assert measure.im3_dbc(two_tone_time, y, 140e6, 130e6, 80e-9, 280e-9) == pytest.approx(expected, abs=0.1)
+
+
+def test_im3_takes_the_worse_product_in_both_orders(two_tone_time):
+    tones = [(50e6, 0.1), (60e6, 0.1)]
+    low = sine_sum(two_tone_time, tones + [(40e6, 1e-3), (70e6, 1e-4)])
+    high = sine_sum(two_tone_time, tones + [(40e6, 1e-4), (70e6, 1e-3)])
+    for wave in (low, high):
+        assert measure.im3_dbc(two_tone_time, wave, 50e6, 60e6, 80e-9, 280e-9) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_im3_is_referred_to_the_weaker_tone(two_tone_time):
+    product = [(120e6, 1e-3)]
+    first_weak = sine_sum(two_tone_time, [(130e6, 0.05), (140e6, 0.1)] + product)
+    second_weak = sine_sum(two_tone_time, [(130e6, 0.1), (140e6, 0.05)] + product)
+    expected = 20 * np.log10(1e-3 / 0.05)
+    assert measure.im3_dbc(two_tone_time, first_weak, 130e6, 140e6, 80e-9, 280e-9) == pytest.approx(expected, abs=0.01)
+    assert measure.im3_dbc(two_tone_time, second_weak, 130e6, 140e6, 80e-9, 280e-9) == pytest.approx(expected, abs=0.01)
+
+
+def test_im3_needs_whole_periods_and_both_tones(two_tone_time):
+    wave = sine_sum(two_tone_time, [(130e6, 0.1), (140e6, 0.1)])
+    with pytest.raises(measure.MeasureError):
+        measure.im3_dbc(two_tone_time, wave, 130e6, 142e6, 80e-9, 280e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.im3_dbc(two_tone_time, wave, 130e6, 130e6, 80e-9, 280e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.im3_dbc(two_tone_time, 0 * wave, 130e6, 140e6, 80e-9, 280e-9)
+    garbled = wave.copy()
+    garbled[5000] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.im3_dbc(two_tone_time, garbled, 130e6, 140e6, 80e-9, 280e-9)
+
+
+def test_compression_sign():
+    assert measure.compression_db(-2.0, -3.0) == pytest.approx(1.0)
+    assert measure.compression_db(-3.0, -2.0) == pytest.approx(-1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.compression_db(-2.0, float("nan"))
+
+
+def test_swing_over_rest(two_tone_time):
+    current = 1e-4 + 5e-5 * np.sin(2 * np.pi * 130e6 * two_tone_time)
+    assert measure.swing(two_tone_time, current, 1e-4, 80e-9, 280e-9) == pytest.approx(0.5, rel=1e-3)
+    assert measure.swing(two_tone_time, -current, -1e-4, 80e-9, 280e-9) == pytest.approx(0.5, rel=1e-3)
+
+    # A spike before the window does not count, one inside it does
+    current[1000] = 1e-3
+    assert measure.swing(two_tone_time, current, 1e-4, 80e-9, 280e-9) == pytest.approx(0.5, rel=1e-3)
+    current[20000] = 1e-3
+    assert measure.swing(two_tone_time, current, 1e-4, 80e-9, 280e-9) == pytest.approx(9.0, rel=1e-6)
+
+
+def test_swing_needs_a_rest_current_and_the_window(two_tone_time):
+    current = 1e-4 + 0 * two_tone_time
+    with pytest.raises(measure.MeasureError):
+        measure.swing(two_tone_time, current, 0.0, 80e-9, 280e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.swing(two_tone_time, current, 1e-4, 80e-9, 300e-9)

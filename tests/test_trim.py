@@ -106,3 +106,16 @@ def test_good_deck_returns_its_output(tmp_path):
     deck = "* divider\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
     output = trim.run_deck(tmp_path, "good", deck)
     assert "v(b) = 7.500000e-01" in output
+
+
+def test_peaking_at_the_best_code():
+    # Two Butterworth sections do not peak; a Q of 1 in one section peaks 1.25 dB less the second's droop
+    found = {code: response(corner) for code, corner in corners().items()}
+    assert trim.figures(found)["peaking_db"] == pytest.approx(0.0, abs=1e-9)
+    frequency = np.logspace(6, np.log10(3e9), 2001)
+    peaked = {}
+    for code, corner in corners().items():
+        s = 1j * frequency / corner
+        peaked[code] = (frequency, 0.8 / (s**2 + s + 1))
+    figures = trim.figures(peaked)
+    assert 1.0 < figures["peaking_db"] < 1.25
