@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from etaq import spicedata, trim
+from etaq import measure, spicedata, trim
 from etaq.measure import MeasureError
 
 from . import nodal, params as parameters
@@ -99,6 +99,51 @@ def wire_loads(texts):
 
 BANKS = ("bank_n_c1", "bank_n_c2", "bank_p_c1", "bank_p_c2")
 
+# Halves whose follower may carry a degeneration resistor, their instance in the chain, and M1's source inside
+HALVES = {"n": ("ssf_n", "xfirst", "first"), "p": ("ssf_p", "xsecond", "second")}
+DEGENERATION = "xdegen"
+SUPPLIES = {"vss": "0", "vdd": "vdd"}
+
+
+def degenerated_halves(text):
+    """The biquads whose follower has a degeneration resistor in the netlist."""
+    return [biquad for biquad, (cell, _, _) in HALVES.items() if DEGENERATION in instances(text, cell)]
+
+
+def degeneration_copies(text, biquad):
+    """Two copies of a half's degeneration resistor on their own sources, driven from the source end and then
+    from the output end, each held at the chain's levels; the body stays on its supply."""
+    cell = HALVES[biquad][0]
+    nodes, _, _ = instance(text, cell, DEGENERATION)
+    if len(nodes) != 3 or nodes[2] not in SUPPLIES:
+        raise ModelError(f"{cell}.{DEGENERATION} must have two ends and its body on a supply")
+    body = SUPPLIES[nodes[2]]
+    lines = []
+    for end, drive in (("s", (1, 0)), ("o", (0, 1))):
+        name = f"degen{biquad}{end}"
+        lines += [
+            f"v{name}a {name}a 0 dc 0 ac {drive[0]}",
+            f"v{name}b {name}b 0 dc 0 ac {drive[1]}",
+            copy(text, cell, DEGENERATION, f"x{name}", [f"{name}a", f"{name}b", body]),
+        ]
+    return lines
+
+
+def degeneration_lines(biquad):
+    """Control lines that set the copies' levels after the operating point and print their admittances."""
+    _, chain, out = HALVES[biquad]
+    name = f"degen{biquad}"
+    lines = [f"let level_{name}_source = v({chain}.source)", f"let level_{name}_out = v({out})"]
+    for end in ("s", "o"):
+        lines += [f"alter v{name}{end}a dc = $&level_{name}_source", f"alter v{name}{end}b dc = $&level_{name}_out"]
+    return lines
+
+
+def degeneration_prints(biquad):
+    name = f"degen{biquad}"
+    lines = [f"let {name}_{end}{side} = -i(v{name}{end}{side})" for end in ("s", "o") for side in ("a", "b")]
+    return lines + [f"print {' '.join(f'{name}_{end}{side}' for end in ('s', 'o') for side in ('a', 'b'))}"]
+
 
 def bank_units(text, bank):
     """Fixed units, units per LSB, area in um2 and the name of one fixed unit of a bank, from its subcircuit."""
@@ -168,7 +213,14 @@ def op_deck(header, netlist, text):
     ]
     for bank in BANKS:
         copies += [f"vunit_{bank} unit_{bank} 0 dc 0 ac 1", copy(text, bank, bank_units(text, bank)[1], f"xunit_{bank}", [f"unit_{bank}", "0"])]
+    halves = degenerated_halves(text)
+    if halves:
+        copies.append("* Degeneration resistors of the followers at the chain's levels")
+    for biquad in halves:
+        copies += degeneration_copies(text, biquad)
     lines = ["op"] + _device_lines("")
+    for biquad in halves:
+        lines += degeneration_lines(biquad)
     lines += [
         "let level_x = v(x1)",
         "let level_gate = v(xfirst.gate)",
@@ -194,6 +246,8 @@ def op_deck(header, netlist, text):
         "let wire_yy = -i(vwireunit)",
         "print shift_xx shift_gx shift_gg shift_xg bottom_gg bypass_xx well_yy wire_yy",
     ]
+    for biquad in halves:
+        lines += degeneration_prints(biquad)
     lines += [f"let unit_{bank}_yy = -i(vunit_{bank})" for bank in BANKS]
     lines += [
         f"print {' '.join(f'unit_{bank}_yy' for bank in BANKS)}",
@@ -365,6 +419,22 @@ def passives_from(values):
     return divider, well.real, well.imag / omega, wire_scale
 
 
+def degeneration_from(values, biquad):
+    """Conductance and capacitances of a degeneration resistor from its two drives, or None without one."""
+    name = f"degen{biquad}"
+    if f"{name}_sa" not in values:
+        return None
+    omega = 2 * np.pi * FREQUENCY
+    source, out_from_source = value(values, f"{name}_sa", complex), value(values, f"{name}_sb", complex)
+    source_from_out, out = value(values, f"{name}_oa", complex), value(values, f"{name}_ob", complex)
+    return {
+        "g": -out_from_source.real,
+        "c_across": -out_from_source.imag / omega,
+        "c_source": (source + out_from_source).imag / omega,
+        "c_out": (out + source_from_out).imag / omega,
+    }
+
+
 def branch(admittance, omega):
     """Capacitance and loss conductance of one admittance at omega."""
     return {"c": admittance.imag / omega, "g": admittance.real}
@@ -445,7 +515,11 @@ def build(folder, header, netlist):
         "devices": devices,
         "divider": divider,
         "wire_f": {node: farads * wire_scale for node, farads in wire_loads(texts).items()},
+        "degeneration": {biquad: degeneration_from(values, biquad) for biquad in HALVES},
     }
+    for biquad in degenerated_halves(text):
+        if model["degeneration"][biquad] is None:
+            raise ModelError(f"the simulation printed no admittance of biquad_{biquad}'s degeneration")
 
     values = printed(simulate(folder, "banks_p", banks_p_deck(header, netlist)))
     banks = {"p": banks_p_from(values)}
@@ -486,6 +560,18 @@ def datasheet(model):
     return results
 
 
+def peaking(model, widths):
+    """Peaking of each section and of the channel at the default code and at the model's own best code."""
+    best = measure.best_code(widths)
+    results = {"best_code": best}
+    for suffix, code in (("", nodal.DEFAULT_CODE), ("_best", best)):
+        found = nodal.section_peaking(model, code)
+        results[f"peaking_n{suffix}_db"] = found["n"]
+        results[f"peaking_p{suffix}_db"] = found["p"]
+        results[f"peaking{suffix}_db"] = found["channel"]
+    return results
+
+
 def main():
     found = trim.environment()
     if found is None:
@@ -501,8 +587,9 @@ def main():
         simulate(folder, "trim", trim.deck(header, netlist, drawn))
         transistors = nodal.bandwidths(trim.responses(folder))
 
-        results, _ = nodal.figures(nodal.responses(model), transistors)
+        results, widths = nodal.figures(nodal.responses(model), transistors)
         results.update(datasheet(model))
+        results.update(peaking(model, widths))
         total, parts = nodal.noise(model)
         results["noise_uvrms"] = total
         results.update({f"noise_{name}_uvrms": part for name, part in sorted(parts.items(), key=lambda item: -item[1])})

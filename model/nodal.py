@@ -12,6 +12,9 @@ DEFAULT_CODE = 8
 # in is M1n's gate behind the 50 ohm source, first and second are the biquad outputs, x1 and x2 their x nodes,
 # gate is M2n's gate behind the rhigh divider, out is the buffer output.
 NODES = ("in", "first", "x1", "gate", "second", "x2", "out")
+
+# M1's source behind its degeneration resistor, in a half that has one
+SOURCES = {"n": "source1", "p": "source2"}
 GROUND = None
 
 
@@ -149,6 +152,23 @@ class Network:
         return {node: voltages[..., number] for number, node in enumerate(self.nodes)}
 
 
+def degeneration(params, biquad):
+    """The degeneration resistor of one biquad's follower, or None where M1's source sits on the output."""
+    return params.get("degeneration", {}).get(biquad)
+
+
+def channel_nodes(params):
+    return NODES + tuple(node for biquad, node in SOURCES.items() if degeneration(params, biquad))
+
+
+def _resistor(network, branch, source, out, name):
+    """The degeneration resistor with each end's own capacitance to the substrate."""
+    network.conductance(source, out, branch["g"], name)
+    network.capacitor(source, out, branch["c_across"])
+    network.capacitor(source, GROUND, branch["c_source"])
+    network.capacitor(out, GROUND, branch["c_out"])
+
+
 def check_code(code):
     if code not in range(CODES):
         raise ModelError(f"code {code} is not a trim code")
@@ -156,13 +176,18 @@ def check_code(code):
 
 # Blocks
 
-def ssf_n(network, params, code=None, x="x1", out="first", into="in", gate="gate"):
+def ssf_n(network, params, code=None, x="x1", out="first", into="in", gate="gate", source=SOURCES["n"]):
     """biquad_n's half: M1n follower, M2n fed from x through the rhigh divider, M3n and M4n sources.
 
-    Without a code, only the transistors and the divider are stamped, as removed from the bank measurement.
+    Without a code, only the transistors, the divider and any degeneration are stamped, as removed from the
+    bank measurement.
     """
-    devices, divider = params["devices"], params["divider"]
-    network.mosfet(devices["m1n"], x, into, out, GROUND, "m1n")
+    devices, divider, resistor = params["devices"], params["divider"], degeneration(params, "n")
+    if resistor:
+        network.mosfet(devices["m1n"], x, into, source, GROUND, "m1n")
+        _resistor(network, resistor, source, out, "degeneration_n")
+    else:
+        network.mosfet(devices["m1n"], x, into, out, GROUND, "m1n")
     network.mosfet(devices["m2n"], out, gate, GROUND, GROUND, "m2n")
     network.mosfet(devices["m3n"], x, GROUND, GROUND, GROUND, "m3n")
     network.mosfet(devices["m4n"], out, GROUND, GROUND, GROUND, "m4n")
@@ -182,10 +207,15 @@ def ssf_n(network, params, code=None, x="x1", out="first", into="in", gate="gate
         network.coupling(x, out, banks["coupling"][code], at)
 
 
-def ssf_p(network, params, code, x="x2", out="second", into="first"):
+def ssf_p(network, params, code, x="x2", out="second", into="first", source=SOURCES["p"]):
     """biquad_p's half: M1p follower with its body on its source, M2p, M3p and M4p, and the banks."""
     devices, banks, at = params["devices"], params["banks"]["p"], 2 * np.pi * params["frequency_hz"]
-    network.mosfet(devices["m1p"], x, into, out, out, "m1p")
+    resistor = degeneration(params, "p")
+    if resistor:
+        network.mosfet(devices["m1p"], x, into, source, source, "m1p")
+        _resistor(network, resistor, source, out, "degeneration_p")
+    else:
+        network.mosfet(devices["m1p"], x, into, out, out, "m1p")
     network.mosfet(devices["m2p"], out, x, GROUND, GROUND, "m2p")
     network.mosfet(devices["m3p"], x, GROUND, GROUND, GROUND, "m3p")
     network.mosfet(devices["m4p"], out, GROUND, GROUND, GROUND, "m4p")
@@ -207,7 +237,7 @@ def buffer(network, params, into="second", out="out"):
 def half_channel(params, code, frequency, noisy=False):
     check_code(code)
     temperature = params["temperature_c"] if noisy else None
-    network = Network(2 * np.pi * np.asarray(frequency, dtype=float), temperature_c=temperature)
+    network = Network(2 * np.pi * np.asarray(frequency, dtype=float), nodes=channel_nodes(params), temperature_c=temperature)
     network.conductance("in", GROUND, 1 / params["source_ohm"], "source")
     ssf_n(network, params, code)
     ssf_p(network, params, code)
@@ -234,8 +264,10 @@ def responses(params, frequency=None):
 
 
 def ssf_n_two_port(params, frequency):
-    """Admittance of ssf_n's own devices at (x, out), input grounded and M2n's gate node eliminated."""
-    network = Network(2 * np.pi * np.asarray(frequency, dtype=float), nodes=("x1", "first", "gate"))
+    """Admittance of ssf_n's own devices at (x, out), input grounded and M2n's gate node (and M1n's source
+    behind its degeneration) eliminated."""
+    inner = ("gate", SOURCES["n"]) if degeneration(params, "n") else ("gate",)
+    network = Network(2 * np.pi * np.asarray(frequency, dtype=float), nodes=("x1", "first") + inner)
     ssf_n(network, params, into=GROUND)
     y = network.y
     outer, inner = y[..., :2, :2], y[..., 2:, 2:]
@@ -283,6 +315,14 @@ def divider_ratio(params):
     return divider["g_shift"] / (divider["g_shift"] + divider["g_bottom"])
 
 
+def degenerated(gm, gmb, resistor):
+    """gm and gmb of a follower seen through its degeneration resistor, each over 1 + (gm + gmb) Rs."""
+    if not resistor:
+        return gm, gmb
+    scale = 1 + (gm + gmb) / resistor["g"]
+    return gm / scale, gmb / scale
+
+
 def biquad_figures(gm1, gm2, c1, c2):
     """omega0 and Q of an SSF biquad from nodal analysis, with the specification's Q beside them.
 
@@ -297,20 +337,23 @@ def closed_form_inputs(params, code=DEFAULT_CODE):
 
     biquad_n's follower has its body on ground, and its M2 is driven through the divider, so gm2 is M2n's gm
     times the divider ratio. biquad_p's follower has its body on its source, so it has no gmb. C1 is the
-    bank from the output to ground and C2 the bank from x to the output, each with its wiring.
+    bank from the output to ground and C2 the bank from x to the output, each with its wiring. A degenerated
+    follower's gm and gmb are each divided by 1 + gm1' Rs; with its body on its source, M1p's gmb is 0 either way.
     """
     check_code(code)
     devices, banks = params["devices"], params["banks"]
+    gm1n, gmb1n = degenerated(devices["m1n"]["gm"], devices["m1n"]["gmb"], degeneration(params, "n"))
+    gm1p, _ = degenerated(devices["m1p"]["gm"], 0.0, degeneration(params, "p"))
     return {
         "n": (
-            devices["m1n"]["gm"],
-            devices["m1n"]["gmb"],
+            gm1n,
+            gmb1n,
             devices["m2n"]["gm"] * divider_ratio(params),
             banks["n"]["c1"][code]["c"],
             banks["n"]["c2"][code]["c"],
         ),
         "p": (
-            devices["m1p"]["gm"],
+            gm1p,
             0.0,
             devices["m2p"]["gm"],
             banks["p"]["c1"][code]["c"] + banks["p"]["c2_out"][code]["c"],
@@ -334,14 +377,20 @@ def ideal_device(gm, gmb=0.0):
     return op
 
 
-def ideal_ssf(gm1, gmb1, gm2, c1, c2, frequency):
+def ideal_ssf(gm1, gmb1, gm2, c1, c2, frequency, degeneration_ohm=0.0):
     """Output over input of an SSF with ideal devices and its two capacitors, from the nodal equations.
 
     M1's body is on ground, so a follower with its body on its source takes gmb1 = 0. M2's gate sits on x.
+    With a degeneration resistance, M1's source sits on its own node behind it.
     """
-    network = Network(2 * np.pi * np.asarray(frequency, dtype=float), nodes=("in", "out", "x"))
+    nodes = ("in", "out", "x") + (("source",) if degeneration_ohm else ())
+    network = Network(2 * np.pi * np.asarray(frequency, dtype=float), nodes=nodes)
     network.conductance("in", GROUND, 1.0)
-    network.mosfet(ideal_device(gm1, gmb1), "x", "in", "out", GROUND)
+    if degeneration_ohm:
+        network.mosfet(ideal_device(gm1, gmb1), "x", "in", "source", GROUND)
+        network.conductance("source", "out", 1 / degeneration_ohm)
+    else:
+        network.mosfet(ideal_device(gm1, gmb1), "x", "in", "out", GROUND)
     network.mosfet(ideal_device(gm2), "out", "x", GROUND, GROUND)
     network.capacitor("out", GROUND, c1)
     network.capacitor("x", "out", c2)
@@ -429,6 +478,18 @@ def ripple_db(frequency, transfer, reference=10e6):
     return peaking, droop
 
 
+def section_peaking(params, code, frequency=None):
+    """Peaking over the 10 MHz gain of biquad_n (first over in), biquad_p (second over first), each loaded by the
+    next stage, and of the channel, in dB."""
+    frequency = sweep() if frequency is None else np.asarray(frequency)
+    nodes = voltages(params, code, frequency)
+    return {
+        "n": measure.peaking_db(frequency, nodes["first"] / nodes["in"]),
+        "p": measure.peaking_db(frequency, nodes["second"] / nodes["first"]),
+        "channel": measure.peaking_db(frequency, nodes["out"]),
+    }
+
+
 def image_rejection_db(frequency, transfer, tone=150e6, image=600e6):
     """How much further the 600 MHz image of a 150 MHz tone falls below the tone at the output than at the
     source, in dB: 20 log10 (|H(150 MHz)| / |H(600 MHz)|), as the DAC transient's function row takes it."""
@@ -440,7 +501,7 @@ def figures(found, transistors=None):
     model = bandwidths(found)
     ripples = [ripple_db(*pair) for pair in found.values()]
     results = {
-        "peaking_db": max(peak for peak, _ in ripples),
+        "peaking_worst_db": max(peak for peak, _ in ripples),
         "droop_db": max(droop for _, droop in ripples),
         "atten_least_db": min(measure.attenuation_db(*pair) for pair in found.values()),
         "image_rejection_least_db": min(image_rejection_db(*pair) for pair in found.values()),

@@ -36,6 +36,10 @@ BRANCHES = {
 }
 UNIT_KEYS = ("fixed", "per_lsb", "area_um2", "unit_f")
 
+# A follower's degeneration resistor: its conductance, the capacitance across it and from each end to the substrate
+# A biquad whose M1 has its source on the output holds null.
+DEGENERATION_KEYS = ("g", "c_across", "c_source", "c_out")
+
 
 class ModelError(ValueError):
     """A parameter file or figure that the model cannot use."""
@@ -88,6 +92,15 @@ def check(data):
     checked["devices"] = {name: _numbers(_entry(devices, name, "devices"), DEVICE_KEYS, f"devices.{name}") for name in DEVICES}
     checked["divider"] = _numbers(_entry(data, "divider", "parameters"), DIVIDER_KEYS, "divider")
     checked["wire_f"] = _numbers(_entry(data, "wire_f", "parameters"), WIRE_NODES, "wire_f")
+
+    degeneration = _table(_entry(data, "degeneration", "parameters"), "degeneration")
+    checked["degeneration"] = {}
+    for biquad in BRANCHES:
+        found = _entry(degeneration, biquad, "degeneration")
+        where = f"degeneration.{biquad}"
+        checked["degeneration"][biquad] = None if found is None else _numbers(found, DEGENERATION_KEYS, where)
+        if found is not None and checked["degeneration"][biquad]["g"] <= 0:
+            raise ModelError(f"{where}.g must be positive")
 
     banks = _table(_entry(data, "banks", "parameters"), "banks")
     units = _table(_entry(data, "units", "parameters"), "units")

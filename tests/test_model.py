@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from etaq import measure
 from model import bench, nodal, params, yield_estimate
 from model.params import ModelError
 
@@ -388,3 +389,103 @@ def test_channel_noise_at_typical_matches_its_run(typical):
     total, parts = nodal.noise(typical)
     assert total == pytest.approx(157.2, rel=0.002)
     assert total ** 2 == pytest.approx(sum(part ** 2 for part in parts.values()), rel=1e-9)
+
+
+# Degeneration
+
+def test_degenerated_follower_moves_omega0_and_q_as_the_closed_form_says():
+    # gm1 = 4 mS behind 250 ohm gives gm1 / (1 + gm1 Rs) = 2 mS; with gm2 = 1 mS, C1 = 2 pF and C2 = 1 pF
+    # that is omega0 = 1e9 rad/s and Q = 2, where the bare 4 mS follower gives sqrt(2) times both
+    gm1, rs, gm2, c1, c2 = 4e-3, 250.0, 1e-3, 2e-12, 1e-12
+    frequency = np.logspace(6, 10, 400)
+    bare = nodal.fit_biquad(frequency, nodal.ideal_ssf(gm1, 0.0, gm2, c1, c2, frequency))
+    fitted = nodal.fit_biquad(frequency, nodal.ideal_ssf(gm1, 0.0, gm2, c1, c2, frequency, degeneration_ohm=rs))
+    gm, _ = nodal.degenerated(gm1, 0.0, {"g": 1 / rs})
+    closed = nodal.biquad_figures(gm, gm2, c1, c2)
+    assert gm == pytest.approx(2e-3, rel=1e-12)
+    assert closed["omega0"] == pytest.approx(1e9, rel=1e-9) and closed["q"] == pytest.approx(2.0, rel=1e-9)
+    assert fitted["omega0"] == pytest.approx(1e9, rel=0.01)
+    assert fitted["q"] == pytest.approx(2.0, rel=0.01)
+    assert bare["omega0"] / fitted["omega0"] == pytest.approx(math.sqrt(2), rel=0.01)
+
+
+def test_degeneration_divides_gm_and_gmb_alike():
+    # gm' = gm + gmb = 2 mS behind 500 ohm: both fall by 1 + 2 mS * 500 ohm = 2, so the DC gain gm / gm' holds
+    gm, gmb = nodal.degenerated(1.5e-3, 0.5e-3, {"g": 2e-3})
+    assert (gm, gmb) == (pytest.approx(0.75e-3), pytest.approx(0.25e-3))
+    assert nodal.degenerated(1.5e-3, 0.5e-3, None) == (1.5e-3, 0.5e-3)
+
+
+def with_degeneration(model, biquad, ohms):
+    found = copy.deepcopy(model)
+    found["degeneration"][biquad] = {"g": 1 / ohms, "c_across": 0.0, "c_source": 0.0, "c_out": 0.0}
+    return params.check(found)
+
+
+def test_channel_stamps_degeneration(typical):
+    # A milliohm changes nothing; 300 ohm behind M1p lowers its gm, so biquad_p's f0 and the bandwidth fall
+    # and its closed-form f0 falls by the square root of 1 + gm1p Rs
+    frequency = nodal.sweep()
+    plain = nodal.response(typical, 8, frequency)
+    assert np.allclose(nodal.response(with_degeneration(typical, "p", 1e-3), 8, frequency), plain, rtol=1e-4)
+    assert np.allclose(nodal.response(with_degeneration(typical, "n", 1e-3), 8, frequency), plain, rtol=1e-4)
+    model = with_degeneration(typical, "p", 300.0)
+    assert measure.bandwidth_hz(frequency, nodal.response(model, 8, frequency)) < measure.bandwidth_hz(frequency, plain)
+    assert nodal.sections(model)["p"][0] < nodal.sections(typical)["p"][0]
+    scale = 1 + typical["devices"]["m1p"]["gm"] * 300.0
+    ratio = nodal.closed_form(typical)["p"]["omega0"] / nodal.closed_form(model)["p"]["omega0"]
+    assert ratio == pytest.approx(math.sqrt(scale), rel=1e-9)
+
+
+def test_degeneration_must_be_positive(typical):
+    with pytest.raises(ModelError):
+        with_degeneration(typical, "n", -100.0)
+    data = json.loads(FIXTURE.read_text())
+    del data["degeneration"]["p"]
+    with pytest.raises(ModelError):
+        params.check(data)
+
+
+SSF_P_DEGENERATED = """.subckt ssf_p vdd vss in out xd xg vbn vbp
+xm1 xd in source source sg13_lv_pmos w=54u l=0.2u
+xdegen source out vss rppd w=1u l=2u
+xm2 out xg vss vss sg13_lv_nmos w=64u l=0.8u
+.ends
+.subckt ssf_n vdd vss in out xd xg vbp
+xm1 xd in out vss sg13_lv_nmos w=24u l=0.3u
+.ends
+"""
+
+
+def test_operating_point_deck_copies_the_degeneration():
+    assert bench.degenerated_halves(SSF_P_DEGENERATED) == ["p"]
+    lines = bench.degeneration_copies(SSF_P_DEGENERATED, "p")
+    assert "xdegenps degenpsa degenpsb 0 rppd w=1u l=2u" in lines
+    assert "xdegenpo degenpoa degenpob 0 rppd w=1u l=2u" in lines
+    assert "alter vdegenpsa dc = $&level_degenp_source" in bench.degeneration_lines("p")
+    assert "let level_degenp_source = v(xsecond.source)" in bench.degeneration_lines("p")
+
+
+def test_degeneration_read_from_its_two_drives():
+    # 1 kohm with 2 fF across it, 5 fF at the source end and 3 fF at the output end
+    omega = 2 * np.pi * bench.FREQUENCY
+    g, across, source, out = 1e-3, 2e-15, 5e-15, 3e-15
+    values = {
+        "degenp_sa": complex(g, omega * (across + source)), "degenp_sb": complex(-g, -omega * across),
+        "degenp_oa": complex(-g, -omega * across), "degenp_ob": complex(g, omega * (across + out)),
+    }
+    found = bench.degeneration_from(values, "p")
+    assert found == {"g": pytest.approx(g), "c_across": pytest.approx(across), "c_source": pytest.approx(source),
+                     "c_out": pytest.approx(out)}
+    assert bench.degeneration_from(values, "n") is None
+    del values["degenp_ob"]
+    with pytest.raises(ModelError):
+        bench.degeneration_from(values, "p")
+
+
+def test_section_peaking_at_typical(typical):
+    # The typical run printed peaking_n_db = 0.623, peaking_p_db = 0.827 and peaking_db = 1.360 at code 8
+    found = nodal.section_peaking(typical, 8)
+    assert found["n"] == pytest.approx(0.623, abs=0.002)
+    assert found["p"] == pytest.approx(0.827, abs=0.002)
+    assert found["channel"] == pytest.approx(1.360, abs=0.002)
