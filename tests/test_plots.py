@@ -11,8 +11,9 @@ import pytest
 from PIL import Image
 
 ROOT = Path(__file__).parent.parent
-NAMES = ("response", "dac_image", "thd_spectrum")
-SOURCES = {"response": "code8.txt", "dac_image": "dac_band_edge.txt", "thd_spectrum": "thd_wave.txt"}
+NAMES = ("response", "dac_image", "thd_spectrum", "two_tone")
+SOURCES = {"response": "code8.txt", "dac_image": "dac_band_edge.txt", "thd_spectrum": "thd_wave.txt",
+           "two_tone": "two_tone_130.txt"}
 
 
 def script(name):
@@ -57,7 +58,14 @@ def write_thd(folder, third=1e-3):
     write_wave(folder / "thd_wave.txt", time, output, 2 * output)
 
 
-WRITERS = {"response": write_codes, "dac_image": write_dac, "thd_spectrum": write_thd}
+def write_two_tone(folder, lower=1e-3, upper=3e-4):
+    time = np.linspace(0, 281e-9, 14051)
+    output = 0.1 * np.sin(2 * np.pi * 130e6 * time) + 0.05 * np.sin(2 * np.pi * 140e6 * time)
+    output += lower * np.sin(2 * np.pi * 120e6 * time) + upper * np.sin(2 * np.pi * 150e6 * time)
+    write_wave(folder / "two_tone_130.txt", time, output, 2 * output)
+
+
+WRITERS = {"response": write_codes, "dac_image": write_dac, "thd_spectrum": write_thd, "two_tone": write_two_tone}
 
 
 def build(name, folder, capsys):
@@ -159,3 +167,24 @@ def test_command_exit_status(tmp_path):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert "thd_spectrum: error:" in done.stderr and "missing" in done.stderr
+
+
+def test_two_tone_plot(tmp_path, capsys):
+    print("plots: two_tone from known tones and products")
+    write_two_tone(tmp_path)
+    out, text = build("two_tone", tmp_path, capsys)
+    check_png(out, "two_tone")
+
+    # Both products are referred to the weaker tone, 0.05
+    assert figure(text, r"IM3 ([-0-9.]+) dBc,") == pytest.approx(20 * np.log10(1e-3 / 0.05), abs=0.02)
+    assert figure(text, r"([-0-9.]+) dBc at 150 MHz") == pytest.approx(20 * np.log10(3e-4 / 0.05), abs=0.02)
+
+
+def test_two_tone_worse_product_in_both_orders(tmp_path):
+    print("plots: two_tone with the upper product the worse")
+    module = script("two_tone")
+    for lower, upper in ((1e-3, 3e-4), (3e-4, 1e-3)):
+        write_two_tone(tmp_path, lower, upper)
+        levels = module.products_dbc(*module.output_wave(tmp_path))
+        assert max(levels[120e6], levels[150e6]) == pytest.approx(20 * np.log10(1e-3 / 0.05), abs=0.02)
+        assert levels[130e6] == pytest.approx(6.02, abs=0.01) and levels[140e6] == pytest.approx(0.0, abs=0.01)

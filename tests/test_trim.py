@@ -109,7 +109,8 @@ def test_good_deck_returns_its_output(tmp_path):
 
 
 def test_peaking_at_the_best_code():
-    # Two Butterworth sections do not peak; a Q of 1 in one section peaks 1.25 dB less the second's droop
+    # Two Butterworth sections do not peak; one section of Q 1 peaks a little under 1.249 dB,
+    # because its 10 MHz gain already stands above its DC gain
     found = {code: response(corner) for code, corner in corners().items()}
     assert trim.figures(found)["peaking_db"] == pytest.approx(0.0, abs=1e-9)
     frequency = np.logspace(6, np.log10(3e9), 2001)
