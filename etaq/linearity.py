@@ -72,14 +72,13 @@ def devices(netlist, drawn):
     text = Path(netlist).read_text()
     found = {}
     for section, (level, instance) in SECTIONS.items():
-        if level in drawn:
-            halves = fingers(text, level, f"xdut.{instance}", DRAWN_NODES)
-        else:
-            level_text = (ROOT / "spice" / f"{level}.spice").read_text()
-            half = instances(level_text, level).get("xhalfp")
-            if half is None:
-                raise measure.MeasureError(f"{level} has no positive half xhalfp")
+        # A level run as a schematic may still sit in the cell netlist, so look for its half first
+        level_text = text if level in drawn else (ROOT / "spice" / f"{level}.spice").read_text()
+        half = instances(level_text, level).get("xhalfp")
+        if half and half[1] not in KIT_DEVICES:
             halves = fingers(text, half[1], f"xdut.{instance}.xhalfp", HALF_NODES)
+        else:
+            halves = fingers(level_text, level, f"xdut.{instance}", DRAWN_NODES)
         found[f"m1{section}"], found[f"m2{section}"] = halves["m1"], halves["m2"]
     return found
 

@@ -206,6 +206,17 @@ def test_devices_of_schematic_levels(tmp_path):
     assert found["m2n"] == ["@n.xdut.xfirst.xhalfp.xm2.nsg13_lv_nmos[ids]"]
 
 
+def test_devices_of_a_schematic_level_in_the_cell_netlist(tmp_path):
+    # Run with --schematic, the cell netlist holds biquad_n's schematic, which places its halves
+    netlist = tmp_path / "cells.spice"
+    biquad_n = (linearity.ROOT / "spice" / "biquad_n.spice").read_text()
+    ssf_n = (linearity.ROOT / "spice" / "ssf_n.spice").read_text()
+    netlist.write_text(biquad_n + ssf_n + DRAWN.split(".ends\n", 1)[1])
+    found = linearity.devices(netlist, {"biquad_n"})
+    assert found["m1n"] == ["@n.xdut.xfirst.xhalfp.xm1.nsg13_lv_nmos[ids]"]
+    assert found["m2n"] == ["@n.xdut.xfirst.xhalfp.xm2.nsg13_lv_nmos[ids]"]
+
+
 def test_half_without_its_follower_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(DRAWN.replace("X1 xp inp", "X1 xq inp").replace("X2 outp inp xp", "X2 outp inp xq"))
