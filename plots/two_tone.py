@@ -48,11 +48,13 @@ def draw(time, output, levels, out, run):
     axes.vlines(frequency[shown] * 1e-6, FLOOR_DBC, level, color="tab:blue", lw=1.2)
 
     # Mark the tones and the third-order products
+    # Label each pair's lower member on its left and the upper one on its right, so the labels stay apart
     for tone, dbc in levels.items():
         label = "tone" if tone in (FIRST, SECOND) else "IM3"
+        lower = tone in (FIRST, 2 * FIRST - SECOND)
         axes.plot(tone * 1e-6, max(dbc, FLOOR_DBC), ls="none", marker="o", ms=4, mfc="none", color="tab:red")
-        axes.annotate(f"{label} {dbc:.1f}", (tone * 1e-6, max(dbc, FLOOR_DBC)), xytext=(0, 6), textcoords="offset points",
-                      ha="center", fontsize=8, color="tab:red")
+        axes.annotate(f"{label} {dbc:.1f}", (tone * 1e-6, max(dbc, FLOOR_DBC)), xytext=(-6 if lower else 6, 4),
+                      textcoords="offset points", ha="right" if lower else "left", fontsize=8, color="tab:red")
 
     worse = max(levels[2 * FIRST - SECOND], levels[2 * SECOND - FIRST])
     axes.set_xlim(0, SPAN_MHZ)
