@@ -37,9 +37,9 @@ xloadp loadp vbp vdd vdd sg13_lv_pmos w=736u l=1u ng=92 as=142.2p ad=139.8p ps=7
 vloadp loadp 0 0.75
 
 * M1n replica at its own current, drain at the planned x level
-xfollower followerd vcm followers 0 sg13_lv_nmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+xfollower followerd vcm followers 0 sg13_lv_nmos w=18u l=0.3u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u
 vfollowerd followerd 0 0.66
-bfollower followers 0 i=120u tc1=3.332m
+bfollower followers 0 i=176u tc1=3.332m
 
 .control
 set num_threads=1
@@ -53,7 +53,6 @@ let vbp_v = v(vbp)
 let unit_n_ua = -i(vproben)*1e6
 let unit_p_ua = i(vprobep)*1e6
 let level_v = v(xdut.level)
-let vdsat_v = v(xdut.vdsat)
 let out_n_v = v(firstp)
 let out_n_predicted_v = v(followers)
 echo "vcm_v = $&vcm_v"
@@ -64,7 +63,6 @@ echo "iref_v = $&iref_v"
 echo "unit_n_ua = $&unit_n_ua"
 echo "unit_p_ua = $&unit_p_ua"
 echo "level_v = $&level_v"
-echo "vdsat_v = $&vdsat_v"
 echo "out_n_v = $&out_n_v"
 echo "out_n_predicted_v = $&out_n_predicted_v"
 
@@ -87,6 +85,14 @@ echo "source_sat_margin_mv = $&source_sat_margin_mv"
 echo "sink_sat_margin_mv = $&sink_sat_margin_mv"
 echo "source_cm_margin_mv = $&source_cm_margin_mv"
 echo "replica_margin_mv = $&replica_margin_mv"
+
+* Check the vcm stack against the supply
+let replica_vgs_v = @n.xdut.xreplica.nsg13_lv_nmos[vgs]
+let source_cm_vdsat_v = abs(@n.xdut.xsourcecm.nsg13_lv_pmos[vdss])
+let stack_vcm_mv = (v(vdd) - out_n_v - replica_vgs_v - source_cm_vdsat_v - 0.05)*1e3
+echo "replica_vgs_v = $&replica_vgs_v"
+echo "source_cm_vdsat_v = $&source_cm_vdsat_v"
+echo "stack_vcm_mv = $&stack_vcm_mv"
 
 * Report supply current, block alone and with the reference
 let idd_bias_ua = i(vmeter)*1e6

@@ -48,6 +48,10 @@ echo "vcm_v = $&vcm_v"
 echo "out_v = $&out_v"
 echo "x_v = $&x_v"
 echo "idd_ma = $&idd_ma"
+let gm_id_m1n = @n.xdut.xhalfp.xm1.nsg13_lv_nmos[gm]/@n.xdut.xhalfp.xm1.nsg13_lv_nmos[ids]
+let gm_id_m2n = @n.xdut.xhalfp.xm2.nsg13_lv_nmos[gm]/@n.xdut.xhalfp.xm2.nsg13_lv_nmos[ids]
+echo "gm_id_m1n = $&gm_id_m1n"
+echo "gm_id_m2n = $&gm_id_m2n"
 destroy all
 
 * Check the margins at both input peaks

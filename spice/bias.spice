@@ -26,22 +26,24 @@ xfilterp pgate vbp vss rhigh w=0.5u l=1.84u
 xdecapp vbp vdd cap_cmim w=36u l=36u
 
 * Common-mode reference
-* 3 units, 30 uA down the chain
-xsourcecm vcm vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+* 2 units, 20 uA down the chain
+xsourcecm vcm vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 * M1n replica at its current density
-xreplica vcm vcm level vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-* rest of the swing and margin
-* rhigh, whose negative temperature coefficient nearly cancels the PTAT current
-xmargin level vdsat vss rhigh w=1u l=0.7u
+xreplica vcm vcm level vss sg13_lv_nmos w=2.3u l=0.3u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
 
-* M2n Vdsat replica
+* Level of biquad_n's output
 * One M2n finger at M2n's current density, less the Vgs of a wide follower near threshold.
+* The diode stands on rppd and rhigh in series, so the level carries a PTAT term of about 65 mV
+* and a nearly flat one of about 40 mV. M2n's Vgs falls by twice its Vdsat as it goes deeper into weak
+* inversion, and the PTAT term gives its margin at the output trough back.
 * 3 units, 30 uA into the diode
 xsourcesat satgate vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
-xsatdiode satgate satgate vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsatfollower vdd satgate vdsat vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
-* 5 units, 50 uA, of which the common-mode chain brings 30 uA
+xsatdiode satgate satgate ptat vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xptat ptat flat vss rppd w=1u l=7.3u
+xflat flat vss vss rhigh w=1u l=1u
+xsatfollower vdd satgate level vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+* 5 units, 50 uA, of which the common-mode chain brings 20 uA
 * A smaller follower share made the level move by 33 mV with the supply.
-xsatsink vdsat vbn vss vss sg13_lv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xsatsink level vbn vss vss sg13_lv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
 .ends bias

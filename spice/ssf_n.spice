@@ -2,26 +2,27 @@
 .subckt ssf_n vdd vss in out xd xg vbp
 
 * follower
-* 110 uA in weak inversion; 0.3 um long, whose lower threshold keeps vcm low enough
-* for its PMOS source at 1.08 V
-xm1 xd in out vss sg13_lv_nmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+* About 175 uA at gm/Id 11.5 (27 C). C2's current flows through it, so its Vgs carries about the input
+* near f0, and its IM3 falls with its gm/Id. The x window at fast against M3 at slow stops it there.
+* 0.3 um long, whose lower threshold keeps vcm low enough for its PMOS source at 1.08 V
+xm1 xd in out vss sg13_lv_nmos w=18u l=0.3u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u
 
 * feedback device
-* 130 uA, wide enough for a Vdsat near 0.2 V under the output trough
-xm2 out gate vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+* About 200 uA in weak inversion, gm/Id near 18, for a Vdsat near 0.14 V under the output trough
+xm2 out gate vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * level shift from x to the M2 gate
-* x sits about 30% above M2's Vgs, which gives M1 its drain headroom at the fast corner,
+* x sits about 65% above M2's Vgs, which gives M1 its drain headroom at the fast corner,
 * where M2's Vgs alone would leave M1 in triode at the input peak.
-* 2.5 kohm seen from the gate, because the gate's noise reaches the output near f0.
+* 3.1 kohm seen from the gate, because the gate's noise reaches the output near f0.
 * The cap keeps the divider from adding a pole to the loop.
-xshift xg gate vss rhigh w=4u l=8.2u
+xshift xg gate vss rhigh w=4u l=15u
 xbottom gate vss vss rhigh w=4u l=23u
-xbypass xg gate cap_cmim w=5.7u l=5.7u
+xbypass xg gate cap_cmim w=6.8u l=6.8u
 
 * current sources
-* 15 units, 150 uA into x, of which 40 uA go down the divider
-xm3 xd vbp vdd vdd sg13_lv_pmos w=240u l=1u ng=30 as=48p ad=45.6p ps=268u pd=251.4u
+* 20 units, 235 uA into x, of which 60 uA go down the divider
+xm3 xd vbp vdd vdd sg13_lv_pmos w=320u l=1u ng=40 as=63.2p ad=60.8p ps=351.8u pd=335.2u
 * 2 units, 20 uA into the output; a small share keeps gm2 low for Q1
 xm4 out vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
