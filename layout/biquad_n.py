@@ -11,13 +11,13 @@ from make_banks import BANKS as BANK_TABLE, FEED, SWITCH_LENGTH as SWITCH_L  # n
 
 # Sizes, in step with spice/ssf_n.spice (um); re-sync them when it changes
 SSF = {  # the elements of ssf_n: kind, terminals as nets of ssf_n, then w, l, ng (MOS) or w, l
-    "m1": ("nmos", ("xd", "in", "out"), 24, 0.3, 8),
-    "m2": ("nmos", ("out", "gate", "vss"), 12, 0.13, 4),
-    "m3": ("pmos", ("xd", "vbp", "vdd"), 240, 1.0, 30),
+    "m1": ("nmos", ("xd", "in", "out"), 18, 0.3, 6),
+    "m2": ("nmos", ("out", "gate", "vss"), 64, 0.13, 16),
+    "m3": ("pmos", ("xd", "vbp", "vdd"), 320, 1.0, 40),
     "m4": ("pmos", ("out", "vbp", "vdd"), 32, 1.0, 4),
-    "shift": ("rhigh", ("xg", "gate"), 4, 8.2),
+    "shift": ("rhigh", ("xg", "gate"), 4, 15),
     "bottom": ("rhigh", ("gate", "vss"), 4, 23),
-    "bypass": ("cmim", ("xg", "gate"), 5.7, 5.7),
+    "bypass": ("cmim", ("xg", "gate"), 6.8, 6.8),
 }
 BANKS = {bank: {key: BANK_TABLE["bank_n_" + bank][key] for key in ("fixed", "lsb", "switch_um")} for bank in ("c1", "c2")}
 UNIT = BANK_TABLE["bank_n_c1"]["unit"]
