@@ -11,7 +11,7 @@ cdecap vbp vdd 2p
 
 * Input common mode: a servo that holds the mean of the outputs at 0.3 V, the level that the bias cell's
 * replica sets; the differential drive leaves the servo at rest
-vlevel level 0 0.3
+vlevel level 0 0.27
 bmean mean 0 v=(v(outp)+v(outn))/2
 eservo drive 0 level mean 1000
 

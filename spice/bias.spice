@@ -33,15 +33,14 @@ xreplica vcm vcm level vss sg13_lv_nmos w=2.3u l=0.3u ng=1 as=0.782p ad=0.782p p
 
 * Level of biquad_n's output
 * One M2n finger at M2n's current density, less the Vgs of a wide follower near threshold.
-* The diode stands on rppd and rhigh in series, so the level carries a PTAT term of about 65 mV
-* and a nearly flat one of about 40 mV. M2n's Vgs falls by twice its Vdsat as it goes deeper into weak
-* inversion, and the PTAT term gives its margin at the output trough back.
+* M2n's Vgs falls by twice its Vdsat as it goes deeper into weak inversion, so the level carries a PTAT
+* term of about 70 mV, taken from the follower's width rather than from a resistor, because a resistor's
+* corner moved the level by 20 mV against the transistors. The diode stands on rhigh for a nearly flat 40 mV.
 * 3 units, 30 uA into the diode
 xsourcesat satgate vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
-xsatdiode satgate satgate ptat vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
-xptat ptat flat vss rppd w=1u l=7.3u
-xflat flat vss vss rhigh w=1u l=1u
-xsatfollower vdd satgate level vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+xsatdiode satgate satgate flat vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xflat flat vss vss rhigh w=1.2u l=1u
+xsatfollower vdd satgate level vss sg13_lv_nmos w=960u l=0.13u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u
 * 5 units, 50 uA, of which the common-mode chain brings 20 uA
 * A smaller follower share made the level move by 33 mV with the supply.
 xsatsink level vbn vss vss sg13_lv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
