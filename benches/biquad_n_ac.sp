@@ -9,7 +9,7 @@ xsinkp vbp iref 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8
 xdiodep vbp vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 cdecap vbp vdd 2p
 
-* Input common mode: a servo that holds the mean of the outputs at 0.3 V, the level that the bias cell's
+* Input common mode: a servo that holds the mean of the outputs at 0.27 V, the level that the bias cell's
 * replica sets; the differential drive leaves the servo at rest
 vlevel level 0 0.27
 bmean mean 0 v=(v(outp)+v(outn))/2
