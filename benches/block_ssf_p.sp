@@ -52,6 +52,17 @@ echo "in_v = $&in_v"
 echo "out_v = $&out_v"
 echo "x_v = $&x_v"
 echo "idd_ma = $&idd_ma"
+
+* Take the 1.08 V stack and the degeneration at rest
+let source_v = v(xdut.xhalfp.source)
+let degen_mv = (out_v - source_v)*1e3
+let vsg1_v = source_v - in_v
+let gm1_rs = @n.xdut.xhalfp.xm1.nsg13_lv_pmos[gm]*(out_v - source_v)/@n.xdut.xhalfp.xm1.nsg13_lv_pmos[ids]
+let vdsat4_v = abs(@n.xdut.xhalfp.xm4.nsg13_lv_pmos[vdss])
+let stack_mv = (supply - (in_v + vsg1_v + degen_mv/1e3 + vdsat4_v + 0.12))*1e3
+echo "degen_mv = $&degen_mv"
+echo "gm1_rs = $&gm1_rs"
+echo "stack_mv = $&stack_mv"
 destroy all
 
 * Check the margins at both input peaks
