@@ -17,7 +17,7 @@ SSF = {  # the elements of ssf_n: kind, terminals as nets of ssf_n, then w, l, n
     "m4": ("pmos", ("out", "vbp", "vdd"), 32, 1.0, 4),
     "shift": ("rhigh", ("xg", "gate"), 4, 15),
     "bottom": ("rhigh", ("gate", "vss"), 4, 23),
-    "bypass": ("cmim", ("xg", "gate"), 6.8, 6.8),
+    "bypass": ("cmim", ("xg", "gate"), 12, 12),
 }
 BANKS = {bank: {key: BANK_TABLE["bank_n_" + bank][key] for key in ("fixed", "lsb", "switch_um")} for bank in ("c1", "c2")}
 UNIT = BANK_TABLE["bank_n_c1"]["unit"]
