@@ -16,7 +16,7 @@ xm2 out gate vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.
 * where M2's Vgs alone would leave M1 in triode at the input peak.
 * 3.1 kohm seen from the gate, because the gate's noise reaches the output near f0.
 * The cap keeps the divider from adding a pole to the loop. Above a few tens of MHz it sets
-* M2's drive against M2's gate capacitance, so its size also sets Q1 (0.55 at 216 fF).
+* M2's drive against M2's gate capacitance, so its size also sets Q1 (about 0.55 at 0.24 pF).
 xshift xg gate vss rhigh w=4u l=15u
 xbottom gate vss vss rhigh w=4u l=23u
 xbypass xg gate cap_cmim w=12u l=12u
