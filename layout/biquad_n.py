@@ -12,12 +12,12 @@ from make_banks import BANKS as BANK_TABLE, FEED, SWITCH_LENGTH as SWITCH_L  # n
 # Sizes, in step with spice/ssf_n.spice (um); re-sync them when it changes
 SSF = {  # the elements of ssf_n: kind, terminals as nets of ssf_n, then w, l, ng (MOS) or w, l
     "m1": ("nmos", ("xd", "in", "out"), 18, 0.3, 6),
-    "m2": ("nmos", ("out", "gate", "vss"), 64, 0.13, 16),
-    "m3": ("pmos", ("xd", "vbp", "vdd"), 320, 1.0, 40),
+    "m2": ("nmos", ("out", "gate", "vss"), 68, 0.13, 16),
+    "m3": ("pmos", ("xd", "vbp", "vdd"), 336, 1.0, 42),
     "m4": ("pmos", ("out", "vbp", "vdd"), 32, 1.0, 4),
     "shift": ("rhigh", ("xg", "gate"), 4, 15),
     "bottom": ("rhigh", ("gate", "vss"), 4, 23),
-    "bypass": ("cmim", ("xg", "gate"), 12, 12),
+    "bypass": ("cmim", ("xg", "gate"), 11, 11),
 }
 BANKS = {bank: {key: BANK_TABLE["bank_n_" + bank][key] for key in ("fixed", "lsb", "switch_um")} for bank in ("c1", "c2")}
 UNIT = BANK_TABLE["bank_n_c1"]["unit"]

@@ -29,7 +29,7 @@ xdecapp vbp vdd cap_cmim w=36u l=36u
 * 2 units, 20 uA down the chain
 xsourcecm vcm vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 * M1n replica at its current density
-xreplica vcm vcm level vss sg13_lv_nmos w=2.3u l=0.3u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
+xreplica vcm vcm level vss sg13_lv_nmos w=2.2u l=0.3u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
 
 * Level of biquad_n's output
 * One M2n finger at M2n's current density, less the Vgs of a wide follower near threshold.
