@@ -214,7 +214,7 @@ def test_pi_branches_of_a_known_network():
 def test_bank_units_read_from_the_netlist():
     text = (Path(__file__).resolve().parent.parent / "spice" / "bank_p_c2.spice").read_text()
     units, name = bench.bank_units(text, "bank_p_c2")
-    assert units == {"fixed": 16, "per_lsb": 1, "area_um2": pytest.approx(5.2 * 5.2)}
+    assert units == {"fixed": 16, "per_lsb": 1, "area_um2": pytest.approx(4.9 * 4.9)}
     assert name.startswith("xcf")
 
 
