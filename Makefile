@@ -104,16 +104,16 @@ PLOTS = build/plots
 
 .PHONY: plots
 
-# Simulate the trim, dac, thd and linearity benches at typical, and draw their plots into doc/
+# Simulate the trim, dac and thd benches at typical and the linearity bench at slow, and draw their plots into doc/
 plots: deps layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner typical --samples 0 -j 1 --out $(PLOTS)/trim
 	$(SIGNOFF) sim $(CONFIG) dac --corner typical --samples 0 -j 1 --out $(PLOTS)/dac
 	$(SIGNOFF) sim $(CONFIG) thd --corner typical --samples 0 -j 1 --out $(PLOTS)/thd
-	$(SIGNOFF) sim $(CONFIG) linearity --corner typical --samples 0 -j 1 --out $(PLOTS)/linearity
+	$(SIGNOFF) sim $(CONFIG) linearity --corner slow --samples 0 -j 1 --out $(PLOTS)/linearity
 	$(PYTHON) plots/response.py --run $(PLOTS)/trim/spec/trim/typical --out doc/response.png
 	$(PYTHON) plots/dac_image.py --run $(PLOTS)/dac/spec/dac/typical --out doc/dac_image.png
 	$(PYTHON) plots/thd_spectrum.py --run $(PLOTS)/thd/spec/thd/typical --out doc/thd_spectrum.png
-	$(PYTHON) plots/two_tone.py --run $(PLOTS)/linearity/spec/linearity/typical --out doc/two_tone.png
+	$(PYTHON) plots/two_tone.py --run $(PLOTS)/linearity/spec/linearity/slow --out doc/two_tone.png
 
 clean:
 	rm -rf build spec
