@@ -122,7 +122,8 @@ biquad_n's Q stays within 0.680 to 0.704 over the codes at typical (``block_ssf_
 moves from 0.89 at code 0 to 0.76 at code 15, although its capacitor ratio does not move. It rises with f0
 in the way that a parasitic pole near 1 GHz in the PMOS loop would cause. Switches five times narrower in
 either bank left it at 0.88 to 0.74, and an M2 of ssf_p with a third of the gate area left it at 0.95 to
-0.79, so it stays open as ``q_over_codes`` in ``signoff/pending``.
+0.79, so it stayed open as ``q_over_codes``. The second release leaves the drift in place and closes the item
+through the peaking rows, which hold at every corner's and every mismatch sample's best code.
 
 The model (``model/``, parameters of the typical corner in ``tests/cases/model_typical.json``) places the
 cause at x'. bank_p_c2's switches sit on x', so every unit switched in adds its bottom-plate, switch and
@@ -177,7 +178,7 @@ Compression of full-scale tones at the band edge
 ------------------------------------------------
 
 The ``dac`` bench measures the full-scale (300 mVpp differential) 150 MHz tone at the output as
-``band_edge_gain_db``, a figure that no row holds. In the CI run that the README names it gives -7.96, -13.18
+``band_edge_gain_db``, a figure that no row holds. In the CI run of commit 51e08ac it gave -7.96, -13.18
 and -5.45 dB at typical, slow and fast, against -6.18, -10.31 and -4.31 dB from the AC response at code 8
 (``trim``), so full-scale tones at the band edge lose 1.1 to 2.9 dB. The same bench at one fifth of the
 amplitude (``signoff sim signoff/etaq.toml dac --corner typical`` on a copy whose ``dac_source`` has amplitude
@@ -193,6 +194,11 @@ allows (1.68 of 2.6 mA). It is not made: no row of the specification holds band-
 every row is met with the compression in place (image rejection 42.4 dB or more), and the change would move
 M2n's Vgs, x and the divider's levels, which every headroom margin, crossing and the drawn biquad_n depend on.
 The datasheet states the compression.
+
+The cause given here was wrong. The ``linearity`` bench of the second release prints the drain-current swing of
+each device, and on the first release at typical M1n swung to 2.2 times its bias against 0.39 times for M2n,
+because C2's current flows through M1n. The compression row and the notes of the second release below take it
+from there.
 
 
 The model's image rejection against the function row
@@ -215,3 +221,110 @@ fixed units instead, the trim took up the change: the fast corner still trimmed 
 schematic (``signoff sim signoff/etaq.toml trim --corner fast --schematic`` on a patched copy), and no row
 missed. The fault became a dropped digit in biquad_p's C2 bank (16 fixed units typed as 1), which the PMOS
 phase margin row refuses at every corner (40.0 to 40.5 degrees against 45) while the trim cannot hide it.
+
+The second release: linearity across the band
+----------------------------------------------
+
+Two full-scale tones near the band edge gave -21.2 dBc of IM3 at the output of the first release at typical
+(code 7, 130 and 140 MHz, extracted biquad_n) and -17.6 dBc at slow (``linearity`` bench). The notes below
+record what failed on the way to the second release and how it was fixed. Unless a note says otherwise, its
+runs are ``signoff sim`` runs of one bench at one corner on the schematic.
+
+M1n at gm/Id 9 leaves the NMOS window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first trial ran M1n at 10 um and gm/Id 9.2 at 27 C. At the fast corner it went 22 mV into triode at the
+input peak. Its Vdsat rose by 78 mV, and x fell by 59 mV at the same time, because the wider, weaker M2n's Vgs
+fell by 94 mV. A larger divider ratio gives M1n its drain voltage back but takes it from M3n. The case that
+binds M3n is slow at -40 C (51 mV), not slow at 85 C as the plan assumed, because M2n deep in weak inversion
+has a strongly negative temperature coefficient of Vgs (0.545 V at slow and -40 C against 0.493 V at slow and
+85 C). M1n is now 18 um wide at about 190 uA (gm/Id 11.2 at typical). The window then holds M1n at 56.7 mV at
+fast and 52.5 mV at the fast_wcs crossing, and M3n at 53.1 mV at slow.
+
+The output level follows the supply. It sits about 20 mV higher at fast than at ff, 1.08 V and 85 C, through
+channel-length modulation in the bias PMOS sources and the level follower. That is why the fast corner,
+not the low-supply crossing, binds M1n.
+
+The level of biquad_n's output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M2n is now 68 um wide (gm/Id 18 at typical), and its Vdsat fell by about 28 mV. The level replica follows M2n's
+Vgs, which falls by about twice as much. A PTAT term in rppd and rhigh kept M2n out of triode, but the resistor
+corner moved the level by about 20 mV against the transistors, and M1n fell to 27 mV at the fast_wcs crossing.
+The PTAT term (about 70 mV) now comes from the width of the level follower (960 um), and a small rhigh under
+the replica diode adds a nearly flat 40 mV. Widening the replica diode first left the level sink at 13 mV at
+typical. Standing the diode on the resistor gave the sink 78 mV or more at every condition.
+
+The M1n replica that sets vcm must follow M1n's current density. When M1n took 8% more current, the output level
+fell by 4 mV until the replica was narrowed to 2.2 um. At 2.1 um the level rose by 7 mV and M1n fell to
+47 mV at the fast_wcs crossing, so 2.2 um was kept (``make crossings``).
+
+The degeneration of M1p against M4 of ssf_p
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M1p got a source degeneration resistor of rppd (about 350 ohm). The kit's rppd has a third, substrate pin,
+which the instance takes on vss. With M1p at 1.7 times its current at its old density (92 um, 120 uA), the
+resistor dropped 54 mV at slow and 85 C, and M4 of ssf_p fell to -3.3 mV at the output peak. A wider M4 does
+not help. It is mirrored from the PMOS gate line, so its Vdsat stays at 0.177 to 0.183 V at slow and 85 C at
+any length from 0.5 to 3 um, and a wider device only carries more current. A much wider M1p (184 to 368 um)
+gave M4 its margin back, but its gate capacitance on biquad_n's output worsened biquad_n's own IM3 by 1.3 to
+4.5 dB. The fix is M1p at 138 um and 110 uA, which lowers its Vsg by a lower current density. gm1 Rs is 0.73
+at typical and 0.81 at slow and 85 C. M4 keeps 65.6 mV there with the new biquad_n, and x' stays at 0.400 V at
+slow and -40 C.
+
+Placing the sections
+~~~~~~~~~~~~~~~~~~~~
+
+With both followers changed, the channel peaked 1.31 dB over its 10 MHz gain at typical (model, best code).
+``python3 -m model.place`` on the three corners' parameters put the flat response at C1 of biquad_n 0.55 times
+its size with C2 unchanged. biquad_n's banks share one unit size in one array, so that ratio would have needed a
+new unit and about 300 units. Q1 was lowered instead by the bypass capacitor across the divider's upper leg.
+Above a few tens of MHz it sets M2n's drive against M2n's gate capacitance, and 12 um took Q1 from 0.74 to
+0.55 (model, full nodal). biquad_n's own configuration then failed its f0 row at fast (224.1 MHz against
+220 MHz, ``signoff run signoff/biquad_n.toml``), so the bypass is 11 um. Smaller C1 and C2 units in biquad_p
+(4.1 and 4.9 um) then give 0.29 to 0.43 dB of peaking at the three corners and 0.47 dB at worst over the 60
+mismatch samples (``signoff sim signoff/etaq.toml trim --corner slow --samples 30 --at temp=-40,85``).
+
+Extracted IM3 against the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+biquad_n's own IM3 at 130 and 140 MHz is about 5 dB worse on the extracted core than on the schematic (-30.0
+against -35.6 dBc at typical, in the first cut of the redesign). The 357 to 362 fF of wiring at x carries capacitive current through M1n, as C2
+does. The redraw that halves the wiring on every node comes with the drawn channel (``drawn_channel`` in
+``signoff/pending``).
+
+The linearity bench
+~~~~~~~~~~~~~~~~~~~
+
+At a 100 ps maximum step the half-scale IM3 read -34.64 dBc against -32.96 dBc at 10 ps. At 20 ps the four IM3
+figures move by 0.15 dB or less against 10 ps, so the bench runs at 20 ps. ngspice's ``reset`` drops earlier
+``alter`` commands, which would have put every transient back at the default code. The bench sets the code
+again after each reset, saves the code lines with every waveform and refuses a file that ran at another
+code. The extracted netlist swaps drain and source on half of M1n's fingers, and the kit's model reports a
+positive ids either way, so the fingers' currents are summed as reported.
+
+Compression at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A full-scale 150 MHz tone comes out 1.08 dB below the AC gain at the slow corner (``compression`` row, 1.0 dB
+or less), against 2.83 dB in the first release. M1n's current swings to about three times its bias there,
+because at -40 C the PTAT bias gives it its least current and highest gm/Id (15.2). Three attempts are
+recorded, each a ``linearity`` run at slow with the schematic core and ``block_ssf_n`` at every corner and at
+the crossings:
+
+* M3n at 22 units (M1n at about 205 uA): 0.86 dB, but M3n at 42 mV and M2n at 45 mV at slow.
+* M4 of ssf_n at 4 units (M2n at about 220 uA): 0.99 dB, but M3n at 42 mV at slow.
+* M3n at 21 units with M2n at 68 um, which keeps M2n's density and x: 0.93 dB on the schematic with every margin
+  at 50 mV or more. On the extracted core this gives 1.08 dB, which is the design as it stands.
+
+The NMOS window at slow leaves no more current for M1n. Degeneration of M1n, which the window would pay for
+in the same millivolts, or less wiring capacitance at x are the next steps, and the row stays in
+``signoff/pending``. The earlier note on band-edge compression is superseded by this row.
+
+A planted fault that the flatter passband hid
+---------------------------------------------
+
+The dropped digit in biquad_p's C2 bank was caught by the PMOS phase margin (40.0 degrees against 45). With
+biquad_p's Q lowered for the flat passband, the same fault leaves 48.2 to 48.8 degrees, which the row passes
+(``signoff sim signoff/etaq.toml loop`` on a patched copy). It now lifts the peaking at the best code to 0.52
+to 0.57 dB at the three corners, and the fault is aimed at the peaking row.

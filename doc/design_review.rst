@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and first-order nodal analysis, and the first cut
-of the whole channel was reviewed again on the schematic. This table keeps every finding with its failing case,
+of the whole channel was reviewed again on the schematic. The second release's plan was reviewed twice more by hand
+analysis, first as a whole and then its linearity part (S1 to S11). This table keeps every finding with its failing case,
 its severity, the fix, the test or run that covers it, and where it stands. Figures in the last column come from
 ``signoff run signoff/etaq.toml`` (with biquad_n extracted) and ``make blocks`` (schematic) in the CI run that
 the README names, and from ``make crossings`` as ``doc/crossings.rst`` records it. Open findings are listed in
@@ -38,9 +39,9 @@ Plan
      - The model writes the nodal equations with gmb of M1n, and the datasheet states the relation that
        holds.
      - A model test on a known gm and C1/C2, and the model_agreement row.
-     - Built. The nodal equations with ideal devices give Q = sqrt(gm1' C1/(gm2 C2)) (1.11 for biquad_n and
-       0.85 for biquad_p at typical, code 8), against 0.46 and 0.63 from 0.5 sqrt(C1/C2), and the
-       model's bandwidth lies within 0.41% of the transistors' at every corner (``doc/datasheet.rst``).
+     - Built. The nodal equations with ideal devices give Q = sqrt(gm1' C1/(gm2 C2)) (0.90 for biquad_n and
+       0.59 for biquad_p at typical, code 8), against 0.45 and 0.44 from 0.5 sqrt(C1/C2), and the
+       model's bandwidth lies within 0.82% of the transistors' at every corner (``doc/datasheet.rst``).
    * - DR3
      - Half an M2n replica's Vgs as the vcm level put biquad_n's output at 0.35 V at the slow corner and M4
        of biquad_p in triode on every positive peak.
@@ -48,8 +49,8 @@ Plan
      - The level is the Vdsat of an M2n replica plus the 60 mV swing plus 50 mV.
      - ``block_bias`` prints vcm and biquad_n's output level, and the SSF block benches print their
        margins, at every corner; the thd row at the slow corner.
-     - Fixed. The level follows an M2n Vdsat replica, and the output lies 4.6 to 37 mV above the M2n window
-       at every corner and at slow, 85 C.
+     - Fixed. The level follows an M2n replica with a PTAT term (S11), and the output lies 4.3 to 13.2 mV
+       above the M2n window at every corner and at slow, 85 C.
    * - DR4
      - Minimum-length switches were barely on at the slow corner, and their off-state residual cut the
        upward trim to about 36%.
@@ -58,7 +59,8 @@ Plan
        3 GHz and the fixed part re-proportioned for the residual.
      - ``block_banks_n`` and ``block_banks_p`` print capacitance and switch pole per code; ``trim`` prints the
        bandwidth at codes 0 and 15.
-     - Met. All switches are 0.5 um long, and every switch pole lies at 3.6 GHz or above at slow and 85 C.
+     - Met. All switches are 0.5 um long, and every switch pole lies at 3.6 GHz or above at slow and 85 C
+       (3.65 GHz in bank_n_c1, 3.83 GHz in bank_p_c2).
    * - DR5
      - Q2 = 0.95 left about 50 degrees of loop margin once gm spread, before parasitic poles.
      - high
@@ -69,16 +71,16 @@ Plan
      - A full-scale 150 MHz tone cut followers at gm/Id 15 off.
      - medium
      - Followers near gm/Id 7, M2n sized for its swing.
-     - ``dac`` prints band_edge_thd_db at every corner.
-     - Met as recorded. M1n runs in weak inversion (F5), and a full-scale 150 MHz tone gives -46.1 to
-       -50.0 dBc on the extracted core.
+     - ``linearity`` (IM3 at three pairs of tones and compression) at every corner. The band-edge THD of
+       ``dac`` is still printed but covers nothing, because the filter removes the harmonics it measures (S6).
+     - Reopened with F5 and S6, and fixed in the second release as far as the 1.08 V stack allows (S7, S8).
    * - DR7
      - M2n at 0.8 mS had a Vdsat above the output trough and went triode on negative peaks.
      - high
      - M2n near 2 mS at about 200 uA, x at 0.58 V or more at the fast corner, capacitors from the nodal
        relations.
      - ``block_ssf_n`` prints Vds less Vdsat of M1n, M2n, M3 and M4 at the signal peaks.
-     - Fixed (F2). M2n carries about 130 uA at 12 um, and x lies at 0.65 V at the fast corner.
+     - Fixed (F2). M2n carries about 210 uA at 68 um, and x lies at 0.63 V at the fast corner.
    * - DR8
      - The isolbox junction pulled the buffer pole from 955 MHz to about 730 MHz.
      - low
@@ -118,15 +120,15 @@ First cut
      - high
      - Widen M2n for a Vdsat near 0.15 V, bring x to 0.55 to 0.65 V, re-centre the capacitors.
      - ``block_ssf_n`` margins; the loop, thd and mismatch rows.
-     - Fixed by a divider from x to M2n's gate and a 12 um M2n. M2n keeps 53.5 mV or more, M1n 66.9 mV
-       or more, at every corner, at slow, 85 C and at every crossing. x lies at 0.65 to 0.84 V, above the
-       0.55 to 0.65 V asked, for the reasons in the design notes.
+     - Fixed by a divider from x to M2n's gate and a wide M2n (68 um in the second release). M2n keeps
+       51.0 mV or more, M1n 52.5 mV or more, at every corner, at slow, 85 C and at every crossing. x lies
+       at 0.63 to 0.90 V, above the 0.55 to 0.65 V asked, for the reasons in the design notes.
    * - F3
      - The cascode of bias's PMOS reference branch keeps 36 mV over Vdsat at the slow corner.
      - medium
      - At least 50 mV at every corner and crossing.
      - ``block_bias`` at the corners and crossings.
-     - Fixed by removing the cascode. Every bias device keeps 55 mV or more at every corner and crossing.
+     - Fixed by removing the cascode. Every bias device keeps 71.6 mV or more at every corner and crossing.
    * - F4
      - The thd and dac posts refused windows that began before the first saved point, so four rows printed
        nothing.
@@ -136,18 +138,20 @@ First cut
      - Fixed. All four rows are measured and met.
    * - F5
      - M1n runs near gm/Id 13, not 7.
-     - low
-     - None while the band-edge THD holds.
-     - band_edge_thd_db from ``dac`` at every corner.
-     - Recorded, -46.1 to -50.0 dBc on the extracted core.
+     - low, raised to high by S6
+     - First none, while the band-edge THD held. Reopened, because that figure cannot see in-band products.
+       M1n now runs at gm/Id 11.2 at 27 C and M1p is degenerated (S7, S8).
+     - ``linearity`` at every corner (S6).
+     - Fixed as far as the window allows. IM3 at 130 and 140 MHz is -31.5 dBc at typical and -27.1 dBc at
+       slow, against -21.2 and -17.6 dBc before.
    * - F6
      - At slow and 85 C, biquad_n's output rises to 0.349 V and M4 of ssf_p leaves saturation at the
        positive peak.
      - medium
      - A level that follows an M2n replica's Vdsat, F2's lower x, and margins printed at slow, 85 C.
      - ``block_ssf_n`` and ``block_ssf_p`` at slow and 85 C (``make blocks``); the mismatch rows at 85 C.
-     - Fixed. At slow and 85 C, M4 of ssf_p keeps 51.2 mV and M3 of ssf_n 90 mV, and at ff, 1.08 V and
-       85 C 147 mV and 249 mV.
+     - Fixed. At slow and 85 C, M4 of ssf_p keeps 67.0 mV and M3 of ssf_n 72.5 mV, and at ff, 1.08 V and
+       85 C 180.4 mV and 259.3 mV.
    * - F7
      - The PMOS half had no block benches.
      - high
@@ -159,11 +163,105 @@ First cut
      - medium
      - The same fixed part in LSBs in C1 and C2 of each biquad, then re-centre.
      - The bank benches' C1/C2 per code, and the SSF benches' Q at codes 0, 8 and 15.
-     - Partly fixed. C1/C2 stays at 1.530 to 1.534 in biquad_p, and biquad_n's Q at 0.680 to 0.704, but
-       biquad_p's Q moves from 0.89 to 0.76 for another cause (``q_over_codes`` in pending).
+     - Fixed for the passband. C1/C2 stays put in each biquad. biquad_p's Q still moves with the code (0.76
+       at code 0 to 0.57 at code 15 at typical, ``block_ssf_p``) because its x' capacitance grows with the
+       code, but the peaking row holds at every corner's and every mismatch sample's best code, so the drift
+       needs no fix of its own.
    * - F9
      - biquad_n's 174 active MIM units need about 236 with a dummy ring.
      - low
      - Fewer, larger fixed C2 units, or 250 units or fewer with dummies.
      - CI's wall time once biquad_n is drawn.
      - Fixed. 182 active units in a 16 by 15 array with its dummy ring.
+
+Second release
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 22 20 21
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - Raising M2n's Vdsat for linearity takes M4 of ssf_p 109 to 169 mV into triode and the vcm source
+       24 to 84 mV at slow, 1.08 V and 85 C, and leaves the NMOS SSF window no divider ratio that holds.
+     - high
+     - M2n's Vdsat never rises for linearity, and the 1.08 V stack is a budget line.
+     - ``block_ssf_n``, ``block_ssf_p`` and ``block_bias`` at slow and -40 C and slow and 85 C, and
+       ``make crossings`` at ff, 1.08 V and 85 C.
+     - Met. M2n's Vdsat fell with its gm/Id of 18. At slow and 85 C M4 of ssf_p keeps 67.0 mV and ``stack_mv`` is 8.2 mV, and the vcm stack (``stack_vcm_mv``) keeps 52.8 mV. Every margin of every block is 50.96 mV or more at the four crossings.
+   * - S2
+     - A higher Vgs of M2p lifts x' and leaves bank_p_c2's switches 0.1 V of overdrive or none at slow and
+       -40 C.
+     - medium
+     - x' stays at 0.40 V or less at slow and -40 C, and M2p keeps its Vgs.
+     - ``block_ssf_p`` (x') and ``block_banks_p`` (switch poles) at slow and -40 C and slow and 85 C.
+     - Met. x' sits at 0.400 V at slow and -40 C, at the limit, and bank_p_c2's switch poles lie at 3.83 GHz or above at slow and 85 C.
+   * - S3
+     - A class-AB drive coupled from x into a 1 um M4 adds 0.3 to 1.4 pF at x and x' and costs 4.8 to
+       8.8 dB at 600 MHz.
+     - medium
+     - Withdrawn with the class-AB device; M4 stays a plain source, and the capacitance at x and x' is held
+       at 450 fF per half at code 8.
+     - The model's capacitance at x and x', and the attenuation row.
+     - Withdrawn with the class-AB device. The 450 fF budget at x is held in biquad_p (286 fF at typical, code 8, model bench) but not in the drawn biquad_n (461 fF), whose wiring carries 357 to 362 fF, which its redraw halves (``x_capacitance`` in pending).
+   * - S4
+     - The PMOS gate line recovers from power-down through 5 kohm into about 10 pF, about 100 ns, not 10 ns.
+     - medium
+     - The wake-up budget counts the loaded gate lines.
+     - A wake-up bench that releases pd at every corner.
+     - Open. It comes with the power-down mode, which is not built (``power_down`` in pending).
+   * - S5
+     - A flat extraction joins xd and xg, so Tian's probe cannot be inserted and the loop rows cannot run.
+     - medium
+     - Both biquads bring xd and xg out as ports, and the loop rows run on the block-level extraction.
+     - phase_margin_nmos and phase_margin_pmos with both biquads extracted.
+     - Open. It comes with the drawn biquad_p (``drawn_channel`` in pending).
+   * - S6
+     - Trial runs showed that band-edge IM3 arises in the followers (C2's current flows through M1), not in
+       M2, and that the band-edge THD cannot see in-band products.
+     - high
+     - Linearise the followers and win their headroom from M2n's level. F5 is reopened.
+     - ``linearity`` (IM3 at 50 and 60, 90 and 100, 130 and 140 MHz, and compression) at every corner.
+     - Built. ``linearity`` runs at every corner. At 130 and 140 MHz IM3 went from -21.2 to -31.5 dBc at typical and from -17.6 to -27.1 dBc at slow.
+   * - S7
+     - M1p has about 50 mV to spend at slow and 85 C, which holds it near gm/Id 14 if spent on overdrive.
+     - high
+     - Degenerate M1p with rppd, about 50 mV at slow and 85 C, gm1 Rs near 0.7.
+     - ``block_ssf_p`` (stack, degeneration drop, gm1 Rs) and ``linearity`` at every corner.
+     - Met. M1p is degenerated by rppd, with gm1 Rs of 0.73 at typical and 0.81 at slow and 85 C, where it drops 49.3 mV. M1p carries 110 uA at 138 um, whose lower Vsg pays for part of the drop.
+   * - S8
+     - The NMOS SSF window holds M1n near gm/Id 9; gm/Id 7 leaves M1n at fast or M3n at slow and 85 C 40 to
+       70 mV short.
+     - high
+     - M1n near gm/Id 9 at 27 C, or the same millivolts as degeneration.
+     - ``block_ssf_n`` at fast and at slow and 85 C, and ``make crossings``.
+     - Partly met. M1n runs at gm/Id 11.2 at 27 C (9.1 at fast, 15.2 at slow), not 9, because the window closes first. M1n keeps 61.9 mV at fast and M3n 52.7 mV at slow and 72.5 mV at slow and 85 C.
+   * - S9
+     - A weaker M2n with a larger divider ratio raises gm2 1.9 to 2.5 times, so Q1 falls to 0.45 to 0.51
+       unless C1 follows, and M2n becomes the second source of IM3.
+     - medium
+     - C2 follows gm1 and C1 follows gm2 through the divider, and the linearity bench prints each device's
+       current swing.
+     - ``linearity`` (swing_m1n, swing_m2n, swing_m1p, swing_m2p) and the model's section f0 and Q.
+     - Built. Q1 is set by the divider's bypass rather than by C1 (design notes), and the bench prints each device's swing. M1n swings to 1.44 to 2.03 times its bias and M2n 0.28 to 0.38 times, so M1n still limits.
+   * - S10
+     - IM3 targets of -50, -40 and -30 dBc would all fail at the slow corner against about 8 dB of
+       improvement.
+     - medium
+     - Project rows from one estimate at the slow corner: -48, -32 and -26 dBc at full scale and -38 dBc at
+       half scale.
+     - ``linearity`` at every corner.
+     - Met. M2n's Vdsat fell with its gm/Id of 18. At slow and 85 C M4 of ssf_p keeps 67.0 mV and ``stack_mv`` is 8.2 mV, and the vcm stack (``stack_vcm_mv``) keeps 52.8 mV. Every margin of every block is 50.96 mV or more at the four crossings.0
+   * - S11
+     - The level replica follows M2n's Vgs, so M2n's margin at the trough falls to 5 to 15 mV when M2n moves
+       deeper into weak inversion.
+     - medium
+     - A PTAT term of about 50 mV at 27 C in the level.
+     - M2n's margin in ``block_ssf_n`` at slow and -40 C, typical and slow and 85 C.
+     - Met. M2n's Vdsat fell with its gm/Id of 18. At slow and 85 C M4 of ssf_p keeps 67.0 mV and ``stack_mv`` is 8.2 mV, and the vcm stack (``stack_vcm_mv``) keeps 52.8 mV. Every margin of every block is 50.96 mV or more at the four crossings.1
