@@ -109,7 +109,11 @@ plots: deps layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner typical --samples 0 -j 1 --out $(PLOTS)/trim
 	$(SIGNOFF) sim $(CONFIG) dac --corner typical --samples 0 -j 1 --out $(PLOTS)/dac
 	$(SIGNOFF) sim $(CONFIG) thd --corner typical --samples 0 -j 1 --out $(PLOTS)/thd
-	$(SIGNOFF) sim $(CONFIG) linearity --corner slow --samples 0 -j 1 --out $(PLOTS)/linearity
+	@mkdir -p $(PLOTS)
+# A missed row is a result here, so only a run that left a row unmeasured or failed otherwise stops the target
+	$(SIGNOFF) sim $(CONFIG) linearity --corner slow --samples 0 -j 1 --out $(PLOTS)/linearity > $(PLOTS)/linearity.log 2>&1; \
+	  status=$$?; cat $(PLOTS)/linearity.log; \
+	  [ $$status -eq 0 ] || { grep -q '^row .*, missed' $(PLOTS)/linearity.log && ! grep -q ', not measured' $(PLOTS)/linearity.log; }
 	$(PYTHON) plots/response.py --run $(PLOTS)/trim/spec/trim/typical --out doc/response.png
 	$(PYTHON) plots/dac_image.py --run $(PLOTS)/dac/spec/dac/typical --out doc/dac_image.png
 	$(PYTHON) plots/thd_spectrum.py --run $(PLOTS)/thd/spec/thd/typical --out doc/thd_spectrum.png
