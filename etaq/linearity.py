@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, trim
+from . import measure, post, trim
 from .spicedata import column, instances, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -154,21 +154,19 @@ def wave(folder, name, code):
     """Time, differential source and differential output of one transient, checked for its code."""
     path = folder / f"{name}.txt"
     table = read_table(path)
-    if code_of(table, path) != code:
-        raise measure.MeasureError(f"{path} ran at code {code_of(table, path)}, not {code}")
-    time = column(table, "time", path)
-    source = column(table, "v(dacp)", path) - column(table, "v(dacn)", path)
-    output = column(table, "v(outp)", path) - column(table, "v(outn)", path)
-    return table, time, source, output
+    ran = code_of(table, path)
+    if ran != code:
+        raise measure.MeasureError(f"{path} ran at code {ran}, not {code}")
+    return (table,) + post.differential(table, path)
 
 
-def swings(folder, vectors, code):
-    """max |i - i_rest| / i_rest of each device group over the window, i_rest from the operating point."""
+def swings(folder, vectors, code, table, time):
+    """max |i - i_rest| / i_rest of each device group over the window of the swing run's table, i_rest from
+    the operating point."""
     path = folder / f"{REST}.txt"
     rest = read_table(path, min_rows=1)
     if code_of(rest, path) != code:
         raise measure.MeasureError(f"{path} holds a different code from {code}")
-    table, time, _, _ = wave(folder, SWING_RUN, code)
     found = {}
     for device, group in vectors.items():
         at_rest = sum(float(column(rest, vector, path)[0]) for vector in group)
@@ -179,10 +177,11 @@ def swings(folder, vectors, code):
 
 def figures(folder, found, code, vectors):
     """Every figure of the bench, from the trim responses and the transient files."""
-    results = {}
+    results, read = {}, {}
     for name, run in IM3.items():
         first, second = next((entry[1], entry[2]) for entry in RUNS if entry[0] == run)
-        _, time, _, output = wave(folder, run, code)
+        read[run] = wave(folder, run, code)
+        _, time, _, output = read[run]
         results[name] = measure.im3_dbc(time, output, first, second, START, STOP)
 
     # Compression of the full-scale 150 MHz tone against the AC gain at the same code
@@ -191,7 +190,8 @@ def figures(folder, found, code, vectors):
     results["compression_db"] = measure.compression_db(small, measure.gain_db(time, source, output, 150e6, START, STOP))
 
     results["best_code"] = code
-    results.update(swings(folder, vectors, code))
+    table, time, _, _ = read[SWING_RUN]
+    results.update(swings(folder, vectors, code, table, time))
     return results
 
 

@@ -11,13 +11,17 @@ from . import measure
 from .spicedata import column, read_table
 
 
-def waves(path):
-    """Time, source and output of a transient table, each differential."""
-    table = read_table(path)
+def differential(table, path):
+    """Time, source and output of a transient table that is already read, each differential."""
     time = column(table, "time", path)
     output = column(table, "v(outp)", path) - column(table, "v(outn)", path)
     source = column(table, "v(dacp)", path) - column(table, "v(dacn)", path)
     return time, source, output
+
+
+def waves(path):
+    """Time, source and output of a transient table, each differential."""
+    return differential(read_table(path), path)
 
 
 def thd(folder, tone, start, stop):
