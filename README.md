@@ -34,8 +34,9 @@ capacitance only) and the other blocks as schematics with estimated wire loads. 
 as "met on the schematic", because not every block is drawn. The mismatch rows hold 30 fixed-seed samples at the
 slow corner at each of -40 and 85 C. The last seven rows are the project's own, from the plan's second release,
 and are not in the locked limits. The whole CI run took 16 minutes 58 seconds on 8 cores with the machine
-otherwise idle, 15 minutes 35 seconds of it in the sign-off of `signoff/etaq.toml`. The CI run of commit d373362, which
-added only documents, plots, a plot target and the crossings' stack rows, gave the same figures in 13 minutes 43
+otherwise idle, 15 minutes 35 seconds of it in the sign-off of `signoff/etaq.toml`. The CI runs of commit d373362, which
+added only documents, plots, a plot target and the crossings' stack rows, and of commit e5f4263, which changed
+how the linearity bench reads its waveforms, gave the same figures in 13 minutes 43 seconds and 13 minutes 37
 seconds. `doc/datasheet.rst` gives
 every figure at each corner, the model's figures and the yield estimate.
 
