@@ -37,7 +37,8 @@ xloadp loadp vbp vdd vdd sg13_lv_pmos w=736u l=1u ng=92 as=142.2p ad=139.8p ps=7
 vloadp loadp 0 0.75
 
 * M1n replica at its own current, drain at the planned x level
-xfollower followerd vcm followers 0 sg13_lv_nmos w=18u l=0.3u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u
+xfollower followerd vcm followersource 0 sg13_lv_nmos w=36u l=0.3u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
+xfollowerdegen followersource followers 0 rhigh w=6.8u l=0.5u
 vfollowerd followerd 0 0.66
 bfollower followers 0 i=176u tc1=3.332m
 
@@ -86,11 +87,13 @@ echo "sink_sat_margin_mv = $&sink_sat_margin_mv"
 echo "source_cm_margin_mv = $&source_cm_margin_mv"
 echo "replica_margin_mv = $&replica_margin_mv"
 
-* Check the vcm stack against the supply
+* Check the vcm stack, with the replica's degeneration drop, against the supply
 let replica_vgs_v = @n.xdut.xreplica.nsg13_lv_nmos[vgs]
 let source_cm_vdsat_v = abs(@n.xdut.xsourcecm.nsg13_lv_pmos[vdss])
-let stack_vcm_mv = (v(vdd) - out_n_v - replica_vgs_v - source_cm_vdsat_v - 0.05)*1e3
+let replica_drop_mv = (v(xdut.replicasource) - v(xdut.level))*1e3
+let stack_vcm_mv = (v(vdd) - out_n_v - replica_drop_mv/1e3 - replica_vgs_v - source_cm_vdsat_v - 0.05)*1e3
 echo "replica_vgs_v = $&replica_vgs_v"
+echo "replica_drop_mv = $&replica_drop_mv"
 echo "source_cm_vdsat_v = $&source_cm_vdsat_v"
 echo "stack_vcm_mv = $&stack_vcm_mv"
 

@@ -1,5 +1,6 @@
 biquad_n block testbench
 .include ../spice/biquad_n.spice
+.include ../spice/biquad_p.spice
 
 * Supply and reference
 vdd vdd 0 {vdd}
@@ -23,11 +24,11 @@ vcode0 d0 0 0
 
 xdut vddn 0 inp inn outp outn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
 
-* Load each output with the input device of biquad_p at its levels
-vloadsource loadsource 0 0.75
-vloaddrain loaddrain 0 0.3
-xloadp loaddrain outp loadsource loadsource sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xloadn loaddrain outn loadsource loadsource sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* Load each output with the real biquad_p, itself loaded by the buffer and 0.5 pF
+xload vdd 0 outp outn loadp loadn vbn vbp d3 d2 d1 d0 biquad_p
+xbuffer vdd 0 loadp loadn bufferp buffern vbn buffer
+cloadp bufferp 0 0.5p
+cloadn buffern 0 0.5p
 
 .control
 set num_threads=1

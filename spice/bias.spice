@@ -28,8 +28,10 @@ xdecapp vbp vdd cap_cmim w=36u l=36u
 * Common-mode reference
 * 2 units, 20 uA down the chain
 xsourcecm vcm vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* M1n replica at its current density
-xreplica vcm vcm level vss sg13_lv_nmos w=2.2u l=0.3u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
+* M1n replica at its current density, on a copy of M1n's degeneration scaled to 20 uA
+* The copy lifts vcm by M1n's drop, so biquad_n's output stays on the level.
+xreplica vcm vcm replicasource vss sg13_lv_nmos w=4.75u l=0.3u ng=2 as=1.615p ad=0.9025p ps=10.86u pd=5.51u
+xreplicadegen replicasource level vss rhigh w=0.76u l=0.5u
 
 * Level of biquad_n's output
 * One M2n finger at M2n's current density, less the Vgs of a wide follower near threshold.

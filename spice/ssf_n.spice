@@ -2,10 +2,17 @@
 .subckt ssf_n vdd vss in out xd xg vbp
 
 * follower
-* About 190 uA at gm/Id 11 (27 C). C2's current flows through it, so its Vgs carries about the input
-* near f0, and its IM3 falls with its gm/Id. The x window at fast against M3 at slow stops it there.
+* About 190 uA, twice the width of a plain follower at gm/Id 11 (27 C). C2's current flows through it,
+* so its Vgs carries about the input near f0. The lower Vdsat of the wider device pays for the
+* degeneration drop at ff and 85 C, where the x window binds.
 * 0.3 um long, whose lower threshold keeps vcm low enough for its PMOS source at 1.08 V
-xm1 xd in out vss sg13_lv_nmos w=18u l=0.3u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u
+xm1 xd in source vss sg13_lv_nmos w=36u l=0.3u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
+
+* source degeneration
+* About 124 ohm at 27 C, gm1 Rs near 0.4 at -40 C. rhigh's negative temperature coefficient
+* puts the most degeneration at the cold end, where the PTAT bias leaves M1 its least current,
+* and the least drop at the hot end, where M1's drain headroom binds.
+xdegen source out vss rhigh w=6.8u l=0.5u
 
 * feedback device
 * About 210 uA in weak inversion, gm/Id near 18, for a Vdsat near 0.14 V under the output trough
@@ -16,10 +23,10 @@ xm2 out gate vss vss sg13_lv_nmos w=68u l=0.13u ng=16 as=14.2p ad=12.92p ps=83.1
 * where M2's Vgs alone would leave M1 in triode at the input peak.
 * 3.1 kohm seen from the gate, because the gate's noise reaches the output near f0.
 * The cap keeps the divider from adding a pole to the loop. Above a few tens of MHz it sets
-* M2's drive against M2's gate capacitance, so its size also sets Q1 (about 0.55 at 0.24 pF).
+* M2's drive against M2's gate capacitance, so its size also sets Q1 (about 0.55 at 0.17 pF).
 xshift xg gate vss rhigh w=4u l=15u
 xbottom gate vss vss rhigh w=4u l=23u
-xbypass xg gate cap_cmim w=11u l=11u
+xbypass xg gate cap_cmim w=10.5u l=10.5u
 
 * current sources
 * 21 units, 250 uA into x, of which 60 uA go down the divider
