@@ -318,8 +318,80 @@ the crossings:
   at 50 mV or more. On the extracted core this gives 1.08 dB, which is the design as it stands.
 
 The NMOS window at slow leaves no more current for M1n. Degeneration of M1n, which the window would pay for
-in the same millivolts, or less wiring capacitance at x are the next steps, and the row stays in
-``signoff/pending``. The earlier note on band-edge compression is superseded by this row.
+in the same millivolts, or less wiring capacitance at x are the next steps. The earlier note on band-edge
+compression is superseded by this row, and the fourth attempt below closes it.
+
+Degeneration of M1n, the fourth attempt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With f0 and Q held, M1n's current swing against its rest current falls only with its effective gm/Id, and the
+NMOS window binds at the crossings, not at the corners: M1n at ``fast_wcs`` (52.5 mV), M3n at ``slow_cold``
+(52.7 mV) and M2n at ``fast_hot_low`` (51.0 mV). Any drop across a degeneration resistor comes out of M1n's
+margin at ``fast_wcs``, so each trial widened M1n to return the drop through its lower Vdsat, and put a copy of
+the resistor, scaled to the replica's 20 uA, under the vcm replica so that biquad_n's output stays on its level.
+Each trial was judged by ``linearity`` at slow on the schematic and by ``block_ssf_n`` and ``block_bias`` at the
+three corners, at slow and 85 C and at the four crossings. The same ``linearity`` run on the unchanged
+schematic gave -28.19 dBc of IM3 at 130 and 140 MHz and 0.95 dB of compression.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 16 16
+
+   * - Trial at slow, schematic
+     - IM3 130 and 140 MHz (dBc)
+     - Compression (dB)
+     - M1n at ``fast_wcs`` (mV)
+     - Kept
+   * - One PMOS unit moved from M4n to M3n, M1n at 19.2 um
+     - -27.85
+     - 0.98
+     - 45.6
+     - no
+   * - M1n at 36 um on 121 ohm of rppd
+     - -29.25
+     - 0.82
+     - 45.7
+     - no
+   * - M1n at 36 um on 105 ohm of rhigh
+     - -29.61
+     - 0.78
+     - 57.2
+     - no
+   * - M1n at 48 um on 141 ohm of rhigh
+     - -30.46
+     - 0.70
+     - 57.3
+     - no
+   * - M1n at 48 um on 169 ohm of rhigh
+     - -32.14
+     - 0.57
+     - 45.9
+     - no
+   * - M1n at 36 um on 124 ohm of rhigh
+     - -30.96
+     - 0.67
+     - 52.0
+     - yes
+
+The unit moved from M4n to M3n gave M1n more rest current at the same density, which leaves its gm/Id and
+therefore its relative swing where they were, and raised its Vdsat at ``fast_wcs``. rppd's small temperature
+coefficient puts twice the drop at the hot end, where M1n's drain headroom binds, as at the cold end, where the
+linearity is needed, because the PTAT bias doubles M1n's current between the two. rhigh's temperature
+coefficient of about -2300 ppm/K takes a third off that ratio, and its wcs corner coincides with the slow corner,
+so the same drop at ``fast_wcs`` buys about 35% more degeneration at slow. The wider M1n helps on its own too:
+with its current forced by C2, the nonlinear part of its Vgs falls with its intrinsic gm/Id, while the resistor's
+drop is linear. The kept design gives gm1 Rs of about 0.4 at slow and leaves gm1/(1 + gm1 Rs) within a few
+percent of the old gm1 at typical, so f0 at code 8 moved from 239 to 224 MHz and Q1 from 0.554 to 0.544
+(``block_ssf_n`` at typical, loaded with biquad_p). A bypass of 10.5 um instead of 11 um brings Q1 back to
+0.556, and the bank unit holds f0. The resistor is rhigh, not the rppd that the plan named, for its temperature
+coefficient. Its larger sheet mismatch in the kit's model (5% against 1.5%) adds to the output offset, which the trim
+bench prints for every mismatch sample.
+
+In ``make crossings`` with the kept design every margin is 50.9 mV or more: M1n keeps 52.0 mV at ``fast_wcs``,
+M3n 52.9 mV at ``slow_cold`` and M2n 50.9 mV at ``fast_hot_low``. The vcm stack, which now counts the replica's
+drop, keeps 85.5 mV at slow and 85 C (``block_bias``), against 52.8 mV before, because the wider replica's Vgs
+falls by more than its drop. On the schematic at typical the loop margins are 79.2 degrees (NMOS) and 63.0
+(PMOS), and the noise is 143.6 uVrms against 148.1 before.
 
 A planted fault that the flatter passband hid
 ---------------------------------------------
