@@ -560,6 +560,19 @@ def datasheet(model):
     return results
 
 
+def x_capacitance(model):
+    """Capacitance at x and x' per half at the default code, in fF, other than the model's own ssf devices.
+
+    biquad_n's is the x branch of its core's two-port (bottom plates, switches and the drawn wiring), and
+    biquad_p's the x' branch of its C2 bank with the estimated wire load at x'.
+    """
+    code = nodal.DEFAULT_CODE
+    return {
+        "x_n_ff": model["banks"]["n"]["x"][code]["c"] * 1e15,
+        "x_p_ff": (model["banks"]["p"]["c2_x"][code]["c"] + model["wire_f"]["x2"]) * 1e15,
+    }
+
+
 def peaking(model, widths):
     """Peaking of each section and of the channel at the default code and at the model's own best code."""
     best = measure.best_code(widths)
@@ -590,6 +603,7 @@ def main():
         results, widths = nodal.figures(nodal.responses(model), transistors)
         results.update(datasheet(model))
         results.update(peaking(model, widths))
+        results.update(x_capacitance(model))
         total, parts = nodal.noise(model)
         results["noise_uvrms"] = total
         results.update({f"noise_{name}_uvrms": part for name, part in sorted(parts.items(), key=lambda item: -item[1])})

@@ -489,3 +489,22 @@ def test_section_peaking_at_typical(typical):
     assert found["n"] == pytest.approx(0.623, abs=0.002)
     assert found["p"] == pytest.approx(0.827, abs=0.002)
     assert found["channel"] == pytest.approx(1.360, abs=0.002)
+
+
+def test_x_capacitance_reads_the_default_code(typical):
+    model = copy.deepcopy(typical)
+    for code, entry in enumerate(model["banks"]["n"]["x"]):
+        entry["c"] = (100 + code) * 1e-15
+    for code, entry in enumerate(model["banks"]["p"]["c2_x"]):
+        entry["c"] = (200 + 2 * code) * 1e-15
+    model["wire_f"]["x2"] = 5e-15
+    found = bench.x_capacitance(model)
+    assert found["x_n_ff"] == pytest.approx(108)
+    assert found["x_p_ff"] == pytest.approx(221)
+
+
+def test_x_capacitance_without_banks_fails(typical):
+    model = copy.deepcopy(typical)
+    del model["banks"]["n"]["x"]
+    with pytest.raises(KeyError):
+        bench.x_capacitance(model)
