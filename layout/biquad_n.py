@@ -1,355 +1,890 @@
 """biquad_n layout"""
 
+import itertools
+import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-# Take the banks from the table that writes their netlists
+# Read the bank table
 sys.path.insert(0, "spice")
-from make_banks import BANKS as BANK_TABLE, FEED, SWITCH_LENGTH as SWITCH_L  # noqa: E402
-
-# Sizes, in step with spice/ssf_n.spice (um); re-sync them when it changes
-SSF = {  # the elements of ssf_n: kind, terminals as nets of ssf_n, then w, l, ng (MOS) or w, l
-    "m1": ("nmos", ("xd", "in", "out"), 18, 0.3, 6),
-    "m2": ("nmos", ("out", "gate", "vss"), 68, 0.13, 16),
-    "m3": ("pmos", ("xd", "vbp", "vdd"), 336, 1.0, 42),
-    "m4": ("pmos", ("out", "vbp", "vdd"), 32, 1.0, 4),
-    "shift": ("rhigh", ("xg", "gate"), 4, 15),
-    "bottom": ("rhigh", ("gate", "vss"), 4, 23),
-    "bypass": ("cmim", ("xg", "gate"), 11, 11),
-}
-BANKS = {bank: {key: BANK_TABLE["bank_n_" + bank][key] for key in ("fixed", "lsb", "switch_um")} for bank in ("c1", "c2")}
-UNIT = BANK_TABLE["bank_n_c1"]["unit"]
-assert BANK_TABLE["bank_n_c2"]["unit"] == UNIT, "one array holds equal units"
-CORE = (13, 14)                              # rows and columns of active units, inside a ring of dummies
+from make_banks import BANKS as BANK_TABLE, FEED, SWITCH_LENGTH  # noqa: E402
 
 LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-          "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vbp", "d3", "d2", "d1", "d0", "xp", "xgp", "xn", "xgn"]
-P = UNIT + 2.0    # array pitch: TopMetal1 straps 2.16 apart, Metal5 plates 0.8 apart
-TRACK = 0.54      # track pitch under a column
-ACTIVE = 17.0     # longest active area of one device, so that its tap is within 20 um of it (LU.a, LU.b)
-SLOT = 3.7        # from a device's active area to the next one's: its drain run, the next tap and source run
-R, C = CORE
+          "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+LABELS = {"Metal3": (30, 25), "TopMetal1": (126, 25)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+KINDS = {"sg13_lv_nmos": ("nmos", "dgsb"), "sg13_lv_pmos": ("pmos", "dgsb"), "rhigh": ("rhigh", "abs"),
+         "rppd": ("rppd", "abs"), "cap_cmim": ("cmim", "tb")}
+
+GAP_X, GAP_Y = 3.0, 2.0      # between MIM units; the wider one keeps the columns' plates apart
+BRIDGE = 2.0                 # TopMetal1 from unit to unit in a column
+TRACK = 1.1                  # pitch of the bottom-plate tracks under a column
+COLLECTOR, COLLECTOR_GAP = 2.0, 4.0
+ACTIVE = 17.0                # longest active area of one device, so that its tap is within 20 um of it (LU.a, LU.b)
+SLOT = 3.7                   # from a device's active area to the next one's: its drain run, the next tap and source run
+MOST_UNITS = 250
+
+
+# Read the circuit ---------------------------------------------------------------------------------------------
+
+def number(text):
+    """A SPICE number in SI units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    assert match, f"not a number: {text}"
+    return float(match[1]) * SCALE.get(match[2], 1)
+
+
+def read_subckt(path, name):
+    """Ports and instances (name, nodes, model, parameters) of one .subckt."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        line = line.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    ports, instances, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            ports = [word for word in words[2:] if "=" not in word] if inside else ports
+        elif words[0].lower() == ".ends" and inside:
+            break
+        elif inside and words[0][0] in "xX":
+            plain = [word for word in words if "=" not in word]
+            parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            instances.append((plain[0], plain[1:-1], plain[-1], parameters))
+    assert ports is not None, f"{path} holds no .subckt {name}"
+    return ports, instances
+
+
+PORTS, TOP = read_subckt("spice/biquad_n.spice", "biquad_n")
+INSTANCES = {}
+for name, nodes, model, _ in TOP:
+    inner, _ = read_subckt(f"spice/{model}.spice", model)
+    INSTANCES[name] = (model, dict(zip(inner, nodes)))
+
+
+def outer(instance, net):
+    """The net of biquad_n that a net of one of its instances is."""
+    return INSTANCES[instance][1].get(net, f"{instance}.{net}")
+
+
+def instance_of(model, half):
+    (name,) = [name for name, (kind, _) in INSTANCES.items() if kind == model and name[-1] == half]
+    return name
+
+
+HALVES = "pn"  # p on the left, n on the right as its mirror image
+SSF = {half: instance_of("ssf_n", half) for half in HALVES}
+BANK_MODELS = sorted({model for model, _ in INSTANCES.values() if model in BANK_TABLE})
+BANK = {(model, half): instance_of(model, half) for model in BANK_MODELS for half in HALVES}
+VSS, VDD = outer(SSF["p"], "vss"), outer(SSF["p"], "vdd")
+_, SSF_DEVICES = read_subckt("spice/ssf_n.spice", "ssf_n")
+
+
+def device(kind, half, nets, w, l, ng=1, source="ssf"):
+    return dict(kind=kind, half=half, nets=nets, w=w, l=l, ng=ng, source=source)
+
+
+# List both halves' devices
+DEVICES = []
+for half in HALVES:
+    for name, nodes, model, parameters in SSF_DEVICES:
+        assert model in KINDS, f"ssf_n's {name} is a {model}, which this script cannot draw"
+        kind, terminals = KINDS[model]
+        assert len(nodes) == len(terminals), f"ssf_n's {name} has {len(nodes)} nodes"
+        nets = {terminal: outer(SSF[half], node) for terminal, node in zip(terminals, nodes)}
+        DEVICES.append(device(kind, half, nets, number(parameters["w"]) * 1e6, number(parameters["l"]) * 1e6,
+                              int(number(parameters.get("ng", "1"))), name))
+    for model in BANK_MODELS:
+        table, bank = BANK_TABLE[model], BANK[model, half]
+        for bit in range(4):
+            gate = f"g{bit}" if table["feed"] else f"d{bit}"
+            nets = {"d": outer(bank, f"s{bit}"), "g": outer(bank, gate), "s": outer(bank, "bot"), "b": outer(bank, "vss")}
+            DEVICES.append(device("nmos", half, nets, table["switch_um"] * (table["lsb"] << bit), SWITCH_LENGTH,
+                                  1 << bit, "switch"))
+            if table["feed"]:
+                nets = {"a": outer(bank, f"d{bit}"), "b": outer(bank, f"g{bit}"), "s": outer(bank, "vss")}
+                DEVICES.append(device("rhigh", half, nets, *FEED, source="feed"))
+
+# Sort the nets by role
+COLLECTORS = [outer(BANK[model, half], "top") for model in BANK_MODELS for half in HALVES]
+X = {half: outer(BANK[BANK_MODELS[-1], half], "top") for half in HALVES}
+OUT = {half: outer(BANK[BANK_MODELS[0], half], "top") for half in HALVES}
+assert set(COLLECTORS) == set(X.values()) | set(OUT.values())
+assert {outer(BANK[model, half], "bot") for model in BANK_MODELS for half in HALVES} <= set(COLLECTORS) | {VSS}
+# Each x lies beside one output and each output beside two, and no x beside its own output
+COLLECTORS = [X["p"], OUT["n"], OUT["p"], X["n"]]
+BITS = {outer(BANK[model, half], f"s{bit}") for model in BANK_MODELS for half in HALVES for bit in range(4)}
+print(f"biquad_n: {len(DEVICES)} devices besides the MIM units, from spice/ssf_n.spice and the bank table")
+
+
+# The array's arrangement ----------------------------------------------------------------------------------------
+
+UNIT = BANK_TABLE[BANK_MODELS[0]]["unit"]
+assert all(BANK_TABLE[model]["unit"] == UNIT for model in BANK_MODELS), "one array holds equal units"
+PX, PY = UNIT + GAP_X, UNIT + GAP_Y
+
+
+def counts(model):
+    """Units of each group of a bank, the fixed part first and then the bits from the most significant."""
+    table = BANK_TABLE[model]
+    return {"f": table["fixed"], **{bit: table["lsb"] << bit for bit in (3, 2, 1, 0)}}
+
+
+def top_net(model, half):
+    return outer(BANK[model, half], "top")
+
+
+def bottom_net(model, half, group):
+    return outer(BANK[model, half], "bot" if group == "f" else f"s{group}")
+
+
+def chunks(model, twin, rows):
+    """The columns of one twin of a bank, twin 0 holding the odd units: the fixed part first, then the bits."""
+    units = [group for group, n in counts(model).items() for _ in range((n + 1 - twin) // 2)]
+    k = -(-sum((n + 1) // 2 for n in counts(model).values()) // rows)
+    sizes = [len(units) // k + (index < len(units) % k) for index in range(k)]
+    return [units[sum(sizes[:index]):sum(sizes[:index + 1])] for index in range(k)]
+
+
+def plan(rows):
+    """Columns whose bottom plates mix an output with other nets, and units with dummies, for a column height."""
+    mixed = sum(len({group == "f" for group in chunk}) > 1 for model in BANK_MODELS for twin in (0, 1)
+                for chunk in chunks(model, twin, rows) if bottom_net(model, "p", "f") != VSS)
+    columns = 4 * sum(len(chunks(model, 0, rows)) for model in BANK_MODELS)
+    return mixed, columns * rows + columns + 2 + 2 * rows
+
+
+ROWS = min(range(6, 33), key=lambda rows: (plan(rows)[1] > MOST_UNITS, plan(rows)))
+assert plan(ROWS)[1] <= MOST_UNITS, f"no column height keeps the array at {MOST_UNITS} units"
+
+# List the left side's columns
+# The right side holds their mirror images with the halves swapped, so that each half's parasitics are the
+# other's. The odd unit of a group goes to twin 0, which stands on the left for p and on the right for n.
+SIDE = [(model, half, twin, index) for model in BANK_MODELS for half, twin in (("p", 0), ("n", 1))
+        for index in range(len(chunks(model, 0, ROWS)))]
+COLUMNS = 2 * len(SIDE)
+
+
+def mirror(column):
+    model, half, twin, index = column
+    return model, "pn"[half == "p"], twin, index
+
+
+def nets_of(column):
+    """Top net and bottom nets of a column, or of the ring (None)."""
+    if column is None:
+        return VSS, {VSS}
+    model, half, twin, index = column
+    return top_net(model, half), {bottom_net(model, half, group) for group in chunks(model, twin, ROWS)[index]}
+
+
+def cost(order):
+    """Whether a bank's centroid is more than half a column off, the worst wiring between columns on a collector
+    net, the worst offset of a group's centroid, and the total wiring."""
+    full = [None] + list(order) + [mirror(column) for column in reversed(order)] + [None]
+    wiring = dict.fromkeys(COLLECTORS, 0.0)
+    for a, b in zip(full, full[1:]):
+        (top_a, bottoms_a), (top_b, bottoms_b) = nets_of(a), nets_of(b)
+        for top, bottoms, other_top, other_bottoms in ((top_a, bottoms_a, top_b, bottoms_b),
+                                                       (top_b, bottoms_b, top_a, bottoms_a)):
+            if top in wiring and top != other_top:
+                wiring[top] += 4.0   # facing top plates
+            strip = next(iter(bottoms))
+            if len(bottoms) == 1 and strip in wiring and other_bottoms != bottoms:
+                wiring[strip] += 7.0   # a column-long bottom plate facing another net's plates
+    sums = {}
+    for place, column in enumerate(full[1:-1]):
+        model, half, twin, index = column
+        for group in chunks(model, twin, ROWS)[index]:
+            for key in ((model, half), (model, half, group)):
+                total, n = sums.get(key, (0.0, 0))
+                sums[key] = (total + place, n + 1)
+    offset = {key: abs(total / n - (COLUMNS - 1) / 2) for key, (total, n) in sums.items()}
+    banks = max(value for key, value in offset.items() if len(key) == 2)
+    groups = max(value for key, value in offset.items() if len(key) == 3)
+    return banks > 0.5 + 1e-9, max(wiring.values()), round(groups, 6), sum(wiring.values())
+
+
+ORDER = min(itertools.permutations(SIDE), key=cost)
+FULL = list(ORDER) + [mirror(column) for column in reversed(ORDER)]
+
+
+def stack(units):
+    """Rows of a column's units: the smallest group at the centre, the largest at both ends."""
+    centre = (len(units) - 1) / 2
+    slots = sorted(range(len(units)), key=lambda row: (abs(row - centre), row))
+    rows, groups = {}, sorted(set(units), key=lambda group: (units.count(group), str(group)))
+    for group in groups:
+        for _ in range(units.count(group)):
+            rows[slots[len(rows)]] = group
+    return rows
+
+
+# Fill the array
+# A cell is (model, half, group), or None for a dummy; the ring is column -1, column COLUMNS and row ROWS.
+CELLS = {}
+for column, (model, half, twin, index) in enumerate(FULL):
+    rows = stack(chunks(model, twin, ROWS)[index])
+    for row in range(ROWS):
+        CELLS[column, row] = (model, half, rows[row]) if row in rows else None
+for column in range(-1, COLUMNS + 1):
+    CELLS[column, ROWS] = None
+for row in range(ROWS):
+    CELLS[-1, row] = CELLS[COLUMNS, row] = None
+DUMMIES = sum(cell is None for cell in CELLS.values())
+print(f"biquad_n: MIM array of {COLUMNS} columns by {ROWS} rows of {UNIT:g} um units, {len(CELLS)} units with "
+      f"{DUMMIES} dummies, columns " + " ".join(f"{model[-2:]}{half}{twin}{index}" for model, half, twin, index in FULL))
+for model in BANK_MODELS:
+    for half in HALVES:
+        for group in counts(model):
+            mine = [place for place, cell in CELLS.items() if cell == (model, half, group)]
+            if mine:
+                cx = sum(place[0] for place in mine) / len(mine) - (COLUMNS - 1) / 2
+                cy = sum(place[1] for place in mine) / len(mine) - (ROWS - 1) / 2
+                print(f"biquad_n:   {model} {half} {group}: {len(mine)} units, centroid {cx * PX:+.1f}, {cy * PY:+.1f} um")
+
+
+def cell_top(place):
+    cell = CELLS[place]
+    return VSS if cell is None else top_net(*cell[:2])
+
+
+def cell_bottom(place):
+    cell = CELLS[place]
+    return VSS if cell is None else bottom_net(*cell)
+
+
+def mim_x(column):
+    return (column - COLUMNS / 2) * PX + GAP_X / 2
+
+
+def mim_y(row):
+    return row * PY
+
+
+# Drawing ------------------------------------------------------------------------------------------------------
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 top = layout.create_cell("biquad_n")
+MIRROR = db.DTrans(db.DTrans.M90)
 
 
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+def rect(layer, x1, y1, x2, y2, trans=db.DTrans()):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2).transformed(trans))
 
 
-def place(name, x, y, flip=False, **params):
-    """One PCell of SG13_dev, mirrored top to bottom if flip."""
+def place(name, trans, **params):
+    """One PCell of SG13_dev."""
     cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, flip, x, y)))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
 
 def via(bottom, top_layer, x, y, rows=1):
     """A via_stack; a single one gets pads that give its inner metals their least area."""
-    place("via_stack", x, y, b_layer=bottom, t_layer=top_layer, vn_columns=1, vn_rows=rows)
+    if bottom == top_layer:
+        return
+    bottom, top_layer = sorted((bottom, top_layer), key=METALS.index)
+    place("via_stack", db.DTrans(x, y), b_layer=bottom, t_layer=top_layer, vn_columns=1, vn_rows=rows)
     for metal in METALS[METALS.index(bottom) + 1:METALS.index(top_layer)] if rows == 1 else []:
-        rect(metal, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+        if metal in ("Metal2", "Metal3", "Metal4"):
+            rect(metal, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
 
 
-# Nets of a unit, by bank ("c1", "c2" or "dummy"), half ("p" or "n") and group ("f" fixed, or the bit)
-def top_net(bank, half):
-    return {"c1": "out", "c2": "x"}[bank] + half if bank != "dummy" else "vss"
+class Pen:
+    """Draws in a half's frame: the left one is the mirror image of the right one about the vertical axis."""
+
+    def __init__(self, left):
+        self.trans = MIRROR if left else db.DTrans()
+
+    def rect(self, layer, x1, y1, x2, y2):
+        rect(layer, x1, y1, x2, y2, self.trans)
+
+    def place(self, name, trans, **params):
+        place(name, self.trans * trans, **params)
+
+    def point(self, x, y):
+        point = self.trans * db.DPoint(x, y)
+        return point.x, point.y
 
 
-def bottom_net(bank, half, group):
-    if group != "f":
-        return f"s{group}_{bank}{half}"
-    return "vss" if bank in ("c1", "dummy") else "out" + half
-
-
-def groups(bank):
-    table = BANKS[bank]
-    return {"f": table["fixed"], **{bit: table["lsb"] << bit for bit in range(4)}}
-
-
-def net(name, half):
-    """A net of ssf_n as the net of biquad_n that the given half puts on it."""
-    if name == "xd":
-        return "x" + half
-    return name + half if name in ("in", "out", "gate", "xg") else name
-
-
-# The array's arrangement ------------------------------------------------------------------------------------
-
-def arrange():
-    """(column, row) of the core -> (bank, half, group)."""
-    totals = {bank: sum(groups(bank).values()) for bank in BANKS}
-    odd = [bank for bank in BANKS if totals[bank] % 2]
-    assert len(odd) <= 1 and all(sum(n % 2 for n in groups(bank).values()) == totals[bank] % 2 for bank in BANKS), \
-        "one odd group at most, which the halves share at the centre"
-    assert (C // 2 - 1) % 2 == 0, "the columns beside the centre one go in pairs"
-    # Units of the left half of the core, the n half holding the shared odd unit; spare places are dummies
-    queue = {half: [[bank, totals[bank] // 2 + (half == "n" and bank in odd)] for bank in BANKS] for half in "pn"}
-    spare = R * C // 2 - sum(n for q in queue.values() for _, n in q)
-    assert spare >= 0, f"{2 * sum(totals.values())} units do not fit CORE"
-    queue["p"].append(["dummy", spare // 2])
-    queue["n"].append(["dummy", spare - spare // 2])
-    left = {}
-
-    def segment(i, half, rows):
-        while not queue[half][0][1] and len(queue[half]) > 1:
-            queue[half].pop(0)
-        bank, need = queue[half][0]
-        assert len(rows) <= need or bank == "dummy", "the banks do not split into the columns of CORE"
-        left.update({(C // 2 - 1 - i, r): (bank, half) for r in rows})
-        queue[half][0][1] -= len(rows)
-
-    # The centre column: p on top, n below with the shared unit. Then pairs of columns, which give both halves
-    # the same segments: a top one of u units in one column and a bottom one of R - u in the other.
-    u = R // 2
-    segment(0, "p", range(R - u, R))
-    segment(0, "n", range(R - u))
-    shared = (C // 2, u)  # mirror of the top unit of the centre column's n segment
-    for i in range(1, C // 2, 2):
-        while not queue["p"][0][1] and len(queue["p"]) > 1:
-            queue["p"].pop(0)
-        need = queue["p"][0][1]
-        u = need if need < R else R // 2 + 1  # a bank that ends here ends with the first segment
-        for half, column in (("p", i), ("n", i + 1)):
-            segment(column, half, range(R - u, R))
-        for half, column in (("p", i + 1), ("n", i)):
-            segment(column, half, range(R - u))
-    mirror = lambda place: (C - 1 - place[0], R - 1 - place[1])
-    grid = left | {mirror(place): unit for place, unit in left.items()}
-    if odd:
-        grid[shared] = (odd[0], "p")
-    arranged = {}
-    for bank, half in {unit for unit in grid.values()}:
-        mine = [place for place, unit in grid.items() if unit == (bank, half)]
-        if bank == "dummy":
-            arranged |= {place: (bank, half, "f") for place in mine}
-            continue
-        distance = lambda place: ((place[0] - (C - 1) / 2) ** 2 + (place[1] - (R - 1) / 2) ** 2, place)
-        pairs = sorted((place for place in mine if grid[mirror(place)] == (bank, half) and place < mirror(place)),
-                       key=distance)
-        # Deal each group's pairs evenly from the centre outwards
-        dealt = sorted(((k + 0.5) / (n // 2), str(group), group)
-                       for group, n in groups(bank).items() for k in range(n // 2))
-        assert len(pairs) == len(dealt)
-        for place, (_, _, group) in zip(pairs, dealt):
-            arranged[place] = arranged[mirror(place)] = (bank, half, group)
-        for place in mine:
-            if place not in arranged:
-                arranged[place] = (bank, half, next(g for g, n in groups(bank).items() if n % 2))
-    return arranged
-
-
-ARRANGED = arrange()
-
-# Buses under the array, top to bottom, and their widths: first the outputs and x nodes, with static lines between
-# them, so that both halves' taps are about as long; then each half's other nets together, vbp between them
-def half_buses(half):
-    return ([f"s{bit}_c1{half}" for bit in (3, 2, 1, 0)] + [f"s{bit}_c2{half}" for bit in range(4)]
-            + ["xg" + half, "gate" + half] + [f"g{bit}_c2{half}" for bit in range(4)] + ["in" + half])
-
-
-BUSES = (["vss", "outp", "d3", "outn", "d2", "xp", "d1", "xn", "d0"] + half_buses("p") + ["vbp"]
-         + half_buses("n")[::-1] + ["vdd"])
-WIDE, BUS, GAP = {"vss": 2.0, "vdd": 2.0}, 0.3, 0.34
-bus_y, y = {}, -3.6
-for name in BUSES:
-    width = WIDE.get(name, BUS)
-    bus_y[name] = y - width / 2
-    y -= width + GAP
-CHANNEL = (y + GAP, -3.6)  # bottom and top of the channel
-taps = []  # (net, x, y, layer, width): a vertical run from (x, y) to the net's bus
-
-
-def pin(name, x, y, metal, layer):
-    """A terminal on metal, its via up to the run's layer, and its run."""
-    if metal != layer:
-        via(*sorted((metal, layer), key=METALS.index), x, y)
-    taps.append((name, x, y, layer, 0.3))
+PENS = {"p": Pen(True), "n": Pen(False)}
 
 
 # The MIM array ----------------------------------------------------------------------------------------------
 
-def column(i):
-    """{row: (top net, bottom net)} of array column i, the landing rows 0 and R + 1 on their strap's net, and
-    its tracks' nets from left to right: the top bank's strap, fixed part and bits, then the bottom bank's bits,
-    fixed part and strap."""
-    if i in (0, C + 1):
-        return {j: ("vss", "vss") for j in range(R + 2)}, ["vss"], {"vss": "Metal2"}
-    units = [ARRANGED[i - 1, r] for r in range(R)]
-    cells = {r + 1: (top_net(*unit[:2]), bottom_net(*unit)) for r, unit in enumerate(units)}
-    cells[0], cells[R + 1] = (cells[1][0],) * 2, (cells[R][0],) * 2
-    (above, half_above, _), (below, half_below, _) = units[-1], units[0]
-    bits = lambda bank, half, order: [bottom_net(bank, half, bit) for bit in order if (bank, half, bit) in units]
-    nets = ([cells[R + 1][0], bottom_net(above, half_above, "f")] + bits(above, half_above, (3, 2, 1, 0))
-            + bits(below, half_below, (0, 1, 2, 3)) + [bottom_net(below, half_below, "f"), cells[0][0]])
-    nets = [name for name in dict.fromkeys(nets) if any(name == b for _, b in cells.values())]
-    # Metal2 and Metal3 in turn from each edge, so that a net's metal follows its role, not its column
-    above_count = sum(1 for name in nets if any(b == name for t, b in cells.values() if t == cells[R + 1][0]))
-    metal = {name: ("Metal2", "Metal3")[(k if k < above_count else len(nets) - 1 - k) % 2] for k, name in enumerate(nets)}
-    return cells, nets, metal
+# Measure the unit's top plate
+# The PCell insets it from the MIM by an amount that depends on the unit's size (0.08 um at 5.2 um, 0.41 um at
+# 4.6 um), so every strap reaches in by this.
+unit_cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{UNIT:g}u", "l": f"{UNIT:g}u"})
+INSET = unit_cell.dbbox_per_layer(layout.layer(*LAYERS["TopMetal1"])).left
 
+for (column, row) in CELLS:
+    place("cmim", db.DTrans(mim_x(column), mim_y(row)), w=f"{UNIT:g}u", l=f"{UNIT:g}u")
 
-for i in range(C + 2):
-    x = i * P
-    cells, nets, metal = column(i)
-    assert len(nets) <= 13, f"column {i} needs {len(nets)} tracks"
-    slot = {name: x + UNIT / 2 + (k - (len(nets) - 1) / 2) * TRACK for k, name in enumerate(nets)}
-    for j, (_, bottom) in cells.items():
-        place("cmim", x, j * P, w=f"{UNIT:g}u", l=f"{UNIT:g}u")
-        via(metal[bottom], "Metal5", slot[bottom], j * P + UNIT / 2, rows=3)
-    for name in nets:  # each track goes over to Metal4 under the landings, above the channel
-        highest = max(j for j in cells if cells[j][1] == name) * P + UNIT / 2 + 0.4
-        rect(metal[name], slot[name] - 0.12, -2.9, slot[name] + 0.12, highest)
-        via(metal[name], "Metal4", slot[name], -2.4, rows=3)
-        taps.append((name, slot[name], -2.4, "Metal4", 0.24))
-    # One strap for each run of a top net; the runs at the ends go down through their landings
-    runs = []
-    for j in range(R + 2):
-        if runs and cells[j][0] == cells[runs[-1][-1]][0]:
-            runs[-1].append(j)
+# Join bottom plates of one net
+for (column, row) in CELLS:
+    x, y = mim_x(column), mim_y(row)
+    if (column, row + 1) in CELLS and cell_bottom((column, row)) == cell_bottom((column, row + 1)):
+        rect("Metal5", x - 0.6, y + UNIT, x + UNIT + 0.6, mim_y(row + 1))
+    if row == ROWS and (column + 1, row) in CELLS:
+        rect("Metal5", x + UNIT, y - 0.6, mim_x(column + 1), y + UNIT + 0.6)
+
+# Strap the columns and tie the dummies
+# A dummy's top plate reaches its neighbour's through a TopVia1 in the gap, onto the ring's joined Metal5.
+for (column, row) in CELLS:
+    x, y = mim_x(column), mim_y(row)
+    for other, vertical in (((column, row + 1), True), ((column + 1, row), False)):
+        if other not in CELLS or (not vertical and row != ROWS):
+            continue
+        if CELLS[column, row] is None and CELLS[other] is None:
+            if vertical:
+                rect("TopMetal1", x + UNIT / 2 - 0.82, y + UNIT - INSET - 0.1, x + UNIT / 2 + 0.82,
+                     mim_y(row + 1) + INSET + 0.1)
+                via("Metal5", "TopMetal1", x + UNIT / 2, (y + UNIT + mim_y(row + 1)) / 2)
+            else:
+                rect("TopMetal1", x + UNIT - INSET - 0.1, y + UNIT / 2 - 0.82, mim_x(column + 1) + INSET + 0.1,
+                     y + UNIT / 2 + 0.82)
+                via("Metal5", "TopMetal1", (x + UNIT + mim_x(column + 1)) / 2, y + UNIT / 2)
+        elif vertical and CELLS[column, row] is not None and CELLS[other] is not None:
+            rect("TopMetal1", x + UNIT / 2 - BRIDGE / 2, y + UNIT - INSET - 0.1, x + UNIT / 2 + BRIDGE / 2,
+                 mim_y(row + 1) + INSET + 0.1)
+
+# Plan each column's way down
+# The top net leaves on TopMetal2, an output's bottom plates joined from row 0 up leave as one Metal5 strip, vss
+# reaches the ring through the joined plates at the top, and every other bottom net gets a track under the column.
+EXITS = []     # (net, x, layer): down from the array to the net's collector or bit bus
+TRACKS = []    # (net, x, layer, rows)
+for column in range(COLUMNS):
+    x = mim_x(column)
+    side = 1 if column >= COLUMNS / 2 else -1
+    at = lambda offset: x + UNIT / 2 + side * (offset - UNIT / 2)
+    rows = {row: CELLS[column, row] for row in range(ROWS)}
+    active = [row for row, cell in rows.items() if cell is not None]
+    EXITS.append((cell_top((column, 0)), at(INSET + 1.0), "TopMetal2"))
+    tracks = []
+    for net in dict.fromkeys(cell_bottom((column, row)) for row in active):
+        mine = [row for row in active if cell_bottom((column, row)) == net]
+        if net in COLLECTORS and mine == list(range(len(mine))):
+            EXITS.append((net, at(UNIT + 0.1), "Metal5"))
+        elif net == VSS:
+            runs = [row for row in mine if row == 0 or cell_bottom((column, row - 1)) != VSS]
+            assert cell_bottom((column, ROWS - 1)) == VSS, f"column {column} has no way to the ring for vss"
+            if len(runs) > 1 or mine[0] > 0 and mine[-1] < ROWS - 1:
+                tracks.append((net, mine))
         else:
-            runs.append([j])
-    assert len(runs) <= 2, f"column {i} has {len(runs)} straps"
-    for run in runs:
-        low = -2.42 if run[0] == 0 else run[0] * P + 0.08
-        high = (R + 1) * P + UNIT + 2.42 if run[-1] == R + 1 else run[-1] * P + UNIT - 0.08
-        rect("TopMetal1", x + 0.08, low, x + UNIT - 0.08, high)
-    for landing in (-1.6, (R + 1) * P + UNIT + 1.6):
-        rect("Metal5", x - 0.6, landing - 1.0, x + UNIT + 0.6, landing + 1.0)
-        via("Metal5", "TopMetal1", x + UNIT / 2, landing)
-ARRAY_RIGHT = (C + 1) * P + UNIT + 0.6
+            tracks.append((net, mine))
+    for k, (net, mine) in enumerate(tracks):
+        slot = at(UNIT / 2 + (k - (len(tracks) - 1) / 2) * TRACK)
+        TRACKS.append((net, slot, ("Metal2", "Metal3")[k % 2], mine))
+
+for net, slot, layer, mine in TRACKS:
+    for row in mine:
+        via(layer, "Metal5", slot, mim_y(row) + UNIT / 2, rows=3)
+    if net == VSS:
+        rect(layer, slot - 0.12, mim_y(min(mine)) + UNIT / 2 - 0.5, slot + 0.12, mim_y(max(mine)) + UNIT / 2 + 0.5)
+    else:
+        EXITS.append((net, slot, layer))
+        rect(layer, slot - 0.12, -0.5, slot + 0.12, mim_y(max(mine)) + UNIT / 2 + 0.5)
 
 
 # Devices ----------------------------------------------------------------------------------------------------
 
-def mos(kind, w, l, ng, x, y, flip, d, g, s, layer):
-    """A MOS with its drain, gate and source runs and a body tap on its left; returns where the next one goes.
-
-    Local frame: the active area from (0, 0) to (width, finger), the gate bar above it, the source bar under it,
-    the drain bar across its middle; flip mirrors it top to bottom, so that the gate bar faces the channel.
-    """
-    side = -1 if flip else 1
+def mos(pen, kind, w, l, ng, x, top_y, nets):
+    """A MOS hanging from top_y, its gate bar facing down, source bar up and drain bar out to the outer side, and a
+    body tap on its inner side. Returns its pins and its bottom."""
     finger, pitch = w / ng, l + 0.38
     width = ng * pitch + 0.3
-    lrect = lambda metal, x1, y1, x2, y2: rect(metal, x + x1, y + side * y1, x + x2, y + side * y2)
-    place(kind, x, y, flip, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+    y = top_y - 0.5
+    local = lambda metal, x1, y1, x2, y2: pen.rect(metal, x + x1, y - y1, x + x2, y - y2)
+    pen.place(kind, db.DTrans(0, True, x, y), w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
     strip = lambda k: 0.15 + k * pitch
     gates = [0.34 + k * pitch + l / 2 for k in range(ng)]
-    # Gate: poly bar over the fingers' ends, contacts, Metal1 bar
-    lrect("GatPoly", gates[0] - 0.15, finger + 0.12, gates[-1] + 0.15, finger + 0.52)
-    for gx in gates:
-        lrect("Cont", gx - 0.08, finger + 0.29, gx + 0.08, finger + 0.45)
-    lrect("Metal1", gates[0] - 0.2, finger + 0.24, gates[-1] + 0.2, finger + 0.5)
-    # Source: even strips down to a Metal1 bar that reaches out left
+    # Draw the gate bar
+    local("GatPoly", gates[0] - 0.15, finger + 0.12, gates[-1] + 0.15, finger + 0.52)
+    for gate in gates:
+        local("Cont", gate - 0.08, finger + 0.29, gate + 0.08, finger + 0.45)
+    local("Metal1", gates[0] - 0.2, finger + 0.24, gates[-1] + 0.2, finger + 0.5)
+    # Join the sources inwards
     for k in range(0, ng + 1, 2):
-        lrect("Metal1", strip(k) - 0.08, -0.3, strip(k) + 0.08, 0.1)
-    lrect("Metal1", -1.0, -0.5, strip(ng - ng % 2) + 0.08, -0.24)
-    # Drain: odd strips up to a Metal2 bar that reaches out right
+        local("Metal1", strip(k) - 0.08, -0.3, strip(k) + 0.08, 0.1)
+    local("Metal1", -1.0, -0.5, strip(ng - ng % 2) + 0.08, -0.24)
+    # Join the drains outwards
     rows = max(1, int((finger + 0.12) / 0.41))
     for k in range(1, ng + 1, 2):
-        via("Metal1", "Metal2", x + strip(k), y + side * finger / 2, rows=rows)
-    lrect("Metal2", strip(1) - 0.1, finger / 2 - 0.2, width + 0.9, finger / 2 + 0.2)
-    # Body tap
+        pen.place("via_stack", db.DTrans(x + strip(k), y - finger / 2), b_layer="Metal1", t_layer="Metal2",
+                  vn_columns=1, vn_rows=rows)
+    local("Metal2", strip(1) - 0.1, finger / 2 - 0.2, width + 0.9, finger / 2 + 0.2)
+    # Add the body tap
     tap = max(1.0, finger)
-    place("ptap1" if kind == "nmos" else "ntap1", x - 2.6, y, flip, w="1u", l=f"{tap:g}u")
-    body = "vss" if kind == "nmos" else "vdd"
-    for name, lx, ly, metal in ((d, width + 0.75, finger / 2, "Metal2"), (g, sum(gates) / ng, finger + 0.37, "Metal1"),
-                                (s, -0.75, -0.37, "Metal1"), (body, -2.1, tap / 2, "Metal1")):
-        pin(name, x + lx, y + side * ly, metal, layer)
-    return x + width + SLOT
+    pen.place("ptap1" if kind == "nmos" else "ntap1", db.DTrans(0, True, x - 2.6, y), w="1u", l=f"{tap:g}u")
+    pins = [(nets["d"], width + 0.75, finger / 2, "Metal2"), (nets["g"], gates[(ng - 1) // 2], finger + 0.37, "Metal1"),
+            (nets["s"], -0.75, -0.37, "Metal1"), (nets["b"], -2.1, tap / 2, "Metal1")]
+    return [(net, *pen.point(x + px, y - py), metal) for net, px, py, metal in pins], y - max(finger + 0.52, tap)
 
 
-def parts(l, ng, least=1):
-    """How many equal devices one of ng fingers is drawn as, each no longer than ACTIVE."""
-    return next(k for k in range(least, ng + 1) if ng % k == 0 and ng // k * (l + 0.38) + 0.3 <= ACTIVE)
+def mos_pins(kind, w, l, ng):
+    """Where mos() puts the pins of a device along the row, from its origin; the gate's is on a finger, clear of
+    the drain's vias."""
+    pitch = l + 0.38
+    return {"b": -2.1, "s": -0.75, "g": 0.34 + (ng - 1) // 2 * pitch + l / 2, "d": ng * pitch + 1.05}
 
 
-def resistor(w, l, x, y, a, b, layer):
-    """An rhigh above the channel, its bottom at y, end a at its top, end b at its bottom moved right."""
-    place("rhigh", x, y + l + 0.41, True, w=f"{w:g}u", l=f"{l:g}u")
-    rect("Metal1", x + 0.02, y, x + w + 0.9, y + 0.26)
-    pin(a, x + w / 2, y + l + 0.69, "Metal1", layer)
-    pin(b, x + w + 0.7, y + 0.13, "Metal1", layer)
-    return x + w + 1.5
+def mos_width(w, l, ng):
+    return ng * (l + 0.38) + 0.3
 
 
-def capacitor(w, l, x, y, a, b, layer):
-    """A cap_cmim above the channel, its bottom at y: top plate a down through a landing, bottom plate b."""
-    place("cmim", x + 0.6, y + 2.9, w=f"{w:g}u", l=f"{l:g}u")
-    rect("TopMetal1", x + 0.68, y, x + 0.52 + w, y + 2.9 + l - 0.08)
-    rect("Metal5", x + 0.6 + w / 2 - 1.6, y + 0.4, x + 0.6 + w / 2 + 0.6, y + 1.6)
-    via("Metal5", "TopMetal1", x + 0.6 + w / 2, y + 1.0)
-    pin(a, x + 0.6 + w / 2 - 1.1, y + 1.0, "Metal5", layer)
-    pin(b, x + 0.6 + w / 2 + 1.6, y + 2.9 + l / 2, "Metal5", layer)
-    return x + w + 2.2
+def standing(pen, kind, w, l, x, top_y, nets, upper):
+    """A resistor standing in the device row, the terminal upper at its top. Returns its pins and its bottom."""
+    flip = upper == "a"   # the PCell's first terminal is its lower contact
+    if flip:
+        pen.place(kind, db.DTrans(0, True, x, top_y - 0.61), w=f"{w:g}u", l=f"{l:g}u")
+    else:
+        pen.place(kind, db.DTrans(x, top_y - 0.61 - l), w=f"{w:g}u", l=f"{l:g}u")
+    lower = "b" if upper == "a" else "a"
+    pins = [(nets[upper], *pen.point(x + w / 2, top_y - 0.33), "Metal1"),
+            (nets[lower], *pen.point(x + w / 2, top_y - 0.89 - l), "Metal1")]
+    return pins, top_y - 1.22 - l
 
 
-# The switches: a row under the channel, each bit's gate from its code line (bank_n_c1) or its feed (bank_n_c2)
-switches = [(bank, half, bit) for half in "pn" for bank in BANKS for bit in range(4)]
-x = ARRAY_RIGHT - sum((1 << bit) * (SWITCH_L + 0.38) + 0.3 + SLOT for _, _, bit in switches)
-for bank, half, bit in switches:
-    table = BANKS[bank]
-    finger = table["switch_um"] * table["lsb"]
-    gate = f"d{bit}" if bank == "c1" else f"g{bit}_c2{half}"
-    x = mos("nmos", finger * (1 << bit), SWITCH_L, 1 << bit, x, CHANNEL[0] - 1.0 - finger - 0.52, False,
-            f"s{bit}_{bank}{half}", gate, "vss" if bank == "c1" else "out" + half, "Metal2")
+def lying(pen, kind, w, l, x, top_y, nets):
+    """A resistor lying in the passive row, both ends tapped up. Returns its pins and its bottom."""
+    y = top_y - 0.2 - w
+    pen.place(kind, db.DTrans(1, False, x + 0.61 + l, y), w=f"{w:g}u", l=f"{l:g}u")
+    pins = [(nets["a"], *pen.point(x + 0.61 + l + 0.28, y + w / 2), "Metal1"),
+            (nets["b"], *pen.point(x + 0.33, y + w / 2), "Metal1")]
+    return pins, y - 0.2
 
-# The PMOS current sources, right of the array next to the channel, in one n-well
-x0 = x = ARRAY_RIGHT + 3.5
-y = CHANNEL[1] + 1.0
-height = 0.0
-for name in [name for name in SSF if SSF[name][0] == "pmos"]:
-    kind, terminals, w, l, ng = SSF[name]
-    k = parts(l, ng)
-    finger = w / ng
-    for half in "pnnp" * (k // 2) + "pn" * (k % 2):  # the halves' parts interleaved
-        x = mos(kind, w / k, l, ng // k, x, y + finger + 0.52, True, *(net(t, half) for t in terminals), "Metal2")
-    height = max(height, finger)
-rect("NWell", x0 - 2.91, y + 0.21, x - SLOT + 0.31, y + height + 0.83)
 
-# Above them: M1 and M2 of both halves in one common-centroid row (ABBA, each device in two, same orientation)
-# between the two halves' M2 gate dividers and bypasses, then the C2 switches' gate feeds
-def divider(x, half):
-    for name in SSF:
-        kind, terminals, w, l = SSF[name][:4]
-        if kind in ("rhigh", "cmim"):
-            x = (resistor if kind == "rhigh" else capacitor)(w, l, x, y, *(net(t, half) for t in terminals), "Metal4")
+def capacitor(pen, w, l, x, top_y, nets):
+    """A cap_cmim in the passive row: its top plate up to a Metal5 landing above it, its bottom plate tapped on
+    the plate. Returns its pins and its bottom."""
+    y = top_y - 3.4 - l
+    pen.place("cmim", db.DTrans(x + 0.6, y), w=f"{w:g}u", l=f"{l:g}u")
+    centre = x + 0.6 + w / 2
+    pen.rect("TopMetal1", centre - 1.0, y + l - 1.0, centre + 1.0, top_y - 0.2)
+    pen.rect("Metal5", centre - 1.8, top_y - 1.8, centre + 0.6, top_y - 0.6)
+    pen.place("via_stack", db.DTrans(centre, top_y - 1.2), b_layer="Metal5", t_layer="TopMetal1", vn_columns=1,
+              vn_rows=1)
+    pins = [(nets["t"], *pen.point(centre - 1.3, top_y - 1.2), "Metal5"),
+            (nets["b"], *pen.point(centre + 1.6, y + l / 2), "Metal5")]
+    return pins, y - 0.8
+
+
+def parts(w, l, ng, least=1):
+    """Equal parts that one device is drawn as, each no longer than ACTIVE."""
+    return next(k for k in range(least, ng + 1) if ng % k == 0 and mos_width(w, l, ng // k) <= ACTIVE)
+
+
+def role(pin_net):
+    return "collector" if pin_net in COLLECTORS else "bit" if pin_net in BITS else "channel"
+
+
+def has_role(entry, roles):
+    return any(role(net) in roles for net in entry["nets"].values())
+
+
+
+# Under the array: bit buses, collectors, device row ---------------------------------------------------------
+
+# Stack the bit buses
+# Each bit's bus lies beside the other half's, which runs on the other side of the centre.
+BIT_PITCH = 1.0
+BIT_ORDER = [outer(BANK[model, half], f"s{bit}") for model in BANK_MODELS for bit in range(4) for half in HALVES]
+BIT_Y = {net: -4.0 - k * BIT_PITCH for k, net in enumerate(BIT_ORDER)}
+COLLECTOR_Y = {net: min(BIT_Y.values()) - 3.0 - COLLECTOR / 2 - k * (COLLECTOR + COLLECTOR_GAP)
+               for k, net in enumerate(COLLECTORS)}
+ROW_TOP = min(COLLECTOR_Y.values()) - COLLECTOR / 2 - 3.0
+RING_DROP = (COLUMNS / 2 + 0.5) * PX   # each side's ring column comes down to vss here
+CLEAR = 0.7                            # between a tap that passes a device and that device's pins
+
+
+class Item:
+    """One device, or one part of one, to be placed in a row: its footprint and pins along the row from its
+    origin, and a function that draws it there."""
+
+    def __init__(self, entry, left, right, height, pins, draw, well=False):
+        self.entry, self.left, self.right, self.height, self.pins = entry, left, right, height, pins
+        self.draw, self.well, self.u, self.band = draw, well, None, None
+
+    def places(self, u=None):
+        u = self.u if u is None else u
+        return [(u + offset, kind) for offset, kind in self.pins]
+
+
+def mos_item(entry, w, ng):
+    kind, l = entry["kind"], entry["l"]
+    offsets = mos_pins(kind, w, l, ng)
+    pins = [(offsets[terminal], role(entry["nets"][terminal])) for terminal in "dgsb"]
+    height = 0.5 + max(w / ng + 0.52, w / ng)
+    draw = lambda pen, u, top_y: mos(pen, kind, w, l, ng, u, top_y, entry["nets"])
+    return Item(entry, -2.63, mos_width(w, l, ng) + 1.07, height, pins, draw, kind == "pmos")
+
+
+def standing_item(entry):
+    w, l = entry["w"], entry["l"]
+    upper = next(terminal for terminal in "ab" if role(entry["nets"][terminal]) != "channel")
+    pins = [(w / 2, role(entry["nets"][terminal])) for terminal in "ab"]
+    draw = lambda pen, u, top_y: standing(pen, entry["kind"], w, l, u, top_y, entry["nets"], upper)
+    return Item(entry, -0.7, w + 0.7, l + 1.22, pins, draw)
+
+
+def lying_item(entry):
+    w, l = entry["w"], entry["l"]
+    pins = [(0.61 + l + 0.28, "channel"), (0.33, "channel")]
+    draw = lambda pen, u, top_y: lying(pen, entry["kind"], w, l, u, top_y, entry["nets"])
+    return Item(entry, -0.5, l + 1.72, w + 0.4, pins, draw)
+
+
+def capacitor_item(entry):
+    w, l = entry["w"], entry["l"]
+    pins = [(0.6 + w / 2 - 1.3, "channel"), (0.6 + w / 2 + 1.6, "channel")]
+    draw = lambda pen, u, top_y: capacitor(pen, w, l, u, top_y, entry["nets"])
+    return Item(entry, -0.5, w + 1.7, l + 4.2, pins, draw)
+
+
+def clashes(upper, u_upper, lower, u_lower):
+    """Whether taps between two devices in different bands, upper above lower, would meet: a tap up from the
+    lower one passes the upper one's pins, a tap down from the upper one passes the lower one's."""
+    above, below = upper.places(u_upper), lower.places(u_lower)
+    return (any(abs(a - b) < CLEAR for a, kind in below if kind != "channel" for b, _ in above)
+            or any(abs(a - b) < CLEAR for a, kind in above if kind == "channel" for b, _ in below))
+
+
+def pack(items, start, bands, every_pin_up=False, strips=()):
+    """Place items along a row of bands from start outwards: each goes where it ends nearest the start, clear of
+    its band's other items, of the taps that pass it, of the strips that come down from the array and of the
+    ring's way down."""
+    placed = []
+    for item in items:
+        if every_pin_up:
+            item.pins = [(offset, "up") for offset, _ in item.pins]
+        best = None
+        for band in range(bands):
+            u = start - item.left
+            while True:
+                ok = u + item.left >= start and not (u + item.left < RING_DROP + 1.5 and u + item.right > RING_DROP - 1.5)
+                ok = ok and all(abs(x - strip) >= 1.3 for x, kind in item.places(u) if kind == "collector"
+                                for strip in strips)
+                for other in placed if ok else []:
+                    margin = 2.5 if item.well != other.well else 0.0
+                    if other.band == band and u + item.left < other.u + other.right + margin and \
+                            other.u + other.left < u + item.right + margin:
+                        ok = False
+                    elif other.band < band and clashes(other, other.u, item, u) or \
+                            other.band > band and clashes(item, u, other, other.u):
+                        ok = False
+                    if not ok:
+                        break
+                if ok:
+                    break
+                u += 0.1
+            if best is None or u + item.right < best[0] + item.right - 1e-9:
+                best = (u, band)
+        item.u, item.band = best
+        placed.append(item)
+    return placed
+
+
+PINS = []      # (net, x, y, metal, jog): taps up to the collectors and bit buses, or down to the channel
+row_bottom = ROW_TOP
+
+# Draw the matched block
+# M1 and M2 of both halves in two rows, each device in two parts: p's on the left of the upper row and the right of
+# the lower one, n's the other way round, so that the block is common-centroid and each half the other's mirror
+# image.
+matched = [name for name, _, model, _ in SSF_DEVICES if KINDS[model][0] == "nmos"]
+entries = {(entry["source"], entry["half"]): entry for entry in DEVICES if entry["source"] in matched}
+slots, u = [], 3.0
+for name in matched:
+    entry = entries[name, "p"]
+    fingers = ((entry["ng"] + 1) // 2, entry["ng"] // 2)
+    assert fingers[1] > 0, f"{name} needs two fingers at least to be split"
+    slots.append((name, u, fingers))
+    u += max(mos_width(entry["w"], entry["l"], n) for n in fingers) + SLOT
+BLOCK_END = u
+height = max(0.5 + entries[name, "p"]["w"] / entries[name, "p"]["ng"] + 0.52 for name in matched)
+JOG_BAND = 3.0   # between the block's rows
+row_tops = [ROW_TOP, ROW_TOP - height - JOG_BAND]
+
+# Step the crossing taps aside
+# A tap that would pass a pin of the other row steps aside in the band between the rows; one that meets a pin of
+# its own net there ends on it.
+block = {0: [], 1: []}
+for row, (left, right) in enumerate((("p", "n"), ("n", "p"))):
+    for name, start, fingers in slots:
+        for side, half in (("p", left), ("n", right)):
+            entry = entries[name, half]
+            w = entry["w"] * fingers[row] / entry["ng"]
+            pins, bottom = mos(PENS[side], "nmos", w, entry["l"], fingers[row], start, row_tops[row], entry["nets"])
+            block[row] += [(side, pin) for pin in pins]
+            row_bottom = min(row_bottom, bottom)
+jogs, levels, JOINS = [], {"Metal4": [], "Metal5": []}, []
+for row in (0, 1):
+    for side, (net, x, y, metal) in block[row]:
+        crossing = (row == 0) == (role(net) == "channel")
+        others = [pin[1] for _, pin in block[1 - row]]
+        below = [pin for _, pin in block[1] if pin[0] == net and abs(pin[1] - x) < 0.05]
+        if row == 0 and crossing and below:
+            JOINS.append((x, y, below[0][2], metal))
+            continue
+        if not crossing or all(abs(x - other) >= CLEAR for other in others):
+            PINS.append((net, x, y, metal, None))
+            continue
+        layer = "Metal4" if role(net) == "channel" else "Metal5"
+        taken = [jog_x for jog_layer, jog_x in jogs if jog_layer == layer]
+        outwards = 1 if x > 0 else -1
+        step = next(k * 0.05 * sign for k in range(1, 80) for sign in (outwards, -outwards)
+                    if all(abs(x + k * 0.05 * sign - other) >= CLEAR for other in others + taken)
+                    and all(abs(x + k * 0.05 * sign - pin[1]) >= CLEAR for _, pin in block[row] if pin[1] != x))
+        span = (min(x, x + step) - 0.5, max(x, x + step) + 0.5)
+        level = next(k for k in range(8) if all(span[1] < a or span[0] > b for a, b, n in levels[layer] if n == k))
+        levels[layer].append((*span, level))
+        jog_y = row_tops[1] + JOG_BAND - 0.5 - 0.7 * level if layer == "Metal4" else row_tops[1] + 0.5 + 0.7 * level
+        jogs.append((layer, x + step))
+        PINS.append((net, x, y, metal, (x + step, jog_y)))
+print(f"biquad_n: {', '.join(matched)} of both halves in a common-centroid block {2 * BLOCK_END:.1f} um wide, "
+      f"{len(jogs)} taps stepping aside between its rows")
+
+# Pack the device row
+# Each half's other devices that reach the array's nets lie in two bands beside the block: the PMOS first, then
+# the switches that hang from an output, then the others.
+items = []
+for entry in DEVICES:
+    if entry["source"] in matched or not has_role(entry, ("collector", "bit")):
+        continue
+    if entry["kind"] in ("nmos", "pmos"):
+        k = parts(entry["w"], entry["l"], entry["ng"])
+        items += [mos_item(entry, entry["w"] / k, entry["ng"] // k) for _ in range(k)]
+    elif entry["kind"] in ("rhigh", "rppd"):
+        items.append(standing_item(entry))
+    else:
+        raise AssertionError(f"a {entry['kind']} on the array's nets has no place in the device row")
+BANDS = 2
+priority = lambda item: (item.entry["kind"] != "pmos", item.entry["kind"] == "nmos" and item.entry["nets"]["s"] == VSS)
+BAND_PITCH = max(item.height for item in items) + 2.0
+for half in HALVES:
+    strips = [abs(x) for _, x, layer in EXITS if layer == "Metal5" and (x < 0) == (half == "p")]
+    placed = pack(sorted((item for item in items if item.entry["half"] == half), key=priority), BLOCK_END + 2.0, BANDS,
+                  strips=strips)
+    for item in placed:
+        pins, bottom = item.draw(PENS[half], item.u, ROW_TOP - item.band * BAND_PITCH)
+        PINS.extend((*pin, None) for pin in pins)
+        row_bottom = min(row_bottom, bottom)
+    # Cover each PMOS run with n-well
+    for band in range(BANDS):
+        runs = []
+        for item in sorted((item for item in placed if item.band == band), key=lambda item: item.u):
+            if item.well and runs and runs[-1][-1].well:
+                runs[-1].append(item)
+            else:
+                runs.append([item])
+        for run in runs:
+            if run[0].well:
+                top_y = ROW_TOP - band * BAND_PITCH - 0.5
+                PENS[half].rect("NWell", run[0].u - 2.91, top_y - max(item.height for item in run) + 0.5 - 0.31,
+                                run[-1].u + run[-1].right - 0.76, top_y + 0.31)
+    print(f"biquad_n: device row of half {half}: {len(placed)} devices out to "
+          f"{max(item.u + item.right for item in placed):.1f} um")
+
+
+# Passive row and channel ------------------------------------------------------------------------------------
+
+ROW_TWO = layout.create_cell("passives")
+ROW_TWO_PINS = []
+
+
+class Lower(Pen):
+    """Draws into the passive row's cell, which goes in once the channel's height is known."""
+
+    def rect(self, layer, x1, y1, x2, y2):
+        ROW_TWO.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2).transformed(self.trans))
+
+    def place(self, name, trans, **params):
+        cell = layout.create_cell(name, "SG13_dev", params)
+        ROW_TWO.insert(db.DCellInstArray(cell.cell_index(), self.trans * trans))
+
+
+LOWER = {"p": Lower(True), "n": Lower(False)}
+for half in HALVES:
+    mine = [entry for entry in DEVICES if entry["half"] == half and entry["source"] not in matched
+            and not has_role(entry, ("collector", "bit"))]
+    passives = [capacitor_item(entry) if entry["kind"] == "cmim" else lying_item(entry) for entry in mine
+                if entry["source"] != "feed"]
+    assert all(entry["kind"] in ("rhigh", "rppd", "cmim") for entry in mine)
+    placed = pack(passives, 1.0, 1, every_pin_up=True)
+    for item in placed:
+        pins, _ = item.draw(LOWER[half], item.u, 0.0)
+        ROW_TWO_PINS.extend(pins)
+    band_bottom = -max(item.height for item in placed) - 1.5
+    # Lay the gate feeds in a stair
+    # Each feed lies under the one before it and 1.6 um further out, so that its ends are clear of the others' taps.
+    feeds = [lying_item(entry) for entry in mine if entry["source"] == "feed"]
+    stair = Item(None, -0.5, FEED[1] + 1.72 + 1.6 * len(feeds), 1.6 * len(feeds),
+                 [(offset + 1.6 * k, "up") for k, feed in enumerate(feeds) for offset, _ in feed.pins], None)
+    u = 1.0
+    while any(abs(a - b) < CLEAR for a, _ in stair.places(u) for item in placed for b, _ in item.places()):
+        u += 0.1
+    for k, feed in enumerate(feeds):
+        pins, _ = feed.draw(LOWER[half], u + 1.6 * k, band_bottom - 1.6 * k)
+        ROW_TWO_PINS.extend(pins)
+    print(f"biquad_n: passive row of half {half} out to "
+          f"{max(u + stair.right, max(item.u + item.right for item in placed)):.1f} um")
+
+# Assign the channel's tracks
+# Each net spans its taps, and nets that do not overlap share a track.
+taps = {}
+for net, x, y, metal, jog in PINS:
+    if role(net) == "channel":
+        taps.setdefault(net, []).append(jog[0] if jog else x)
+for net, x, y, metal in ROW_TWO_PINS:
+    taps.setdefault(net, []).append(x)
+taps.setdefault(VSS, []).extend((-RING_DROP, RING_DROP))
+WIDE = {VSS: 1.0, VDD: 1.0}
+tracks, CHANNEL = [], {}
+for net in sorted(taps, key=lambda net: (net not in WIDE, min(taps[net]), net)):
+    left, right = min(taps[net]) - 0.6, max(taps[net]) + 0.6
+    for index, (ends, width) in enumerate(tracks):
+        if all(right < a or left > b for a, b in ends) and width == WIDE.get(net, 0.3):
+            ends.append((left, right))
+            break
+    else:
+        index = len(tracks)
+        tracks.append(([(left, right)], WIDE.get(net, 0.3)))
+    CHANNEL[net] = index
+y, TRACK_Y = row_bottom - 1.5, []
+for ends, width in tracks:
+    TRACK_Y.append(y - width / 2)
+    y -= width + 0.9
+ROW_TWO_TOP = y - 1.0
+top.insert(db.DCellInstArray(ROW_TWO.cell_index(), db.DTrans(0, ROW_TWO_TOP)))
+print(f"biquad_n: channel of {len(tracks)} tracks for {len(CHANNEL)} nets")
+
+
+# Routing ----------------------------------------------------------------------------------------------------
+
+def track_y(net):
+    return TRACK_Y[CHANNEL[net]]
+
+
+def tap(net, x, y, metal, jog, layer, end):
+    """A vertical run on layer from a pin to the height end, stepping aside at the jog if it has one; returns
+    where it ends along the row."""
+    via(metal, layer, x, y)
+    if jog:
+        rect(layer, x - 0.15, min(y, jog[1]) - 0.15, x + 0.15, max(y, jog[1]) + 0.15)
+        rect(layer, min(x, jog[0]) - 0.15, jog[1] - 0.15, max(x, jog[0]) + 0.15, jog[1] + 0.15)
+        x, y = jog
+    rect(layer, x - 0.15, min(y, end) - 0.15, x + 0.15, max(y, end) + 0.15)
     return x
 
 
-x, y = ARRAY_RIGHT + 3.5, y + height + 3.5
-x = divider(x, "p") + 2.6
-nmos = [name for name in SSF if SSF[name][0] == "nmos"]
-for name, half in [(name, half) for name in nmos for half in "pn"] + [(name, half) for name in reversed(nmos) for half in "np"]:
-    kind, terminals, w, l, ng = SSF[name]
-    k = parts(l, ng, 2) // 2 * 2
-    assert ng % k == 0 and k == 2, f"{name} is drawn as two devices of {ng // 2} fingers"
-    x = mos(kind, w / k, l, ng // k, x, y + w / ng + 0.52, True, *(net(t, half) for t in terminals), "Metal4")
-x = divider(x - SLOT + 1.5, "n")
-for half in "pn":
-    for bit in range(4):
-        x = resistor(*FEED, x, y, f"d{bit}", f"g{bit}_c2{half}", "Metal4")
+# Route the bit buses
+bus_ends = {}
+tracks_down = [(net, x, layer) for net, x, layer in EXITS if net in BITS]
+for net, x, layer in tracks_down:
+    rect(layer, x - 0.12, BIT_Y[net] - 0.15, x + 0.12, -0.4)
+    via(layer, "Metal4", x, BIT_Y[net])
+    bus_ends.setdefault(net, []).append(x)
+for net, x, y, metal, jog in PINS:
+    if role(net) != "bit":
+        continue
+    layers = [layer for layer in ("Metal3", "Metal2") if not any(
+        other == layer and abs(other_x - x) < 0.8 and BIT_Y[net] > BIT_Y[other_net]
+        for other_net, other_x, other in tracks_down)]
+    assert layers and not jog, f"the tap of {net} at {x:.2f} meets a track from the array"
+    tap(net, x, y, metal, None, layers[0], BIT_Y[net])
+    via(layers[0], "Metal4", x, BIT_Y[net])
+    bus_ends.setdefault(net, []).append(x)
+for net, xs in bus_ends.items():
+    rect("Metal4", min(xs) - 0.3, BIT_Y[net] - 0.15, max(xs) + 0.3, BIT_Y[net] + 0.15)
 
-# The channel: each bus spans its taps, each tap runs straight to it ---------------------------------------------
-for name in BUSES:
-    mine = [tap for tap in taps if tap[0] == name]
-    assert mine, f"nothing reaches the bus {name}"
-    width = WIDE.get(name, BUS)
-    xs = [tap[1] for tap in mine]
-    rect("Metal3", min(xs) - 0.5, bus_y[name] - width / 2, max(xs) + 0.5, bus_y[name] + width / 2)
-    for _, tx, ty, layer, run in mine:
-        rect(layer, tx - run / 2, min(ty, bus_y[name]) - 0.1, tx + run / 2, max(ty, bus_y[name]) + 0.1)
-        via("Metal2", "Metal3", tx, bus_y[name]) if layer == "Metal2" else via("Metal3", "Metal4", tx, bus_y[name])
-    if name in PORTS:
-        top.shapes(layout.layer(30, 25)).insert(db.DText(name, db.DTrans(min(xs) - 0.3, bus_y[name])))
-assert not {tap[0] for tap in taps} - set(BUSES)
+# Route the collectors
+ends = {net: [] for net in COLLECTORS}
+landings = {net: [] for net in COLLECTORS}   # Metal5 up to the collector
+from_above = []
+for net, x, layer in EXITS:
+    if net not in COLLECTORS:
+        continue
+    y = COLLECTOR_Y[net]
+    if layer == "TopMetal2":
+        rect("TopMetal1", x - 1.0, -2.65, x + 1.0, INSET + 0.5)
+        via("TopMetal1", "TopMetal2", x, -1.7)
+        rect("TopMetal2", x - 1.0, y, x + 1.0, -1.7)
+        via("TopMetal1", "TopMetal2", x, y)
+    else:
+        rect("Metal5", x - 0.5, y, x + 0.5, 0.0)
+        landings[net].append(x)
+        from_above.append((x, y))
+    ends[net].append(x)
+from_above += [(x, -1e9) for x in (-RING_DROP, RING_DROP)]
+for net, x, y, metal, jog in PINS:
+    if role(net) != "collector":
+        continue
+    end_x = jog[0] if jog else x
+    clash = [(ax, ay) for ax, ay in from_above if abs(ax - end_x) < 1.2 and ay < COLLECTOR_Y[net]]
+    assert not clash, f"the tap of {net} at {end_x:.2f} meets a strip from the array at {clash[0][0]:.2f}"
+    end_x = tap(net, x, y, metal, jog, "Metal5", COLLECTOR_Y[net])
+    landings[net].append(end_x)
+    ends[net].append(end_x)
+# Land the Metal5 runs
+# Runs that arrive closer than two TopVia1 pads allow share one pad.
+for net, xs in landings.items():
+    xs, y = sorted(xs), COLLECTOR_Y[net]
+    groups = [[xs[0]]] if xs else []
+    for x in xs[1:]:
+        if x - groups[-1][-1] < 0.85:
+            groups[-1].append(x)
+        else:
+            groups.append([x])
+    for group in groups:
+        rect("Metal5", group[0] - 0.31, y - 0.31, group[-1] + 0.31, y + 0.31)
+        via("Metal5", "TopMetal1", (group[0] + group[-1]) / 2, y)
+for net, xs in ends.items():
+    rect("TopMetal1", min(xs) - 1.0, COLLECTOR_Y[net] - COLLECTOR / 2, max(xs) + 1.0, COLLECTOR_Y[net] + COLLECTOR / 2)
+
+# Route the channel
+# Taps come down from the device row on Metal4, up from the passive row on Metal2, and the ring down on Metal5.
+for x, y, end, metal in JOINS:
+    via(metal, "Metal4", x, y)
+    rect("Metal4", x - 0.15, end, x + 0.15, y)
+spans = {}
+for net, x, y, metal, jog in PINS:
+    if role(net) != "channel":
+        continue
+    end_x = tap(net, x, y, metal, jog, "Metal4", track_y(net))
+    via("Metal3", "Metal4", end_x, track_y(net))
+    spans.setdefault(net, []).append(end_x)
+for net, x, y, metal in ROW_TWO_PINS:
+    tap(net, x, y + ROW_TWO_TOP, metal, None, "Metal2", track_y(net))
+    via("Metal2", "Metal3", x, track_y(net))
+    spans.setdefault(net, []).append(x)
+for x in (-RING_DROP, RING_DROP):
+    rect("Metal5", x - 0.5, track_y(VSS), x + 0.5, 0.0)
+    via("Metal3", "Metal5", x, track_y(VSS))
+    spans[VSS].append(x)
+for net, xs in spans.items():
+    width = WIDE.get(net, 0.3)
+    rect("Metal3", min(xs) - 0.5, track_y(net) - width / 2, max(xs) + 0.5, track_y(net) + width / 2)
+
+# Label the ports
+for name in PORTS:
+    if name in COLLECTORS:
+        layer, x, y = "TopMetal1", min(ends[name]) - 0.5, COLLECTOR_Y[name]
+    else:
+        assert name in spans, f"the port {name} reaches no bus"
+        layer, x, y = "Metal3", min(spans[name]) - 0.2, track_y(name)
+    top.shapes(layout.layer(*LABELS[layer])).insert(db.DText(name, db.DTrans(x, y)))
 
 Path("build/gds").mkdir(parents=True, exist_ok=True)
 layout.write("build/gds/biquad_n.gds")
 box = top.dbbox()
-print(f"biquad_n: {box.width():.1f} x {box.height():.1f} um, {len(ARRANGED)} places in the array's core")
+print(f"biquad_n: wrote build/gds/biquad_n.gds, {box.width():.1f} x {box.height():.1f} um")
