@@ -106,7 +106,8 @@ for half in HALVES:
         table, bank = BANK_TABLE[model], BANK[model, half]
         for bit in range(4):
             gate = f"g{bit}" if table["feed"] else f"d{bit}"
-            nets = {"d": outer(bank, f"s{bit}"), "g": outer(bank, gate), "s": outer(bank, "bot"), "b": outer(bank, "vss")}
+            nets = {"d": outer(bank, f"s{bit}"), "g": outer(bank, gate), "s": outer(bank, "bot"),
+                    "b": outer(bank, "vss")}
             DEVICES.append(device("nmos", half, nets, table["switch_um"] * (table["lsb"] << bit), SWITCH_LENGTH,
                                   1 << bit, "switch"))
             if table["feed"]:
@@ -129,7 +130,7 @@ print(f"biquad_n: {len(DEVICES)} devices besides the MIM units, from spice/ssf_n
 
 UNIT = BANK_TABLE[BANK_MODELS[0]]["unit"]
 assert all(BANK_TABLE[model]["unit"] == UNIT for model in BANK_MODELS), "one array holds equal units"
-PX, PY = UNIT + GAP_X, UNIT + GAP_Y
+PITCH_X, PITCH_Y = UNIT + GAP_X, UNIT + GAP_Y
 
 
 def counts(model):
@@ -241,15 +242,17 @@ for row in range(ROWS):
     CELLS[-1, row] = CELLS[COLUMNS, row] = None
 DUMMIES = sum(cell is None for cell in CELLS.values())
 print(f"biquad_n: MIM array of {COLUMNS} columns by {ROWS} rows of {UNIT:g} um units, {len(CELLS)} units with "
-      f"{DUMMIES} dummies, columns " + " ".join(f"{model[-2:]}{half}{twin}{index}" for model, half, twin, index in FULL))
+      f"{DUMMIES} dummies, columns " + " ".join(f"{model[-2:]}{half}{twin}{index}"
+                                                  for model, half, twin, index in FULL))
 for model in BANK_MODELS:
     for half in HALVES:
         for group in counts(model):
             mine = [place for place, cell in CELLS.items() if cell == (model, half, group)]
             if mine:
-                cx = sum(place[0] for place in mine) / len(mine) - (COLUMNS - 1) / 2
-                cy = sum(place[1] for place in mine) / len(mine) - (ROWS - 1) / 2
-                print(f"biquad_n:   {model} {half} {group}: {len(mine)} units, centroid {cx * PX:+.1f}, {cy * PY:+.1f} um")
+                along = sum(place[0] for place in mine) / len(mine) - (COLUMNS - 1) / 2
+                across = sum(place[1] for place in mine) / len(mine) - (ROWS - 1) / 2
+                print(f"biquad_n:   {model} {half} {group}: {len(mine)} units, centroid "
+                      f"{along * PITCH_X:+.1f}, {across * PITCH_Y:+.1f} um")
 
 
 def cell_top(place):
@@ -263,11 +266,11 @@ def cell_bottom(place):
 
 
 def mim_x(column):
-    return (column - COLUMNS / 2) * PX + GAP_X / 2
+    return (column - COLUMNS / 2) * PITCH_X + GAP_X / 2
 
 
 def mim_y(row):
-    return row * PY
+    return row * PITCH_Y
 
 
 # Drawing ------------------------------------------------------------------------------------------------------
@@ -428,7 +431,7 @@ def mos(pen, kind, w, l, ng, x, top_y, nets):
     pen.place("ptap1" if kind == "nmos" else "ntap1", db.DTrans(0, True, x - 2.6, y), w="1u", l=f"{tap:g}u")
     pins = [(nets["d"], width + 0.75, finger / 2, "Metal2"), (nets["g"], gates[(ng - 1) // 2], finger + 0.37, "Metal1"),
             (nets["s"], -0.75, -0.37, "Metal1"), (nets["b"], -2.1, tap / 2, "Metal1")]
-    return [(net, *pen.point(x + px, y - py), metal) for net, px, py, metal in pins], y - max(finger + 0.52, tap)
+    return [(net, *pen.point(x + dx, y - dy), metal) for net, dx, dy, metal in pins], y - max(finger + 0.52, tap)
 
 
 def mos_pins(kind, w, l, ng):
@@ -503,7 +506,7 @@ BIT_Y = {net: -4.0 - k * BIT_PITCH for k, net in enumerate(BIT_ORDER)}
 COLLECTOR_Y = {net: min(BIT_Y.values()) - 3.0 - COLLECTOR / 2 - k * (COLLECTOR + COLLECTOR_GAP)
                for k, net in enumerate(COLLECTORS)}
 ROW_TOP = min(COLLECTOR_Y.values()) - COLLECTOR / 2 - 3.0
-RING_DROP = (COLUMNS / 2 + 0.5) * PX   # each side's ring column comes down to vss here
+RING_DROP = (COLUMNS / 2 + 0.5) * PITCH_X   # each side's ring column comes down to vss here
 CLEAR = 0.7                            # between a tap that passes a device and that device's pins
 
 
@@ -513,11 +516,11 @@ class Item:
 
     def __init__(self, entry, left, right, height, pins, draw, well=False):
         self.entry, self.left, self.right, self.height, self.pins = entry, left, right, height, pins
-        self.draw, self.well, self.u, self.band = draw, well, None, None
+        self.draw, self.well, self.along, self.band = draw, well, None, None
 
-    def places(self, u=None):
-        u = self.u if u is None else u
-        return [(u + offset, kind) for offset, kind in self.pins]
+    def places(self, along=None):
+        along = self.along if along is None else along
+        return [(along + offset, kind) for offset, kind in self.pins]
 
 
 def mos_item(entry, w, ng):
@@ -525,7 +528,7 @@ def mos_item(entry, w, ng):
     offsets = mos_pins(kind, w, l, ng)
     pins = [(offsets[terminal], role(entry["nets"][terminal])) for terminal in "dgsb"]
     height = 0.5 + max(w / ng + 0.52, w / ng)
-    draw = lambda pen, u, top_y: mos(pen, kind, w, l, ng, u, top_y, entry["nets"])
+    draw = lambda pen, along, top_y: mos(pen, kind, w, l, ng, along, top_y, entry["nets"])
     return Item(entry, -2.63, mos_width(w, l, ng) + 1.07, height, pins, draw, kind == "pmos")
 
 
@@ -533,28 +536,28 @@ def standing_item(entry):
     w, l = entry["w"], entry["l"]
     upper = next(terminal for terminal in "ab" if role(entry["nets"][terminal]) != "channel")
     pins = [(w / 2, role(entry["nets"][terminal])) for terminal in "ab"]
-    draw = lambda pen, u, top_y: standing(pen, entry["kind"], w, l, u, top_y, entry["nets"], upper)
+    draw = lambda pen, along, top_y: standing(pen, entry["kind"], w, l, along, top_y, entry["nets"], upper)
     return Item(entry, -0.7, w + 0.7, l + 1.22, pins, draw)
 
 
 def lying_item(entry):
     w, l = entry["w"], entry["l"]
     pins = [(0.61 + l + 0.28, "channel"), (0.33, "channel")]
-    draw = lambda pen, u, top_y: lying(pen, entry["kind"], w, l, u, top_y, entry["nets"])
+    draw = lambda pen, along, top_y: lying(pen, entry["kind"], w, l, along, top_y, entry["nets"])
     return Item(entry, -0.5, l + 1.72, w + 0.4, pins, draw)
 
 
 def capacitor_item(entry):
     w, l = entry["w"], entry["l"]
     pins = [(0.6 + w / 2 - 1.3, "channel"), (0.6 + w / 2 + 1.6, "channel")]
-    draw = lambda pen, u, top_y: capacitor(pen, w, l, u, top_y, entry["nets"])
+    draw = lambda pen, along, top_y: capacitor(pen, w, l, along, top_y, entry["nets"])
     return Item(entry, -0.5, w + 1.7, l + 4.2, pins, draw)
 
 
-def clashes(upper, u_upper, lower, u_lower):
+def clashes(upper, along_upper, lower, along_lower):
     """Whether taps between two devices in different bands, upper above lower, would meet: a tap up from the
     lower one passes the upper one's pins, a tap down from the upper one passes the lower one's."""
-    above, below = upper.places(u_upper), lower.places(u_lower)
+    above, below = upper.places(along_upper), lower.places(along_lower)
     return (any(abs(a - b) < CLEAR for a, kind in below if kind != "channel" for b, _ in above)
             or any(abs(a - b) < CLEAR for a, kind in above if kind == "channel" for b, _ in below))
 
@@ -569,27 +572,28 @@ def pack(items, start, bands, every_pin_up=False, strips=()):
             item.pins = [(offset, "up") for offset, _ in item.pins]
         best = None
         for band in range(bands):
-            u = start - item.left
+            along = start - item.left
             while True:
-                ok = u + item.left >= start and not (u + item.left < RING_DROP + 1.5 and u + item.right > RING_DROP - 1.5)
-                ok = ok and all(abs(x - strip) >= 1.3 for x, kind in item.places(u) if kind == "collector"
+                ring = along + item.left < RING_DROP + 1.5 and along + item.right > RING_DROP - 1.5
+                ok = along + item.left >= start and not ring
+                ok = ok and all(abs(x - strip) >= 1.3 for x, kind in item.places(along) if kind == "collector"
                                 for strip in strips)
                 for other in placed if ok else []:
                     margin = 2.5 if item.well != other.well else 0.0
-                    if other.band == band and u + item.left < other.u + other.right + margin and \
-                            other.u + other.left < u + item.right + margin:
+                    if other.band == band and along + item.left < other.along + other.right + margin and \
+                            other.along + other.left < along + item.right + margin:
                         ok = False
-                    elif other.band < band and clashes(other, other.u, item, u) or \
-                            other.band > band and clashes(item, u, other, other.u):
+                    elif other.band < band and clashes(other, other.along, item, along) or \
+                            other.band > band and clashes(item, along, other, other.along):
                         ok = False
                     if not ok:
                         break
                 if ok:
                     break
-                u += 0.1
-            if best is None or u + item.right < best[0] + item.right - 1e-9:
-                best = (u, band)
-        item.u, item.band = best
+                along += 0.1
+            if best is None or along + item.right < best[0] + item.right - 1e-9:
+                best = (along, band)
+        item.along, item.band = best
         placed.append(item)
     return placed
 
@@ -603,14 +607,14 @@ row_bottom = ROW_TOP
 # image.
 matched = [name for name, _, model, _ in SSF_DEVICES if KINDS[model][0] == "nmos"]
 entries = {(entry["source"], entry["half"]): entry for entry in DEVICES if entry["source"] in matched}
-slots, u = [], 3.0
+slots, along = [], 3.0
 for name in matched:
     entry = entries[name, "p"]
     fingers = ((entry["ng"] + 1) // 2, entry["ng"] // 2)
     assert fingers[1] > 0, f"{name} needs two fingers at least to be split"
-    slots.append((name, u, fingers))
-    u += max(mos_width(entry["w"], entry["l"], n) for n in fingers) + SLOT
-BLOCK_END = u
+    slots.append((name, along, fingers))
+    along += max(mos_width(entry["w"], entry["l"], n) for n in fingers) + SLOT
+BLOCK_END = along
 height = max(0.5 + entries[name, "p"]["w"] / entries[name, "p"]["ng"] + 0.52 for name in matched)
 JOG_BAND = 3.0   # between the block's rows
 row_tops = [ROW_TOP, ROW_TOP - height - JOG_BAND]
@@ -676,13 +680,13 @@ for half in HALVES:
     placed = pack(sorted((item for item in items if item.entry["half"] == half), key=priority), BLOCK_END + 2.0, BANDS,
                   strips=strips)
     for item in placed:
-        pins, bottom = item.draw(PENS[half], item.u, ROW_TOP - item.band * BAND_PITCH)
+        pins, bottom = item.draw(PENS[half], item.along, ROW_TOP - item.band * BAND_PITCH)
         PINS.extend((*pin, None) for pin in pins)
         row_bottom = min(row_bottom, bottom)
     # Cover each PMOS run with n-well
     for band in range(BANDS):
         runs = []
-        for item in sorted((item for item in placed if item.band == band), key=lambda item: item.u):
+        for item in sorted((item for item in placed if item.band == band), key=lambda item: item.along):
             if item.well and runs and runs[-1][-1].well:
                 runs[-1].append(item)
             else:
@@ -690,10 +694,10 @@ for half in HALVES:
         for run in runs:
             if run[0].well:
                 top_y = ROW_TOP - band * BAND_PITCH - 0.5
-                PENS[half].rect("NWell", run[0].u - 2.91, top_y - max(item.height for item in run) + 0.5 - 0.31,
-                                run[-1].u + run[-1].right - 0.76, top_y + 0.31)
+                PENS[half].rect("NWell", run[0].along - 2.91, top_y - max(item.height for item in run) + 0.5 - 0.31,
+                                run[-1].along + run[-1].right - 0.76, top_y + 0.31)
     print(f"biquad_n: device row of half {half}: {len(placed)} devices out to "
-          f"{max(item.u + item.right for item in placed):.1f} um")
+          f"{max(item.along + item.right for item in placed):.1f} um")
 
 
 # Passive row and channel ------------------------------------------------------------------------------------
@@ -722,7 +726,7 @@ for half in HALVES:
     assert all(entry["kind"] in ("rhigh", "rppd", "cmim") for entry in mine)
     placed = pack(passives, 1.0, 1, every_pin_up=True)
     for item in placed:
-        pins, _ = item.draw(LOWER[half], item.u, 0.0)
+        pins, _ = item.draw(LOWER[half], item.along, 0.0)
         ROW_TWO_PINS.extend(pins)
     band_bottom = -max(item.height for item in placed) - 1.5
     # Lay the gate feeds in a stair
@@ -730,14 +734,14 @@ for half in HALVES:
     feeds = [lying_item(entry) for entry in mine if entry["source"] == "feed"]
     stair = Item(None, -0.5, FEED[1] + 1.72 + 1.6 * len(feeds), 1.6 * len(feeds),
                  [(offset + 1.6 * k, "up") for k, feed in enumerate(feeds) for offset, _ in feed.pins], None)
-    u = 1.0
-    while any(abs(a - b) < CLEAR for a, _ in stair.places(u) for item in placed for b, _ in item.places()):
-        u += 0.1
+    along = 1.0
+    while any(abs(a - b) < CLEAR for a, _ in stair.places(along) for item in placed for b, _ in item.places()):
+        along += 0.1
     for k, feed in enumerate(feeds):
-        pins, _ = feed.draw(LOWER[half], u + 1.6 * k, band_bottom - 1.6 * k)
+        pins, _ = feed.draw(LOWER[half], along + 1.6 * k, band_bottom - 1.6 * k)
         ROW_TWO_PINS.extend(pins)
     print(f"biquad_n: passive row of half {half} out to "
-          f"{max(u + stair.right, max(item.u + item.right for item in placed)):.1f} um")
+          f"{max(along + stair.right, max(item.along + item.right for item in placed)):.1f} um")
 
 # Assign the channel's tracks
 # Each net spans its taps, and nets that do not overlap share a track.
