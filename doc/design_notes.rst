@@ -400,3 +400,36 @@ The dropped digit in biquad_p's C2 bank was caught by the PMOS phase margin (40.
 biquad_p's Q lowered for the flat passband, the same fault leaves 48.2 to 48.8 degrees, which the row passes
 (``signoff sim signoff/etaq.toml loop`` on a patched copy). It now lifts the peaking at the best code to 0.52
 to 0.57 dB at the three corners, and the fault is aimed at the peaking row.
+
+The redrawn biquad_n, with less wiring at x and the degenerated M1n, lowered the channel's peaking at the best
+code to 0.15 to 0.29 dB, and the same fault then gave 0.35, 0.31 and 0.49 dB at typical, slow and fast, which
+the peaking row passes (``signoff sim signoff/etaq.toml trim`` at each corner on a patched copy, biquad_n
+extracted). Its raised f0 leaves the fast corner at 177.9 MHz even at code 15, so the fault is now aimed at the
+bandwidth row. On the same copy the ``model`` bench at typical gives biquad_p a closed-form Q of 0.96 instead of
+0.59 and the channel 187.7 MHz at code 8.
+
+biquad_n redrawn from its netlist
+---------------------------------
+
+The first drawing of biquad_n kept its own copy of ssf_n's sizes, drew no degeneration resistor, left 28 of its
+58 dummy units with both plates on x or an output, and ran a Metal3 bus channel under the whole array, so x and
+the outputs carried 357 to 424 fF of wiring. ``layout/biquad_n.py`` now reads ssf_n's devices from its netlist
+and the banks from their table, and draws whatever ssf_n holds (both rhigh resistors, the degeneration included,
+and the bypass MIM). Each column of the MIM array holds one net's top plates under its own strap, the columns
+stand in mirrored pairs of the two halves, every dummy has both plates on vss, and each net leaves the array at
+its own column. M1 and M2 of the two halves stand in a two-row cross-quad. The extracted netlist
+(``signoff extract signoff/biquad_n.toml biquad_n``, then ``python3 layout/wiring.py
+build/extracted/biquad_n.spice xp xn outp outn``) carries 170.0 and 164.6 fF on xp and xn and 172.2 and 171.4 fF
+on outp and outn. The core grew from 46,220 to 57,573 um2.
+
+Less wiring raised biquad_n's f0 at code 1000 by about 10%, which the degeneration of M1n took back: the
+extracted biquad_n gives 148.9, 188.5 and 227.1 MHz at slow, typical and fast, against 154.7, 190.0 and 215.7
+MHz before (``signoff sim signoff/biquad_n.toml ac``), so the bank unit stays at 5.2 um. The old row window of
+100 to 220 MHz failed at fast, and it was narrowed to 134 to 250 MHz, the corners plus about 10% either side.
+The spread between slow and fast widened, because rhigh follows the resistor corner, which coincides with the
+slow and fast corners: the channel picks code 8 at typical, 2 at slow and 14 at fast (``trim``), against 7, 2
+and 12 before. The re-proportioning of the fixed parts that comes with the drawn channel must take this up.
+
+With the redrawn core extracted the ``linearity`` bench at slow gives -29.18 dBc of IM3 at 130 and 140 MHz and
+0.80 dB of compression, against -30.96 dBc and 0.67 dB on the schematic, so the remaining wiring still costs
+about 1.8 dB of IM3 there.

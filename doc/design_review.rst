@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading and first-order nodal analysis, and the first cut
 of the whole channel was reviewed again on the schematic. The second release's plan was reviewed twice more by hand
-analysis, first as a whole and then its linearity part (S1 to S11). This table keeps every finding with its failing case,
+analysis, first as a whole and then its linearity part (S1 to S11), and the landed release and the plan for the
+remaining work were read once more (S12 to S20). This table keeps every finding with its failing case,
 its severity, the fix, the test or run that covers it, and where it stands. Figures in the last column come from
 ``signoff run signoff/etaq.toml`` (with biquad_n extracted) and ``make blocks`` (schematic) in the CI run that
 the README names, and from ``make crossings`` as ``doc/crossings.rst`` records it. Open findings are listed in
@@ -30,7 +31,7 @@ Plan
        long M2, so its switches sit on x'.
      - ``trim`` at every corner, with the typical best code in 5 to 9; ``block_ssf_p`` drives biquad_p from a
        real biquad_n.
-     - Built. Typical picks code 7 on the extracted core, and bandwidth and attenuation are met at every
+     - Built. Typical picks code 8 on the extracted core, and bandwidth and attenuation are met at every
        corner and in mismatch.
    * - DR2
      - The specification's Q = 0.5 sqrt(C1/C2) is half the nodal Q, and a model without gmb of M1n is 13% off
@@ -39,9 +40,9 @@ Plan
      - The model writes the nodal equations with gmb of M1n, and the datasheet states the relation that
        holds.
      - A model test on a known gm and C1/C2, and the model_agreement row.
-     - Built. The nodal equations with ideal devices give Q = sqrt(gm1' C1/(gm2 C2)) (0.90 for biquad_n and
-       0.59 for biquad_p at typical, code 8), against 0.45 and 0.44 from 0.5 sqrt(C1/C2), and the
-       model's bandwidth lies within 0.82% of the transistors' at every corner (``doc/datasheet.rst``).
+     - Built. The nodal equations with ideal devices give Q = sqrt(gm1' C1/(gm2 C2)) (0.79 for biquad_n and
+       0.59 for biquad_p at typical, code 8), against 0.41 and 0.44 from 0.5 sqrt(C1/C2), and the
+       model's bandwidth lies within 1.15% of the transistors' at every corner (``doc/datasheet.rst``).
    * - DR3
      - Half an M2n replica's Vgs as the vcm level put biquad_n's output at 0.35 V at the slow corner and M4
        of biquad_p in triode on every positive peak.
@@ -49,7 +50,7 @@ Plan
      - The level is the Vdsat of an M2n replica plus the 60 mV swing plus 50 mV.
      - ``block_bias`` prints vcm and biquad_n's output level, and the SSF block benches print their
        margins, at every corner; the thd row at the slow corner.
-     - Fixed. The level follows an M2n replica with a PTAT term (S11), and the output lies 4.3 to 13.2 mV
+     - Fixed. The level follows an M2n replica with a PTAT term (S11), and the output lies 5.3 to 13.0 mV
        above the M2n window at every corner and at slow, 85 C.
    * - DR4
      - Minimum-length switches were barely on at the slow corner, and their off-state residual cut the
@@ -92,7 +93,7 @@ Plan
      - medium
      - Units near 40 to 50 fF, 200 units or fewer with dummies in biquad_n, C-only extraction.
      - CI's wall time, in the README.
-     - Met. biquad_n's array holds 182 active units and 58 dummies, 240 in all, and DRC, LVS and extraction
+     - Met. biquad_n's array holds 182 active units and 56 dummies, 238 in all, and DRC, LVS and extraction
        take under 20 s. See the README for CI's wall time.
 
 First cut
@@ -121,7 +122,7 @@ First cut
      - Widen M2n for a Vdsat near 0.15 V, bring x to 0.55 to 0.65 V, re-centre the capacitors.
      - ``block_ssf_n`` margins; the loop, thd and mismatch rows.
      - Fixed by a divider from x to M2n's gate and a wide M2n (68 um in the second release). M2n keeps
-       51.0 mV or more, M1n 52.5 mV or more, at every corner, at slow, 85 C and at every crossing. x lies
+       50.9 mV or more, M1n 52.0 mV or more, at every corner, at slow, 85 C and at every crossing. x lies
        at 0.63 to 0.90 V, above the 0.55 to 0.65 V asked, for the reasons in the design notes.
    * - F3
      - The cascode of bias's PMOS reference branch keeps 36 mV over Vdsat at the slow corner.
@@ -142,7 +143,7 @@ First cut
      - First none, while the band-edge THD held. Reopened, because that figure cannot see in-band products.
        M1n now runs at gm/Id 11.2 at 27 C and M1p is degenerated (S7, S8).
      - ``linearity`` at every corner (S6).
-     - Fixed as far as the window allows. IM3 at 130 and 140 MHz is -31.5 dBc at typical and -27.1 dBc at
+     - Fixed as far as the window allows. IM3 at 130 and 140 MHz is -33.4 dBc at typical and -29.2 dBc at
        slow, against -21.2 and -17.6 dBc before.
    * - F6
      - At slow and 85 C, biquad_n's output rises to 0.349 V and M4 of ssf_p leaves saturation at the
@@ -150,8 +151,8 @@ First cut
      - medium
      - A level that follows an M2n replica's Vdsat, F2's lower x, and margins printed at slow, 85 C.
      - ``block_ssf_n`` and ``block_ssf_p`` at slow and 85 C (``make blocks``); the mismatch rows at 85 C.
-     - Fixed. At slow and 85 C, M4 of ssf_p keeps 67.0 mV and M3 of ssf_n 72.5 mV, and at ff, 1.08 V and
-       85 C 180.4 mV and 259.3 mV.
+     - Fixed. At slow and 85 C, M4 of ssf_p keeps 66.4 mV and M3 of ssf_n 72.7 mV, and at ff, 1.08 V and
+       85 C 180.3 mV and 259.3 mV.
    * - F7
      - The PMOS half had no block benches.
      - high
@@ -172,7 +173,7 @@ First cut
      - low
      - Fewer, larger fixed C2 units, or 250 units or fewer with dummies.
      - CI's wall time once biquad_n is drawn.
-     - Fixed. 182 active units in a 16 by 15 array with its dummy ring.
+     - Fixed. 182 active units and 56 dummies, 238 in all, in one array.
 
 Second release
 --------------
@@ -194,7 +195,7 @@ Second release
      - M2n's Vdsat never rises for linearity, and the 1.08 V stack is a budget line.
      - ``block_ssf_n``, ``block_ssf_p`` and ``block_bias`` at slow and -40 C and slow and 85 C, and
        ``make crossings`` at ff, 1.08 V and 85 C.
-     - Met. M2n's Vdsat fell with its gm/Id of 18. At slow and 85 C M4 of ssf_p keeps 67.0 mV and ``stack_mv`` is 8.2 mV, and the vcm stack (``stack_vcm_mv``) keeps 52.8 mV. Every margin of every block is 50.96 mV or more at the four crossings.
+     - Met. M2n's Vdsat fell with its gm/Id of 18. At slow and 85 C M4 of ssf_p keeps 66.4 mV and ``stack_mv`` is 7.4 mV, and the vcm stack (``stack_vcm_mv``) keeps 85.5 mV. Every margin of every block is 50.9 mV or more at the four crossings.
    * - S2
      - A higher Vgs of M2p lifts x' and leaves bank_p_c2's switches 0.1 V of overdrive or none at slow and
        -40 C.
@@ -209,7 +210,7 @@ Second release
      - Withdrawn with the class-AB device; M4 stays a plain source, and the capacitance at x and x' is held
        at 450 fF per half at code 8.
      - The model's capacitance at x and x', and the attenuation row.
-     - Withdrawn with the class-AB device. The 450 fF budget at x is held in biquad_p (286 fF at typical, code 8, model bench) but not in the drawn biquad_n (461 fF), whose wiring carries 357 to 362 fF, which its redraw halves (``x_capacitance`` in pending).
+     - Withdrawn with the class-AB device. The 450 fF budget at x is held, 188.8 fF in the redrawn biquad_n and 289.9 fF in biquad_p at typical, code 8 (``model`` bench).
    * - S4
      - The PMOS gate line recovers from power-down through 5 kohm into about 10 pF, about 100 ns, not 10 ns.
      - medium
@@ -228,7 +229,7 @@ Second release
      - high
      - Linearise the followers and win their headroom from M2n's level. F5 is reopened.
      - ``linearity`` (IM3 at 50 and 60, 90 and 100, 130 and 140 MHz, and compression) at every corner.
-     - Built. ``linearity`` runs at every corner. At 130 and 140 MHz IM3 went from -21.2 to -31.5 dBc at typical and from -17.6 to -27.1 dBc at slow.
+     - Built. ``linearity`` runs at every corner. At 130 and 140 MHz IM3 went from -21.2 to -33.4 dBc at typical and from -17.6 to -29.2 dBc at slow.
    * - S7
      - M1p has about 50 mV to spend at slow and 85 C, which holds it near gm/Id 14 if spent on overdrive.
      - high
@@ -241,7 +242,7 @@ Second release
      - high
      - M1n near gm/Id 9 at 27 C, or the same millivolts as degeneration.
      - ``block_ssf_n`` at fast and at slow and 85 C, and ``make crossings``.
-     - Partly met. M1n runs at gm/Id 11.2 at 27 C (9.1 at fast, 15.2 at slow), not 9, because the window closes first. M1n keeps 61.9 mV at fast and M3n 52.7 mV at slow and 72.5 mV at slow and 85 C.
+     - Met as degeneration. M1n is 36 um wide on 124 ohm of rhigh, gm/Id 14.3 at 27 C with gm1 Rs near 0.4 at -40 C, and its effective gm at typical is within a few percent of the old one. M1n keeps 73.8 mV at fast and 52.0 mV at ``fast_wcs``, and M3n 52.9 mV at slow and 72.7 mV at slow and 85 C.
    * - S9
      - A weaker M2n with a larger divider ratio raises gm2 1.9 to 2.5 times, so Q1 falls to 0.45 to 0.51
        unless C1 follows, and M2n becomes the second source of IM3.
@@ -249,7 +250,7 @@ Second release
      - C2 follows gm1 and C1 follows gm2 through the divider, and the linearity bench prints each device's
        current swing.
      - ``linearity`` (swing_m1n, swing_m2n, swing_m1p, swing_m2p) and the model's section f0 and Q.
-     - Built. Q1 is set by the divider's bypass rather than by C1 (design notes), and the bench prints each device's swing. M1n swings to 1.44 to 2.03 times its bias and M2n 0.28 to 0.38 times, so M1n still limits.
+     - Built. Q1 is set by the divider's bypass rather than by C1 (design notes), and the bench prints each device's swing. M1n swings to 1.02 to 1.55 times its bias and M2n 0.27 to 0.35 times, so M1n still limits.
    * - S10
      - IM3 targets of -50, -40 and -30 dBc would all fail at the slow corner against about 8 dB of
        improvement.
@@ -257,11 +258,111 @@ Second release
      - Project rows from one estimate at the slow corner: -48, -32 and -26 dBc at full scale and -38 dBc at
        half scale.
      - ``linearity`` at every corner.
-     - Met. M2n's Vdsat fell with its gm/Id of 18. At slow and 85 C M4 of ssf_p keeps 67.0 mV and ``stack_mv`` is 8.2 mV, and the vcm stack (``stack_vcm_mv``) keeps 52.8 mV. Every margin of every block is 50.96 mV or more at the four crossings.0
+     - Met. Every IM3 row holds at every corner. The slow corner is the worst, at -51.9, -37.0 and -29.2 dBc at full scale and -42.8 dBc at half scale.
    * - S11
      - The level replica follows M2n's Vgs, so M2n's margin at the trough falls to 5 to 15 mV when M2n moves
        deeper into weak inversion.
      - medium
      - A PTAT term of about 50 mV at 27 C in the level.
      - M2n's margin in ``block_ssf_n`` at slow and -40 C, typical and slow and 85 C.
-     - Met. M2n's Vdsat fell with its gm/Id of 18. At slow and 85 C M4 of ssf_p keeps 67.0 mV and ``stack_mv`` is 8.2 mV, and the vcm stack (``stack_vcm_mv``) keeps 52.8 mV. Every margin of every block is 50.96 mV or more at the four crossings.1
+     - Met. In ``make blocks`` M2n keeps 54.7 mV at slow and -40 C, 61.8 mV at typical and 60.9 mV at slow and 85 C, and 50.9 mV at ``fast_hot_low``.
+
+Linearity landing and the remaining work
+----------------------------------------
+
+The landed second release was read again with biquad_n extracted (S12 to S15), and the plan for the remaining
+work was reviewed by hand analysis against the landed netlists and ``make crossings`` (S16 to S20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 22 20 21
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S12
+     - M1n rests at 120 uA at slow and -40 C, and the full-scale two-tone at 130 and 140 MHz drives it from
+       9.6 to 363 uA, so compression misses at slow (1.08 dB against 1.0). Extra current that reaches M2n lifts
+       x and costs M3n and M2n their 50 mV.
+     - high
+     - Degenerate M1n, paid for by a wider M1n whose lower Vdsat returns the drop, with no extra current into
+       M2n, then draw less wiring at x.
+     - ``linearity`` at slow (compression, IM3, ``swing_m1n``), ``block_ssf_n`` at every corner and at slow
+       and 85 C.
+     - Met. M1n is 36 um on 124 ohm of rhigh (design notes). Compression at slow is 0.80 dB and IM3 at
+       130 and 140 MHz -29.2 dBc, with ``swing_m1n`` 1.55 (was 2.03).
+   * - S13
+     - With biquad_n drawn, the slow corner picks code 2 and two slow, -40 C samples code 1, so a drawn
+       biquad_p's wiring could leave no code to reach 135 MHz.
+     - medium
+     - Re-proportion the fixed parts of the banks against the extracted wiring once every block is drawn,
+       with rows that hold each corner's best code within 2 to 13 and every sample's within 1 to 14.
+     - Those rows, with every block extracted.
+     - Open, for the drawn channel (``drawn_channel`` in pending). With the redrawn biquad_n the corners pick
+       codes 8, 2 and 14 at typical, slow and fast. The degeneration's rhigh follows the resistor
+       corner, which widens the spread between slow and fast by about two codes.
+   * - S14
+     - biquad_n's own row held f0 at code 1000 in 100 to 220 MHz while its corners gave 155 to 216 MHz, so a
+       drawing error that lowered f0 by a third would pass.
+     - low
+     - A window no wider than the three corners need plus about 10% either side.
+     - The f0 row of ``signoff/biquad_n.toml``.
+     - Met. The corners give 148.9, 188.5 and 227.1 MHz, in a window of 134 to 250 MHz.
+   * - S15
+     - ``block_ssf_n`` loaded biquad_n with a 20 by 0.5 um PMOS standing for M1p, which is now 138 by 0.2 um
+       with its degeneration, so its f0, Q and peak margins were those of a lightly loaded biquad_n.
+     - medium
+     - Load biquad_n with biquad_p itself, as ``block_ssf_p`` loads biquad_p with the buffer.
+     - ``block_ssf_n`` at every corner and at slow and 85 C.
+     - Met. ``block_ssf_n`` drives the real biquad_p, itself loaded by the buffer and 0.5 pF. At slow f0 at
+       code 8 fell from 199.1 to 191.8 MHz and Q rose from 0.522 to 0.552 against the stand-in load, on the
+       schematic before the change of M1n.
+   * - S16
+     - The NMOS window binds at the crossings, not the corners: M1n at ``fast_wcs`` (52.5 mV), M3n at
+       ``slow_cold`` (52.7 mV), M2n at ``fast_hot_low`` (51.0 mV). A degeneration drop on a plain vcm replica
+       lowers biquad_n's output and takes M2n to 6 to 26 mV.
+     - high
+     - Judge every M1n change at the crossings, put a matching resistor under the vcm replica, and count its
+       drop in the vcm stack.
+     - ``make crossings`` and ``block_ssf_n`` at every corner.
+     - Met. The replica stands on a copy of the degeneration scaled to 20 uA, and ``stack_vcm_mv`` counts its
+       drop. In ``make crossings`` (``doc/crossings.rst``) M1n keeps 52.0 mV at ``fast_wcs``, M3n 52.9 mV at
+       ``slow_cold`` and M2n 50.9 mV at ``fast_hot_low``, and the vcm stack 171.1 mV at worst.
+   * - S17
+     - An output sink for M1n's extra current has no gate line in ssf_n and keeps about 20 mV at ff, 1.08 V and
+       85 C.
+     - high
+     - Take any extra rest current for M1n from M4n instead.
+     - The same runs as S16.
+     - Tried and not kept. One unit moved from M4n to M3n gave no gain at slow (-27.85 dBc and 0.98 dB on the
+       schematic against -28.19 dBc and 0.95 dB) and left M1n at 45.6 mV at ``fast_wcs``, because M1n's gm/Id
+       and relative swing stay where they were (design notes). No sink was added.
+   * - S18
+     - C2 cannot follow a degenerated gm1 in biquad_n's one-unit array without a new unit ratio and about 300
+       units, and left alone f0 and Q1 fall 7 to 11%.
+     - medium
+     - A second array for C2, or f0 held with the unit and Q1 with the divider's bypass.
+     - LVS of biquad_n and the model's section f0 and Q.
+     - Met without a new array. The wider M1n leaves gm1/(1 + gm1 Rs) within a few percent of the old gm1 at
+       typical, the bypass went from 11 to 10.5 um to hold Q1, and the halved wiring returned f0: at code 1000
+       the extracted biquad_n gives 188.5 MHz at typical against 190.0 MHz before. LVS matches.
+   * - S19
+     - After pd falls, the reference current slews the NMOS line and then the PMOS branch's sink slews the
+       PMOS line into about 6 pC, so today's bias would wake in about 0.6 us at slow and -40 C.
+     - medium
+     - Budget each line as its charge over the current that moves it at the least reference current, then
+       settling, and move the lines faster rather than widen the row.
+     - The wake bench at every corner.
+     - Open, for the power-down mode (``power_down`` in pending).
+   * - S20
+     - biquad_n's script kept its own copy of ssf_n's sizes and drew no rppd, so a change of M1n would draw
+       biquad_n twice and re-make the layout fault twice.
+     - medium
+     - Rework the script in the same piece of work that changes ssf_n, and re-make its fault there.
+     - ``signoff/biquad_n.toml`` (DRC, LVS, its own row, the layout fault).
+     - Met. ``layout/biquad_n.py`` reads ssf_n and the bank table, ties every dummy to vss and carries
+       164.6 to 170.0 fF of wiring on x and 171.4 to 172.2 fF on the outputs (was 357 to 424 fF). DRC and LVS pass,
+       and the re-made layout fault fails LVS.
