@@ -2,9 +2,9 @@
 .subckt ssf_n vdd vss in out xd xg vbp
 
 * follower
-* About 190 uA, twice the width of a plain follower at gm/Id 11 (27 C). C2's current flows through it,
-* so its Vgs carries about the input near f0. The lower Vdsat of the wider device pays for the
-* degeneration drop at ff and 85 C, where the x window binds.
+* About 190 uA at gm/Id 14 (27 C). C2's current flows through it, so its Vgs carries about the input
+* near f0. Its width pays, through a lower Vdsat, for the degeneration drop at ff and 85 C, where the
+* x window binds.
 * 0.3 um long, whose lower threshold keeps vcm low enough for its PMOS source at 1.08 V
 xm1 xd in source vss sg13_lv_nmos w=36u l=0.3u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
 
