@@ -1,22 +1,21 @@
 """biquad_n layout"""
 
 import itertools
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-# Read the bank table
+# Read the bank table and the netlist reader
 sys.path.insert(0, "spice")
+sys.path.insert(0, "layout")
 from make_banks import BANKS as BANK_TABLE, FEED, SWITCH_LENGTH  # noqa: E402
+from wiring import statements, value as number  # noqa: E402
 
 LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),
           "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 LABELS = {"Metal3": (30, 25), "TopMetal1": (126, 25)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-         "a": 1e-18}
 KINDS = {"sg13_lv_nmos": ("nmos", "dgsb"), "sg13_lv_pmos": ("pmos", "dgsb"), "rhigh": ("rhigh", "abs"),
          "rppd": ("rppd", "abs"), "cap_cmim": ("cmim", "tb")}
 
@@ -31,25 +30,10 @@ MOST_UNITS = 250
 
 # Read the circuit ---------------------------------------------------------------------------------------------
 
-def number(text):
-    """A SPICE number in SI units."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
-    assert match, f"not a number: {text}"
-    return float(match[1]) * SCALE.get(match[2], 1)
-
-
 def read_subckt(path, name):
     """Ports and instances (name, nodes, model, parameters) of one .subckt."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        line = line.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
     ports, instances, inside = None, [], False
-    for line in lines:
-        words = line.split()
+    for _, words in statements(path):
         if words[0].lower() == ".subckt":
             inside = words[1] == name
             ports = [word for word in words[2:] if "=" not in word] if inside else ports
