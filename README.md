@@ -35,7 +35,9 @@ only) and the other blocks as schematics with estimated wire loads. `signoff` pr
 the schematic", because not every block is drawn. The mismatch rows hold 30 fixed-seed samples at the slow
 corner at each of -40 and 85 C. The last seven rows are the project's own, from the plan's second release, and
 are not in the locked limits. The whole CI run took 13 minutes 50 seconds on 8 cores, 12 minutes 29 seconds of
-it in the sign-off of `signoff/etaq.toml`. One other simulation of about a minute ran beside it.
+it in the sign-off of `signoff/etaq.toml`. One other simulation of about a minute ran beside it. The CI run of
+commit dde1844, which changed only how the layout script reads its netlist (the GDS is identical), gave the same
+figures in 13 minutes 29 seconds.
 `doc/datasheet.rst` gives every figure at each corner, the model's figures and the yield estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
