@@ -104,11 +104,13 @@ PLOTS = build/plots
 
 .PHONY: plots
 
-# Simulate the trim, dac and thd benches at typical and the linearity bench at slow, and draw their plots into doc/
+# Simulate the trim, dac and thd benches at typical and the linearity and wake benches at slow, and draw their
+# plots into doc/
 plots: deps layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner typical --samples 0 -j 1 --out $(PLOTS)/trim
 	$(SIGNOFF) sim $(CONFIG) dac --corner typical --samples 0 -j 1 --out $(PLOTS)/dac
 	$(SIGNOFF) sim $(CONFIG) thd --corner typical --samples 0 -j 1 --out $(PLOTS)/thd
+	$(SIGNOFF) sim $(CONFIG) wake --corner slow --samples 0 -j 1 --out $(PLOTS)/wake
 	@mkdir -p $(PLOTS)
 # A missed row is a result here, so only a run that left a row unmeasured or failed otherwise stops the target
 	$(SIGNOFF) sim $(CONFIG) linearity --corner slow --samples 0 -j 1 --out $(PLOTS)/linearity > $(PLOTS)/linearity.log 2>&1; \
@@ -118,6 +120,7 @@ plots: deps layout
 	$(PYTHON) plots/dac_image.py --run $(PLOTS)/dac/spec/dac/typical --out doc/dac_image.png
 	$(PYTHON) plots/thd_spectrum.py --run $(PLOTS)/thd/spec/thd/typical --out doc/thd_spectrum.png
 	$(PYTHON) plots/two_tone.py --run $(PLOTS)/linearity/spec/linearity/slow --out doc/two_tone.png
+	$(PYTHON) plots/wake.py --run $(PLOTS)/wake/spec/wake/slow --corner slow --out doc/wake.png
 
 clean:
 	rm -rf build spec

@@ -4,7 +4,7 @@ biquad_n bank testbench
 * Supply, reference and a live biquad_n for the node levels
 vdd vdd 0 {vdd}
 bref vdd iref i=20u tc1=3.332m
-xbias vdd 0 iref vcm vbn vbp bias
+xbias vdd 0 iref vcm vbn vbp 0 bias
 rsourcep vcm inp 50
 rsourcen vcm inn 50
 vcode3 d3 0 {vdd}

@@ -7,7 +7,7 @@ vmeter vdd vddbias 0
 * Reference, PTAT about 27 C
 bref vdd irefmeter i=20u tc1=3.332m
 vrefmeter irefmeter iref 0
-xdut vddbias 0 iref vcm vbn vbp bias
+xdut vddbias 0 iref vcm vbn vbp 0 bias
 
 * Common-mode loop of the DAC, worst load
 iloadcm vcm 0 1u

@@ -4,7 +4,7 @@ vmeter vdd vddbuffer 0
 
 * Reference and real bias block
 bref vdd iref i=20u tc1=3.332m
-xbias vdd 0 iref vcm vbn vbp bias
+xbias vdd 0 iref vcm vbn vbp 0 bias
 iloadcm vcm 0 1u
 
 * Input level of biquad_p's output, 0.80, 0.74 and 0.68 V at 1.08, 1.2 and 1.32 V
@@ -15,7 +15,7 @@ vsourcep sourcep level dc 0 ac 0.5
 vsourcen sourcen level dc 0 ac -0.5
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
-xdut vddbuffer 0 inp inn outp outn vbn buffer
+xdut vddbuffer 0 inp inn outp outn vbn 0 buffer
 
 * Output loads
 cloadp outp 0 0.5p

@@ -6,7 +6,7 @@ biquad_n block testbench
 vdd vdd 0 {vdd}
 vsense vdd vddn 0
 bref vdd iref i=20u tc1=3.332m
-xbias vdd 0 iref vcm vbn vbp bias
+xbias vdd 0 iref vcm vbn vbp 0 bias
 
 * Drive both sides from vcm through 50 ohm
 eshift drive 0 vcm 0 1
@@ -26,7 +26,7 @@ xdut vddn 0 inp inn outp outn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
 
 * Load each output with the real biquad_p, itself loaded by the buffer and 0.5 pF
 xload vdd 0 outp outn loadp loadn vbn vbp d3 d2 d1 d0 biquad_p
-xbuffer vdd 0 loadp loadn bufferp buffern vbn buffer
+xbuffer vdd 0 loadp loadn bufferp buffern vbn 0 buffer
 cloadp bufferp 0 0.5p
 cloadn buffern 0 0.5p
 

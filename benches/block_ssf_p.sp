@@ -6,7 +6,7 @@ biquad_p block testbench
 vdd vdd 0 {vdd}
 vsense vdd vddp 0
 bref vdd iref i=20u tc1=3.332m
-xbias vdd 0 iref vcm vbn vbp bias
+xbias vdd 0 iref vcm vbn vbp 0 bias
 
 * Drive both sides from vcm through 50 ohm
 eshift drive 0 vcm 0 1
@@ -27,7 +27,7 @@ xfirst vdd 0 inp inn midp midn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
 xdut vddp 0 midp midn outp outn vbn vbp d3 d2 d1 d0 biquad_p
 
 * Load each output with the real buffer
-xload vdd 0 outp outn loadp loadn vbn buffer
+xload vdd 0 outp outn loadp loadn vbn 0 buffer
 cloadp loadp 0 0.5p
 cloadn loadn 0 0.5p
 

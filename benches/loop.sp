@@ -3,7 +3,7 @@ Etaq SSF loop gain, Tian's probe in each biquad
 
 vsupply vdd 0 {vdd}
 bref vdd iref i=20u tc1=3.332m
-xbias vdd 0 iref vcm vbn vbp bias
+xbias vdd 0 iref vcm vbn vbp 0 bias
 
 * Drive the code at CMOS levels, default 1000
 ecode3 d3 0 vdd 0 1
@@ -32,7 +32,7 @@ xc1sn secondn 0 d3 d2 d1 d0 0 bank_p_c1
 xc2sn secondn xsn d3 d2 d1 d0 0 bank_p_c2
 
 * Buffer and load
-xbuffer vdd 0 secondp secondn outp outn vbn buffer
+xbuffer vdd 0 secondp secondn outp outn vbn 0 buffer
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

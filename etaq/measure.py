@@ -203,3 +203,43 @@ def phase_margin_deg(frequency, loop_gain):
         fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
         margins.append(180 + phase[index] + fraction * (phase[index + 1] - phase[index]))
     return float(min(margins))
+
+
+# Mode changes
+
+def falling_edge(time, value):
+    """Time at which a signal that starts high first falls through half its starting value."""
+    time, value = _checked(time, value)
+    if value[0] <= 0:
+        raise MeasureError("the signal does not start high")
+    below = np.nonzero(value < value[0] / 2)[0]
+    if not len(below):
+        raise MeasureError("the signal never falls through half its starting value")
+    after = below[0]
+    return float(np.interp(value[0] / 2, [value[after], value[after - 1]], [time[after], time[after - 1]]))
+
+
+def settling_time(time, value, band, start, settled):
+    """Time from start until value stays within band of its mean over the last settled seconds.
+
+    Returns (time, settled value). The last sample outside the band is joined to the next one inside
+    it by a straight line, and the time is taken where that line crosses the band's edge.
+    """
+    time, value = _checked(time, value)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    if band <= 0 or settled <= 0:
+        raise MeasureError("the band and the settled window must be positive")
+    window = time >= time[-1] - settled
+    if time[-1] - settled <= start or window.sum() < 2:
+        raise MeasureError(f"the settled window of {settled:g} s does not lie after the start at {start:g} s")
+    final = float(np.mean(value[window]))
+    error = np.abs(value - final)
+    outside = np.nonzero((error > band) & (time >= start))[0]
+    if not len(outside):
+        raise MeasureError(f"the signal stays within {band:g} of its settled value from {start:g} s, so it shows no change")
+    last = outside[-1]
+    if window[last]:
+        raise MeasureError(f"the signal is still outside {band:g} of its mean in the last {settled:g} s of the run")
+    crossing = np.interp(band, [error[last + 1], error[last]], [time[last + 1], time[last]])
+    return float(crossing - start), final

@@ -58,13 +58,40 @@ def loop(folder):
     return figures
 
 
+def wake(folder, settled):
+    """Wake-up from power-down: the time from pd's fall until the differential output stays within 1 mV
+    and the common mode within 10 mV of their settled values, the slower of the two."""
+    path = folder / "wake_wave.txt"
+    table = read_table(path)
+    time = column(table, "time", path)
+    plus, minus = column(table, "v(outp)", path), column(table, "v(outn)", path)
+    release = measure.falling_edge(time, column(table, "v(pd)", path))
+    diff_s, diff_v = measure.settling_time(time, plus - minus, 1e-3, release, settled)
+    common_s, common_v = measure.settling_time(time, (plus + minus) / 2, 10e-3, release, settled)
+    figures = {
+        "wake_ns": max(diff_s, common_s) * 1e9,
+        "wake_diff_ns": diff_s * 1e9,
+        "wake_cm_ns": common_s * 1e9,
+        "settled_diff_mv": diff_v * 1e3,
+        "settled_cm_v": common_v,
+    }
+
+    # Each gate line within 1% of its settled value, for the wake-up budget
+    for line in ("vbn", "vbp"):
+        value = column(table, f"v(xdut.{line})", path)
+        final = np.mean(value[time >= time[-1] - settled])
+        figures[f"{line}_ns"] = measure.settling_time(time, value, 0.01 * abs(final), release, settled)[0] * 1e9
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=("thd", "dac", "loop"))
+    parser.add_argument("figure", choices=("thd", "dac", "loop", "wake"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--tone", type=float, default=10e6)
     parser.add_argument("--start", type=float, default=0.0)
     parser.add_argument("--stop", type=float, default=0.0)
+    parser.add_argument("--settled", type=float, default=300e-9, help="last part of the run that gives the settled values, s")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
@@ -72,6 +99,8 @@ def main(argv=None):
             figures = thd(folder, args.tone, args.start, args.stop)
         elif args.figure == "dac":
             figures = dac(folder, args.start, args.stop)
+        elif args.figure == "wake":
+            figures = wake(folder, args.settled)
         else:
             figures = loop(folder)
     except measure.MeasureError as error:

@@ -51,12 +51,12 @@ WIRES = {
 CHAIN = """vsupply vdd 0 {vdd}
 bref vdd iref i=20u tc1=3.332m
 istep vdd iref dc 0
-xbias vdd 0 iref vcm vbn vbp bias
+xbias vdd 0 iref vcm vbn vbp 0 bias
 ecommon common 0 vcm 0 1
 rsource common in 50
 xfirst vdd 0 in first x1 x1 vbp ssf_n
 xsecond vdd 0 first second x2 x2 vbn vbp ssf_p
-xbuffer vdd 0 second second out spare vbn buffer"""
+xbuffer vdd 0 second second out spare vbn 0 buffer"""
 
 
 # Netlists
@@ -314,7 +314,7 @@ def banks_n_deck(header, netlist, drawn):
     extra += [
         "vsupply vdd 0 {vdd}",
         "bref vdd iref i=20u tc1=3.332m",
-        "xbias vdd 0 iref vcm vbn vbp bias",
+        "xbias vdd 0 iref vcm vbn vbp 0 bias",
         "einp inp 0 vcm 0 1",
         "einn inn 0 vcm 0 1",
         "ecode3 d3 0 vdd 0 1",

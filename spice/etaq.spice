@@ -1,14 +1,17 @@
 * Etaq channel
-.subckt etaq vdd vss inp inn outp outn iref vcm d3 d2 d1 d0
+.subckt etaq vdd vss inp inn outp outn iref vcm d3 d2 d1 d0 pd
+
+* pd, active high at a static CMOS level, turns every current source off and holds the outputs near vss.
+* Its switches and their inverter sit in bias and the buffer.
 
 * Bias lines and input common mode
-xbias vdd vss iref vcm vbn vbp bias
+xbias vdd vss iref vcm vbn vbp pd bias
 
 * Filter and output buffer
 * Close each SSF loop of biquad_n at its x node
 xfirst vdd vss inp inn firstp firstn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
 xsecond vdd vss firstp firstn secondp secondn vbn vbp d3 d2 d1 d0 biquad_p
-xbuffer vdd vss secondp secondn outp outn vbn buffer
+xbuffer vdd vss secondp secondn outp outn vbn pd buffer
 
 * Estimated wire loads
 xwire_inp inp vss cparasitic c=4f

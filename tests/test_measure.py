@@ -289,3 +289,62 @@ def test_swing_needs_a_rest_current_and_the_window(two_tone_time):
         measure.swing(two_tone_time, current, 0.0, 80e-9, 280e-9)
     with pytest.raises(measure.MeasureError):
         measure.swing(two_tone_time, current, 1e-4, 80e-9, 300e-9)
+
+
+# Mode changes
+
+@pytest.fixture
+def wake_time():
+    return np.linspace(0, 2e-6, 4001)
+
+
+def first_order(time, start, final, tau, initial=0.0):
+    """A first-order step from initial to final that begins at start."""
+    return np.where(time < start, initial, final + (initial - final) * np.exp(-np.clip(time - start, 0, None) / tau))
+
+
+def test_falling_edge_of_a_ramp(wake_time):
+    pd = np.interp(wake_time, [0, 100e-9, 110e-9, 2e-6], [1.2, 1.2, 0, 0])
+    assert measure.falling_edge(wake_time, pd) == pytest.approx(105e-9, abs=1e-12)
+
+
+def test_falling_edge_needs_a_fall(wake_time):
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edge(wake_time, np.full_like(wake_time, 1.2))
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edge(wake_time, np.zeros_like(wake_time))
+
+
+def test_settling_time_of_a_first_order_step(wake_time):
+    # Within 1 mV of a 100 mV step after tau ln(100), measured from the step
+    wave = first_order(wake_time, 100e-9, 0.1, 50e-9)
+    time, final = measure.settling_time(wake_time, wave, 1e-3, 100e-9, 300e-9)
+    assert time == pytest.approx(50e-9 * np.log(100), rel=0.01)
+    assert final == pytest.approx(0.1, abs=1e-6)
+
+
+def test_settling_time_of_a_falling_step(wake_time):
+    # A step down settles as a step up does, and its settled value keeps its sign
+    wave = first_order(wake_time, 100e-9, -0.1, 50e-9, initial=0.2)
+    time, final = measure.settling_time(wake_time, wave, 1e-3, 100e-9, 300e-9)
+    assert time == pytest.approx(50e-9 * np.log(300), rel=0.01)
+    assert final == pytest.approx(-0.1, abs=1e-6)
+
+
+def test_settling_time_counts_a_late_excursion(wake_time):
+    wave = first_order(wake_time, 100e-9, 0.1, 20e-9)
+    wave[(wake_time > 900e-9) & (wake_time < 950e-9)] += 5e-3
+    assert measure.settling_time(wake_time, wave, 1e-3, 100e-9, 300e-9)[0] == pytest.approx(850e-9, abs=1e-9)
+
+
+def test_settling_time_needs_a_change_and_an_end(wake_time):
+    with pytest.raises(measure.MeasureError, match="no change"):
+        measure.settling_time(wake_time, np.full_like(wake_time, 0.1), 1e-3, 100e-9, 300e-9)
+    with pytest.raises(measure.MeasureError, match="still outside"):
+        measure.settling_time(wake_time, first_order(wake_time, 100e-9, 0.1, 1e-6), 1e-3, 100e-9, 300e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(wake_time, first_order(wake_time, 100e-9, 0.1, 50e-9), 1e-3, 100e-9, 2e-6)
+    garbled = first_order(wake_time, 100e-9, 0.1, 50e-9)
+    garbled[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(wake_time, garbled, 1e-3, 100e-9, 300e-9)

@@ -11,9 +11,9 @@ import pytest
 from PIL import Image
 
 ROOT = Path(__file__).parent.parent
-NAMES = ("response", "dac_image", "thd_spectrum", "two_tone")
+NAMES = ("response", "dac_image", "thd_spectrum", "two_tone", "wake")
 SOURCES = {"response": "code8.txt", "dac_image": "dac_band_edge.txt", "thd_spectrum": "thd_wave.txt",
-           "two_tone": "two_tone_130.txt"}
+           "two_tone": "two_tone_130.txt", "wake": "wake_wave.txt"}
 
 
 def script(name):
@@ -65,7 +65,20 @@ def write_two_tone(folder, lower=1e-3, upper=3e-4):
     write_wave(folder / "two_tone_130.txt", time, output, 2 * output)
 
 
-WRITERS = {"response": write_codes, "dac_image": write_dac, "thd_spectrum": write_thd, "two_tone": write_two_tone}
+def write_wake(folder, diff_tau=40e-9, common_tau=60e-9):
+    """Outputs that wake from vss to 0.3 V common mode and 0.1 V differential after pd falls at 100 ns."""
+    time = np.linspace(0, 2.1e-6, 4201)
+    since = np.clip(time - 100e-9, 0, None)
+    diff = np.where(time < 100e-9, 0, 0.1 * (1 - np.exp(-since / diff_tau)))
+    common = np.where(time < 100e-9, 0, 0.3 * (1 - np.exp(-since / common_tau)))
+    pd = np.interp(time, [0, 99.5e-9, 100.5e-9, 2.1e-6], [1.2, 1.2, 0, 0])
+    vbn, vbp = 0.4 * np.minimum(since / 100e-9, 1), 1.2 - 0.6 * np.minimum(since / 200e-9, 1)
+    write_table(folder / "wake_wave.txt", ["time", "v(outp)", "v(outn)", "v(pd)", "v(xdut.vbn)", "v(xdut.vbp)"],
+                [time, common + diff / 2, common - diff / 2, pd, vbn, vbp])
+
+
+WRITERS = {"response": write_codes, "dac_image": write_dac, "thd_spectrum": write_thd, "two_tone": write_two_tone,
+           "wake": write_wake}
 
 
 def build(name, folder, capsys):
@@ -188,3 +201,16 @@ def test_two_tone_worse_product_in_both_orders(tmp_path):
         levels = module.products_dbc(*module.output_wave(tmp_path))
         assert max(levels[120e6], levels[150e6]) == pytest.approx(20 * np.log10(1e-3 / 0.05), abs=0.02)
         assert levels[130e6] == pytest.approx(6.02, abs=0.01) and levels[140e6] == pytest.approx(0.0, abs=0.01)
+
+
+def test_wake_plot(tmp_path, capsys):
+    print("plots: wake from known first-order steps")
+    write_wake(tmp_path)
+    out, text = build("wake", tmp_path, capsys)
+    check_png(out, "wake")
+
+    # The common mode reaches 10 mV of 0.3 V after 60 ns ln(30), later than the difference's 40 ns ln(100)
+    assert figure(text, r"wake: ([-0-9.]+) ns,") == pytest.approx(60 * np.log(30), rel=0.01)
+    assert figure(text, r"differential ([-0-9.]+) ns") == pytest.approx(40 * np.log(100), rel=0.01)
+    # vbp ramps 0.6 V down in 200 ns and comes within 1% of its 0.6 V, 6 mV, 2 ns before the ramp's end
+    assert figure(text, r"vbp ([-0-9.]+) ns") == pytest.approx(198, abs=0.5)

@@ -58,3 +58,54 @@ def test_loop_figures(tmp_path):
     # One pole at 2e-5 / 1.5e-12 with a DC loop gain of 100 gives 90 degrees
     assert figures["pm_n_deg"] == pytest.approx(90, abs=1)
     assert figures["loop_gain_n_10mhz_db"] == pytest.approx(20 * np.log10(2e-3 / abs(2e-5 + 2j * np.pi * 10e6 * 1.5e-12)), abs=0.05)
+
+
+def write_wake(path, time, plus, minus, pd, lines=None):
+    lines = lines if lines is not None else (np.minimum(time / 200e-9, 1) * 0.4, 1.2 - np.minimum(time / 200e-9, 1) * 0.6)
+    rows = np.column_stack([time, plus, minus, pd, *lines])
+    header = " time v(outp) v(outn) v(pd) v(xdut.vbn) v(xdut.vbp)\n"
+    path.write_text(header + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def steps(time, diff_tau, common_tau, release=100e-9):
+    """Outputs that wake from vss to 0.3 V common mode and 0.1 V differential."""
+    rise = lambda tau: np.where(time < release, 0.0, 1 - np.exp(-np.clip(time - release, 0, None) / tau))
+    common, diff = 0.3 * rise(common_tau), 0.1 * rise(diff_tau)
+    pd = np.interp(time, [0, release - 0.5e-9, release + 0.5e-9, time[-1]], [1.2, 1.2, 0, 0])
+    return common + diff / 2, common - diff / 2, pd
+
+
+def test_wake_takes_the_slower_output_in_both_orders(tmp_path):
+    time = np.linspace(0, 2.1e-6, 4201)
+    # The differential output settles to 1 mV in tau ln(100), the common mode to 10 mV in tau ln(30)
+    for diff_tau, common_tau in ((60e-9, 30e-9), (30e-9, 60e-9)):
+        write_wake(tmp_path / "wake_wave.txt", time, *steps(time, diff_tau, common_tau))
+        figures = post.wake(tmp_path, 300e-9)
+        expected = max(diff_tau * np.log(100), common_tau * np.log(30)) * 1e9
+        assert figures["wake_ns"] == pytest.approx(expected, rel=0.01)
+        assert figures["wake_diff_ns"] == pytest.approx(diff_tau * np.log(100) * 1e9, rel=0.01)
+        assert figures["wake_cm_ns"] == pytest.approx(common_tau * np.log(30) * 1e9, rel=0.01)
+        assert figures["settled_diff_mv"] == pytest.approx(100, abs=0.01)
+        assert figures["settled_cm_v"] == pytest.approx(0.3, abs=1e-5)
+        # The lines ramp for 200 ns from a release at 100 ns, and come within 1% 2 ns before the ramp's end
+        assert figures["vbn_ns"] == pytest.approx(98, abs=0.5)
+
+
+def test_wake_of_a_swapped_output_keeps_its_sign(tmp_path):
+    time = np.linspace(0, 2.1e-6, 4201)
+    plus, minus, pd = steps(time, 60e-9, 30e-9)
+    write_wake(tmp_path / "wake_wave.txt", time, minus, plus, pd)
+    assert post.wake(tmp_path, 300e-9)["settled_diff_mv"] == pytest.approx(-100, abs=0.01)
+
+
+def test_wake_needs_a_release_and_its_waves(tmp_path, capsys):
+    time = np.linspace(0, 2.1e-6, 4201)
+    plus, minus, _ = steps(time, 60e-9, 30e-9)
+    write_wake(tmp_path / "wake_wave.txt", time, plus, minus, np.full_like(time, 1.2))
+    assert post.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "never falls" in capsys.readouterr().err
+    (tmp_path / "wake_wave.txt").write_text(" time v(outp) v(outn) v(pd)\n0 0.1 0.1 1.2\n1e-9 0.1 nan 1.2\n")
+    assert post.main(["wake", "--folder", str(tmp_path)]) == 1
+    (tmp_path / "wake_wave.txt").unlink()
+    assert post.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
