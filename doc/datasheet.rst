@@ -8,8 +8,8 @@ current-steering DAC clocked at 750 MS/s and attenuates the DAC's images near 60
 run pseudo-differential with no common-mode feedback. A 4-bit code trims all eight capacitor banks by the same
 ratio, so the bandwidth moves and the passband stays within 0.5 dB of its 10 MHz gain. The followers are
 linearised for full-scale tones across the band by source degeneration, M1n in rhigh and M1p in rppd.
-There is no logic. Cryogenic
-behaviour lies outside the kit's models and is not claimed.
+A pin pd powers the channel down; its one inverter is the
+only logic. Cryogenic behaviour lies outside the kit's models and is not claimed.
 
 Where the figures come from
 ---------------------------
@@ -22,11 +22,11 @@ Every figure below names its source and its run.
   because not every block is drawn.
 * **Model**: the numpy and scipy model in ``model/``, which takes its parameters from block simulations at the
   same corner (see `Model`_).
-* The figures of the rows come from the CI run of commit 5926705 on 2026-12-23, which the README names
+* The figures of the rows come from the CI run of commit 41f561f on 2026-12-23, which the README names
   (``bash .ci/run`` in a fresh clone, ``signoff run signoff/etaq.toml``, SIGNOFF PASS). "CI" below means that
   run. The model's own figures come from the ``model`` bench of the same run. The yield comes from ``make
-  yield`` on the same commit, and the plots from ``make plots`` on commit 126d649, whose circuits, benches and
-  layout script are those of 5926705.
+  yield`` on the same commit, and the plots from ``make plots`` on commit c4479cf, whose circuits, benches and
+  scripts are those of 41f561f.
 
 Pins
 ----
@@ -56,6 +56,10 @@ Pins
    * - d3..d0
      - input
      - Trim code, static CMOS levels, active high, default 1000 (code 8)
+   * - pd
+     - input
+     - Power-down, static CMOS level, active high, default low: every current source off, outputs held near
+       vss (see `Power-down`_)
 
 Operating conditions
 --------------------
@@ -103,7 +107,7 @@ channel with biquad_n extracted.
      - 135 to 165
      - 150.95 (code 8)
      - 153.26 (code 2)
-     - 150.21 (code 14)
+     - 150.17 (code 14)
      - extracted
      - CI, ``trim``
    * - Gain at 10 MHz at the default code, before trim (dB)
@@ -115,9 +119,9 @@ channel with biquad_n extracted.
      - CI, ``trim``
    * - Attenuation at 600 MHz below the 10 MHz gain, best code (dB)
      - 36 or more
-     - 47.50
+     - 47.51
      - 46.96
-     - 47.41
+     - 47.42
      - extracted
      - CI, ``trim``
    * - Passband peaking over the 10 MHz gain, best code (dB)
@@ -129,44 +133,44 @@ channel with biquad_n extracted.
      - CI, ``trim``
    * - THD, 300 mVpp differential at 10 MHz (dBc)
      - -40 or less (stretch -46)
-     - -77.43
-     - -78.27
+     - -77.45
+     - -78.31
      - -68.12
      - extracted
      - CI, ``thd``
    * - Output noise, 1 to 150 MHz, differential (uVrms)
      - 300 or less (stretch 200), typical
-     - 150.71
+     - 150.70
      - not run
      - not run
      - extracted, from ``.noise``
      - CI, ``noise``
    * - Supply current at 1.2 V (mA)
      - 2.6 or less, typical
-     - 1.826
+     - 2.058
      - not run
      - not run
      - extracted
      - CI, ``supply``
    * - Phase margin, NMOS SSF loop (deg)
      - 45 or more
-     - 72.65
+     - 72.66
      - 75.77
-     - 70.28
+     - 70.29
      - extracted
      - CI, ``loop``
    * - Phase margin, PMOS SSF loop (deg)
      - 45 or more
-     - 63.28
-     - 64.09
-     - 62.05
+     - 63.24
+     - 64.05
+     - 62.01
      - extracted
      - CI, ``loop``
    * - Rejection of the 600 MHz image of a full-scale 150 MHz DAC tone, code 8 (dB)
      - 36 or more
-     - 44.92
+     - 44.91
      - 46.25
-     - 42.55
+     - 42.56
      - extracted, transient
      - CI, ``dac``
    * - Gain of a 37.5 MHz DAC tone (dB)
@@ -178,15 +182,33 @@ channel with biquad_n extracted.
      - CI, ``dac``
    * - Model bandwidth error over the 16 codes (%)
      - 5 or less
-     - 1.128
-     - 0.678
-     - 1.150
+     - 1.125
+     - 0.674
+     - 1.149
      - model against extracted
      - CI, ``model``
+   * - Supply current with pd high, reference excluded (uA)
+     - 1 or less at typical, 10 or less at every corner (project rows)
+     - 0.395
+     - 0.515
+     - 2.644
+     - extracted, transient
+     - CI, ``power_down``
+   * - Wake-up from power-down (ns)
+     - 500 or less (project row)
+     - 178.7
+     - 249.5
+     - 133.9
+     - extracted, transient
+     - CI, ``wake``
 
 Noise is the integrated output noise of ngspice's ``.noise`` analysis, a small-signal analysis at the
 operating point; the channel has no clocked part. The noise, supply current and 37.5 MHz DAC gain rows hold at
 the typical corner alone, as the specification states them, so CI does not run them at slow and fast.
+The supply current is averaged over 1.8 to 2 us of a transient whose supply ramps up in 100 ns, well after the
+gate lines settle. It includes the 20 uA reference and the 80 uA of bias's PMOS reference branch, which the
+wake-up from power-down needs (see `Power-down`_). Until this release the deck averaged 400 to 500 ns, before
+the bias had settled, and read 1.826 mA for a circuit that draws 1.987 mA once settled (``doc/design_notes.rst``).
 
 Mismatch
 --------
@@ -204,24 +226,24 @@ Row 6 of the specification: 30 fixed-seed mismatch samples at the slow corner (s
      - Greatest
    * - -3 dB bandwidth at the sample's best code (MHz)
      - 135 to 165
-     - 146.75
-     - 153.40
+     - 146.70
+     - 153.42
    * - Gain at 10 MHz at the default code (dB)
      - -4 to 0
-     - -2.550
-     - -2.156
+     - -2.551
+     - -2.159
    * - THD, 300 mVpp differential at 10 MHz (dBc)
      - -36 or less
-     - -79.81
-     - -71.02
+     - -79.66
+     - -71.01
    * - Passband peaking over the 10 MHz gain at the sample's best code (dB)
      - 0.5 or less (project row)
-     - 0.146
-     - 0.313
+     - 0.153
+     - 0.304
 
 The output offset at rest (differential, default code), which becomes LO leakage after the mixer, is held by
-no row. Over the same samples it lies between -3.23 and 5.50 mV at -40 C and between -2.80 and 5.34 mV at 85 C,
-with a standard deviation of 2.49 and 2.39 mV. The samples pick codes 2 and 3 at -40 C and 4 and 5 at 85 C.
+no row. Over the same samples it lies between -3.57 and 4.47 mV at -40 C and between -3.12 and 4.20 mV at 85 C,
+with a standard deviation of 1.97 and 1.80 mV. The samples pick codes 2 and 3 at -40 C and 4 and 5 at 85 C.
 
 Model
 -----
@@ -260,7 +282,7 @@ from the CI run's ``model`` bench:
    * - biquad_n f0, closed form / full nodal (MHz)
      - 214.1 / 183.5
      - 164.3 / 147.1
-     - 260.2 / 220.4
+     - 260.1 / 220.4
    * - biquad_n Q, sqrt(gm1' C1/(gm2 C2)) / 0.5 sqrt(C1/C2) / full nodal
      - 0.792 / 0.410 / 0.599
      - 0.780 / 0.407 / 0.575
@@ -268,7 +290,7 @@ from the CI run's ``model`` bench:
    * - biquad_p f0, closed form / full nodal (MHz)
      - 374.9 / 228.8
      - 324.2 / 206.7
-     - 427.5 / 252.6
+     - 427.4 / 252.5
    * - biquad_p Q, sqrt(gm1' C1/(gm2 C2)) / 0.5 sqrt(C1/C2) / full nodal
      - 0.590 / 0.438 / 0.624
      - 0.600 / 0.437 / 0.626
@@ -295,15 +317,15 @@ Figures of the model over all 16 codes, from the CI run's ``model`` bench:
    * - Bandwidth at code 0 / 8 / 15 (MHz)
      - 210.2 / 150.6 / 121.7
      - 168.8 / 119.7 / 96.6
-     - 250.2 / 180.5 / 145.9
+     - 250.1 / 180.5 / 145.9
    * - Transistors' bandwidth at code 0 / 8 / 15 (MHz)
      - 212.6 / 151.0 / 121.8
      - 169.9 / 119.8 / 96.5
-     - 253.1 / 181.2 / 146.2
+     - 253.0 / 181.1 / 146.2
    * - Largest bandwidth error over the 16 codes (%)
-     - 1.128
-     - 0.678
-     - 1.150
+     - 1.125
+     - 0.674
+     - 1.149
    * - Best code, and the channel's peaking there (dB)
      - 8, 0.19
      - 2, 0.25
@@ -347,7 +369,7 @@ the image falls below the tone at the output than at the source, as the ``functi
 transient. The least value is at code 0, the widest bandwidth, which no corner picks. The model's noise sums the
 white and flicker channel noise that PSP reports for each device (``sid`` and ``sfl``), the thermal noise of the
 rhigh divider, of both followers' degeneration, of the 50 ohm source and of the banks' switch loss, each through
-its transimpedance to the output. Its 155.7 uVrms at typical lies 3.3% above the 150.71 uVrms of ``.noise``. Its
+its transimpedance to the output. Its 155.7 uVrms at typical lies 3.3% above the 150.70 uVrms of ``.noise``. Its
 largest parts at typical are the divider (87 uV), M3n (56 uV), M3 of ssf_p (55 uV) and M1p (52 uV). The
 degeneration resistors add 38 uV (M1p) and 21 uV (M1n).
 
@@ -362,7 +384,7 @@ and 0.33% um, each over the square root of the device's area), and the area mism
 ``capacitors_mod_mismatch.lib``). The currents move through the mirrors to first order, each gm moves with its
 current by the exponent that the bench measures, and the sample is trimmed to its own best code.
 
-Figures from ``make yield`` at commit 5926705 (``build/yield/report.md``):
+Figures from ``make yield`` at commit 41f561f (``build/yield/report.md``):
 
 .. list-table::
    :header-rows: 1
@@ -410,10 +432,10 @@ code within about half a code step of 150 MHz, so its spread is mostly the trim'
 11.5 MHz or more inside each limit. The samples pick codes 1 to 4 at -40 C and 4 and 5 at 85 C, so one code
 below the lowest is still free at the slow corner. The gain sits 1.42 dB or more inside its window, more than
 100 of its standard deviations. The estimate does not cover the peaking row. In the 60 transistor samples of CI
-peaking reaches 0.313 dB against 0.5 dB.
+peaking reaches 0.304 dB against 0.5 dB.
 
-Against the 30-sample transistor run of CI: the transistors' bandwidth spans 146.75 to 153.40 MHz, against
-146.69 to 153.46 MHz in the model's 1,000 samples, and their gain spans -2.550 to -2.156 dB over both
+Against the 30-sample transistor run of CI: the transistors' bandwidth spans 146.70 to 153.42 MHz, against
+146.69 to 153.46 MHz in the model's 1,000 samples, and their gain spans -2.551 to -2.159 dB over both
 temperatures, against -2.579 to -2.123 dB. The model leaves out the mismatch of the rhigh divider, of the
 degeneration resistors and of the wiring, moves the currents through the mirrors to first order and holds each
 device's capacitances at their nominal values. It is a small-signal model with no DC solution of its own, so
@@ -449,14 +471,14 @@ tones at the output. Extracted, from CI:
      - -43.6
    * - IM3, 130 and 140 MHz, full scale (dBc)
      - -26 or less
-     - -33.4
+     - -33.5
      - -29.2
      - -35.4
    * - IM3, 130 and 140 MHz, half scale (dBc)
      - -38 or less
-     - -46.6
+     - -46.7
      - -42.8
-     - -48.5
+     - -48.6
    * - Full-scale 150 MHz tone below the AC gain (dB)
      - 1.0 or less
      - 0.49
@@ -482,10 +504,117 @@ half-scale figures, since IM3 relative to the tones falls by a little over 2 dB 
 60 MHz full scale already gives 51 dB or more. M1n's current still swings furthest, because C2's current flows
 through it, most of all at slow and -40 C, where the PTAT bias gives it its least current. Its degeneration in
 rhigh takes the swing at slow from 2.03 to 1.55 times its bias. The ``dac`` bench still prints ``band_edge_thd_db``
-(-55.5 to -59.0 dBc) and ``band_edge_gain_db`` as records, but its harmonics fall where the filter removes them,
+(-55.5 to -58.9 dBc) and ``band_edge_gain_db`` as records, but its harmonics fall where the filter removes them,
 so no figure of linearity rests on it.
 
 The two-tone spectrum at the slow corner is in `Plots`_.
+
+Power-down
+----------
+
+pd high turns the channel off. bias pulls its NMOS gate line to vss and its PMOS gate line to vdd through two
+kit MOS switches (2 um by 0.5 um each), one static CMOS inverter in bias gives the PMOS switch its polarity, and
+one NMOS switch on each output in the buffer (2 um by 0.13 um) holds the output near vss. Every current source
+of the channel is then off. The 20 uA that the iref pin keeps sinking flows through the NMOS line's filter
+resistor and switch to vss and draws nothing from vdd. Internal nodes float; vcm falls
+towards vss through the replica diode. With pd low, as in every bench of the specification's rows, the switches
+are off, and their leakage and capacitance are in every run.
+
+The ``power_down`` bench raises pd 20 ns into a transient from the normal operating point and averages the supply
+current over 1.5 to 2 us, with the reference fed from a supply of its own so that it is excluded. The nodes left
+floating discharge through devices in weak inversion, so the current still falls roughly as 1/t then, and the
+figure stands above the static current: at slow it is 3.4 uA over the 100 ns after 0.5 us and 0.44 uA over the 100
+ns before 2 us, and the same deck run on to 10 us gives 0.055 uA over its last 100 ns. The ``wake`` bench starts
+from the operating point with pd high, the channel after a long power-down, drives a steady 150 mV differential
+input (75 mV on each side about vcm, the THD row's peak), releases pd at 100 ns and runs 2.5 us on. It prints the
+time from pd's fall until the differential output stays within 1 mV and the common mode within 10 mV of their
+values over the last 300 ns, and the time each gate line takes to come within 1% of its own. Both are project rows,
+from the plan's section on power-down. Extracted, from CI:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 14 14 14
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - Supply current with pd high, reference excluded (uA)
+     - 1 or less at typical, 10 or less at every corner
+     - 0.395
+     - 0.515
+     - 2.644
+   * - Output level with pd high, the higher side (mV)
+     - no row
+     - 0.057
+     - 0.098
+     - 0.213
+   * - Wake-up to 1 mV differential and 10 mV common mode (ns)
+     - 500 or less
+     - 178.7
+     - 249.5
+     - 133.9
+   * - Differential output within 1 mV (ns)
+     - no row
+     - 146.6
+     - 225.9
+     - 100.8
+   * - Common mode within 10 mV (ns)
+     - no row
+     - 178.7
+     - 249.5
+     - 133.9
+   * - NMOS gate line within 1% (ns)
+     - no row
+     - 156.1
+     - 216.9
+     - 110.7
+   * - PMOS gate line within 1% (ns)
+     - no row
+     - 180.6
+     - 256.0
+     - 134.2
+   * - Settled differential output, 150 mV in (mV)
+     - no row
+     - 114.0
+     - 116.6
+     - 111.1
+   * - Settled output common mode (V)
+     - no row
+     - 0.319
+     - 0.288
+     - 0.326
+
+The fast corner's power-down current is the switches' and the large devices' leakage at ff, 1.32 V and 85 C;
+slow and typical are still falling when measured.
+
+Wake-up budget
+~~~~~~~~~~~~~~
+
+After pd falls the lines recover in turn, each slewed by the current that moves it and then settling (S19 of the
+design review). The budget is taken at slow and -40 C, where the PTAT reference is least.
+
+#. The NMOS line rises from about 11 mV to 0.407 V on the reference alone, 15.5 uA at -40 C. Its charge is the
+   2 pF decoupling (2.1 pF at the capacitors' wcs corner) and about 430 um2 of NMOS gates, at most 2.4 pC by the
+   review's estimate, so the budget gives it 155 ns of slewing. In the ``wake`` run it covers 90% of its swing
+   92 ns after pd falls, so about 1.4 pC moved by then, and it settles through the reference diode and its
+   1.4 kohm filter to within 1% at 217 ns.
+#. The PMOS line starts to fall once the NMOS line turns the PMOS branch's sink on, 65 ns after pd falls. The
+   sink and its diode are eight units, 80 uA at 27 C and 62 uA at -40 C, four times the reference at the same
+   density, so the line's level does not move and the extra current is spent only while awake. The line falls
+   0.52 V into its 2 pF decoupling and about 1,800 um2 of PMOS gates, 6 pC or more by the review's estimate,
+   which the full sink current moves in about 100 ns. The sink's current rises with the NMOS line, so the line
+   covers 90% of its swing at 191 ns, and it settles through its 1.4 kohm filter and the diode to within 1% at
+   256 ns.
+#. vcm, biquad_n's output level and every current of the channel follow the PMOS line. The common mode comes
+   within 10 mV at 249 ns and the differential output within 1 mV at 226 ns.
+
+With the first release's bias, a 20 uA PMOS branch and 5.5 kohm filters, the same bench gave 823 ns at slow,
+the PMOS line settling last through its filter into gates in inversion. The trials that led to the kept bias
+are in ``doc/design_notes.rst``.
+
+.. image:: wake.png
 
 Plots
 -----
@@ -500,6 +629,8 @@ Each plot is drawn from its run's own data by a committed script that says that 
   ``thd`` run of ``make plots``).
 * ``doc/two_tone.png``: output spectrum of two full-scale tones at 130 and 140 MHz at the slow corner, at its
   best code (``plots/two_tone.py`` on the ``linearity`` run of ``make plots``).
+* ``doc/wake.png``: outputs and gate lines after pd falls at the slow corner, with the bands that end the
+  wake-up (``plots/wake.py`` on the ``wake`` run of ``make plots``), shown under `Power-down`_.
 * ``doc/layout.png``: the drawn biquad_n (``layout/plot_layout.py``, ``make layout-png``).
 
 .. image:: response.png
@@ -512,7 +643,7 @@ Open items
 ----------
 
 ``signoff/pending`` lists what is open. biquad_p, the buffer and bias are not drawn yet, and the channel has no
-power-down mode, LEF abstract or xschem views yet (``drawn_channel``, ``power_down``, ``views``).
+LEF abstract or xschem views yet (``drawn_channel``, ``views``).
 
 biquad_p's Q still moves with the code (0.76 at code 0 to 0.57 at code 15 at typical, ``block_ssf_p``),
 because its C2 switches sit on x'. The peaking rows hold at every corner's and every mismatch sample's best

@@ -433,3 +433,88 @@ and 12 before. The re-proportioning of the fixed parts that comes with the drawn
 With the redrawn core extracted the ``linearity`` bench at slow gives -29.18 dBc of IM3 at 130 and 140 MHz and
 0.80 dB of compression, against -30.96 dBc and 0.67 dB on the schematic, so the remaining wiring still costs
 about 1.8 dB of IM3 there.
+
+Wake-up from power-down held by the PMOS gate line
+--------------------------------------------------
+
+With the power-down switches added to the first release's bias (a PMOS reference branch of 20 uA, and 5.5 kohm
+of rhigh between each diode and its gate line), the ``wake`` bench at slow and -40 C gave 823 ns, against the
+500 ns row. The waveforms showed what S19 of the design review predicted and more. The NMOS line is slewed by
+the 15.5 uA reference and came within 4% of its 0.407 V about 200 ns after the release. The PMOS line starts to
+fall only once the NMOS line turns the PMOS branch's sink on, about 75 ns after the release, and the sink's 15 uA
+pulled it 0.38 V down by 300 ns. It then settled with a time constant near 185 ns, because its filter resistor
+and the diode's 1/gm drive the PMOS sources' gates, about 30 pF once those are in inversion (from the tail's
+slope and the current through the filter), not only the 2 pF decoupling. When the outputs woke, the NMOS line
+was kicked 13 mV up and took until 518 ns to come back within 1%. vcm and biquad_n's output level hang from the PMOS line, so the common mode came within 10 mV
+last.
+
+Each line's time is its charge over the current that moves it, then its settling through (R + 1/gm) C. The
+reference is fixed at the pin, so the NMOS line can only lose resistance. The PMOS branch can carry more current
+at the same density, which moves neither line's level: only its sink and diode widen, and its current is spent
+only while awake. Trials on a copy of the ``wake`` run deck at slow, biquad_n extracted, with each variant of
+bias (wake-up to 1 mV differential and 10 mV common mode, to within a nanosecond of the bench's own figure):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 14 14
+
+   * - bias
+     - Wake-up (ns)
+     - NMOS line 1% (ns)
+     - Extra supply (uA)
+   * - PMOS branch 20 uA, both filters 5.5 kohm (the first release's bias with the switches)
+     - 823
+     - 518
+     - 0
+   * - PMOS branch 80 uA
+     - 617
+     - 391
+     - 60
+   * - PMOS filter 1.4 kohm
+     - 507
+     - 459
+     - 0
+   * - PMOS branch 40 uA, PMOS filter 1.4 kohm
+     - 358
+     - 360
+     - 20
+   * - PMOS branch 60 uA, PMOS filter 1.4 kohm
+     - 312
+     - 309
+     - 40
+   * - PMOS branch 80 uA, PMOS filter 1.4 kohm
+     - 290
+     - 271
+     - 60
+   * - PMOS branch 80 uA, PMOS filter 0.7 kohm
+     - 250
+     - 254
+     - 60
+   * - PMOS branch 120 uA, PMOS filter 1.4 kohm
+     - 270
+     - 234
+     - 100
+   * - PMOS branch 40 uA, both filters 1.4 kohm
+     - 325
+     - 265
+     - 20
+   * - PMOS branch 80 uA, both filters 1.4 kohm (kept)
+     - 249
+     - 217
+     - 60
+
+The kept bias has an 80 uA PMOS branch (eight units of sink and diode) and 1.4 kohm in both filters. The ``wake``
+bench gives 249, 179 and 134 ns at slow, typical and fast, half the row or less at the corner of least
+reference current, which leaves room for the wiring of the drawn bias. Both lines feed the two halves alike, so
+their noise reaches the output in common mode, and the noise row did not move (150.7 uVrms, ``signoff sim`` of
+``noise`` at typical). The block benches give the same gate-line levels to within 0.1 mV at every corner, and
+``make crossings`` the same margins as before (51.0, 52.0 and 52.9 mV for M2n, M1n and M3n).
+
+Supply current sampled before the bias settled
+----------------------------------------------
+
+The ``supply`` deck ramped the supply in 100 ns and averaged the current from 400 to 500 ns. With the slow PMOS
+line above, the PMOS sources were still short of their current then, so the row read 1.826 mA for a circuit
+that draws 1.987 mA once settled (the same deck run to 2 us and averaged over its last 200 ns, on the circuits of
+commit 057de70, at typical). The deck now averages over 1.8 to 2 us, and the faster lines settle within about
+300 ns of the ramp. The kept bias draws 2.058 mA at typical, of which 60 uA are its wider PMOS branch.

@@ -122,7 +122,7 @@ First cut
      - Widen M2n for a Vdsat near 0.15 V, bring x to 0.55 to 0.65 V, re-centre the capacitors.
      - ``block_ssf_n`` margins; the loop, thd and mismatch rows.
      - Fixed by a divider from x to M2n's gate and a wide M2n (68 um in the second release). M2n keeps
-       50.9 mV or more, M1n 52.0 mV or more, at every corner, at slow, 85 C and at every crossing. x lies
+       51.0 mV or more, M1n 52.0 mV or more, at every corner, at slow, 85 C and at every crossing. x lies
        at 0.63 to 0.90 V, above the 0.55 to 0.65 V asked, for the reasons in the design notes.
    * - F3
      - The cascode of bias's PMOS reference branch keeps 36 mV over Vdsat at the slow corner.
@@ -143,7 +143,7 @@ First cut
      - First none, while the band-edge THD held. Reopened, because that figure cannot see in-band products.
        M1n now runs at gm/Id 11.2 at 27 C and M1p is degenerated (S7, S8).
      - ``linearity`` at every corner (S6).
-     - Fixed as far as the window allows. IM3 at 130 and 140 MHz is -33.4 dBc at typical and -29.2 dBc at
+     - Fixed as far as the window allows. IM3 at 130 and 140 MHz is -33.5 dBc at typical and -29.2 dBc at
        slow, against -21.2 and -17.6 dBc before.
    * - F6
      - At slow and 85 C, biquad_n's output rises to 0.349 V and M4 of ssf_p leaves saturation at the
@@ -216,7 +216,9 @@ Second release
      - medium
      - The wake-up budget counts the loaded gate lines.
      - A wake-up bench that releases pd at every corner.
-     - Open. It comes with the power-down mode, which is not built (``power_down`` in pending).
+     - Met. The gate lines' filters are now 1.4 kohm and the PMOS reference branch carries 80 uA, and the
+       ``wake`` bench gives 249, 179 and 134 ns at slow, typical and fast against 500 ns (CI), from a release
+       of pd after the channel was off. With the first release's bias it gave 823 ns at slow (design notes).
    * - S5
      - A flat extraction joins xd and xg, so Tian's probe cannot be inserted and the loop rows cannot run.
      - medium
@@ -229,7 +231,7 @@ Second release
      - high
      - Linearise the followers and win their headroom from M2n's level. F5 is reopened.
      - ``linearity`` (IM3 at 50 and 60, 90 and 100, 130 and 140 MHz, and compression) at every corner.
-     - Built. ``linearity`` runs at every corner. At 130 and 140 MHz IM3 went from -21.2 to -33.4 dBc at typical and from -17.6 to -29.2 dBc at slow.
+     - Built. ``linearity`` runs at every corner. At 130 and 140 MHz IM3 went from -21.2 to -33.5 dBc at typical and from -17.6 to -29.2 dBc at slow.
    * - S7
      - M1p has about 50 mV to spend at slow and 85 C, which holds it near gm/Id 14 if spent on overdrive.
      - high
@@ -265,7 +267,7 @@ Second release
      - medium
      - A PTAT term of about 50 mV at 27 C in the level.
      - M2n's margin in ``block_ssf_n`` at slow and -40 C, typical and slow and 85 C.
-     - Met. In ``make blocks`` M2n keeps 54.7 mV at slow and -40 C, 61.8 mV at typical and 60.9 mV at slow and 85 C, and 50.9 mV at ``fast_hot_low``.
+     - Met. In ``make blocks`` M2n keeps 54.7 mV at slow and -40 C, 61.8 mV at typical and 60.9 mV at slow and 85 C, and 51.0 mV at ``fast_hot_low`` (``make crossings``).
 
 Linearity landing and the remaining work
 ----------------------------------------
@@ -330,7 +332,7 @@ work was reviewed by hand analysis against the landed netlists and ``make crossi
      - ``make crossings`` and ``block_ssf_n`` at every corner.
      - Met. The replica stands on a copy of the degeneration scaled to 20 uA, and ``stack_vcm_mv`` counts its
        drop. In ``make crossings`` (``doc/crossings.rst``) M1n keeps 52.0 mV at ``fast_wcs``, M3n 52.9 mV at
-       ``slow_cold`` and M2n 50.9 mV at ``fast_hot_low``, and the vcm stack 171.1 mV at worst.
+       ``slow_cold`` and M2n 51.0 mV at ``fast_hot_low``, and the vcm stack 171.0 mV at worst.
    * - S17
      - An output sink for M1n's extra current has no gate line in ssf_n and keeps about 20 mV at ff, 1.08 V and
        85 C.
@@ -356,7 +358,10 @@ work was reviewed by hand analysis against the landed netlists and ``make crossi
      - Budget each line as its charge over the current that moves it at the least reference current, then
        settling, and move the lines faster rather than widen the row.
      - The wake bench at every corner.
-     - Open, for the power-down mode (``power_down`` in pending).
+     - Met. The wake-up is budgeted line by line in the datasheet's section on power-down: the NMOS line
+       on the reference alone comes within 1% in 217 ns at slow and -40 C, and the PMOS line, moved by a
+       four-times PMOS reference branch (80 uA at 27 C, spent only while awake) through 1.4 kohm filters, in
+       256 ns. The channel wakes in 249, 179 and 134 ns at slow, typical and fast (``wake``, CI).
    * - S20
      - biquad_n's script kept its own copy of ssf_n's sizes and drew no rppd, so a change of M1n would draw
        biquad_n twice and re-make the layout fault twice.

@@ -12,7 +12,7 @@ claimed.
 
 ```
  iref ──► bias ──► gate lines, vcm (to the DAC's common-mode loop)
-                │
+ pd ────►   │      (pd high: lines to the rails, outputs held near vss)
  inp/inn ──► biquad_n ──► biquad_p ──► buffer ──► outp/outn (0.5 pF each)
  (50 ohm)    Q 0.60       Q 0.62       isolated
              183 MHz      229 MHz      NMOS follower
@@ -27,44 +27,49 @@ their x nodes adds zeros that lift the response near the band edge. They are pla
 
 ## Results
 
-The figures below are from the CI run of commit 5926705 on 2026-12-23 (`bash .ci/run` in a fresh clone with an
+The figures below are from the CI run of commit 41f561f on 2026-12-23 (`bash .ci/run` in a fresh clone with an
 empty HOME and the specification's folder beside it). `signoff/biquad_n.toml` and `signoff/etaq.toml` both ended
-in SIGNOFF PASS, and both planted faults of `signoff/etaq.toml` and the layout fault of `signoff/biquad_n.toml`
-were caught. Every transistor row runs the channel with biquad_n extracted from its layout (Magic, capacitance
-only) and the other blocks as schematics with estimated wire loads. `signoff` prints such mixed runs as "met on
-the schematic", because not every block is drawn. The mismatch rows hold 30 fixed-seed samples at the slow
-corner at each of -40 and 85 C. The last seven rows are the project's own, from the plan's second release, and
-are not in the locked limits. The whole CI run took 13 minutes 50 seconds on 8 cores, 12 minutes 29 seconds of
-it in the sign-off of `signoff/etaq.toml`. One other simulation of about a minute ran beside it. The CI run of
-commit dde1844, which changed only how the layout script reads its netlist (the GDS is identical), gave the same
-figures in 13 minutes 29 seconds.
+in SIGNOFF PASS, and the three planted faults of `signoff/etaq.toml` and the layout fault of
+`signoff/biquad_n.toml` were caught. Every transistor row runs the channel with biquad_n extracted from its
+layout (Magic, capacitance only) and the other blocks as schematics with estimated wire loads. `signoff` prints
+such mixed runs as "met on the schematic", because not every block is drawn. The mismatch rows hold 30
+fixed-seed samples at the slow corner at each of -40 and 85 C. The last ten rows are the project's own, from the
+plan's second release and its power-down mode, and are not in the locked limits. The whole CI run took 13
+minutes 33 seconds on 8 cores, 12 minutes 29 seconds of it in the sign-off of `signoff/etaq.toml`, with no other
+simulation beside it. The supply row now reads the settled current: the supply deck sampled the current 400 to
+500 ns after its ramp until this release, before the bias had settled, and read 1.826 mA where the same circuit
+draws 1.987 mA (`doc/design_notes.rst`). The channel now draws 2.058 mA, 60 uA of it in the wider PMOS reference
+branch that the wake-up from power-down needs.
 `doc/datasheet.rst` gives every figure at each corner, the model's figures and the yield estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| -3 dB bandwidth at the best trim code | at least 135, at most 165 | 153.26 | MHz | slow | 150.21 | 153.26 | met | biquad_n extracted, other blocks schematic |
+| -3 dB bandwidth at the best trim code | at least 135, at most 165 | 153.26 | MHz | slow | 150.17 | 153.26 | met | biquad_n extracted, other blocks schematic |
 | Gain at 10 MHz at the default trim code | at least -4, at most 0 | -2.5933 | dB | fast | -2.5933 | -2.1679 | met | biquad_n extracted, other blocks schematic |
-| Attenuation at 600 MHz below the 10 MHz gain, at the best trim code | at least 36 | 46.955 | dB | slow | 46.955 | 47.504 | met | biquad_n extracted, other blocks schematic |
-| THD for 300 mVpp differential input at 10 MHz | at most -40 | -68.116 | dBc | fast | -78.272 | -68.116 | met | biquad_n extracted, other blocks schematic |
-| THD for 300 mVpp differential input at 10 MHz, stretch | at most -46 | -68.116 | dBc | fast | -78.272 | -68.116 | met (stretch) | biquad_n extracted, other blocks schematic |
-| Differential output noise from 1 to 150 MHz, rms | at most 300 | 150.71 | uV | typical | 150.71 | 150.71 | met | biquad_n extracted, other blocks schematic, from .noise |
-| Differential output noise from 1 to 150 MHz, rms, stretch | at most 200 | 150.71 | uV | typical | 150.71 | 150.71 | met (stretch) | biquad_n extracted, other blocks schematic, from .noise |
-| -3 dB bandwidth at the best trim code, every mismatch sample | at least 135, at most 165 | 153.4 | MHz | slow temp=-40 sample 28 | 146.75 | 153.4 | met | biquad_n extracted, other blocks schematic |
-| Gain at 10 MHz at the default trim code, every mismatch sample | at least -4, at most 0 | -2.5497 | dB | slow temp=85 sample 4 | -2.5497 | -2.1563 | met | biquad_n extracted, other blocks schematic |
-| THD for 300 mVpp differential input at 10 MHz, every mismatch sample | at most -36 | -71.024 | dBc | slow temp=85 sample 23 | -79.814 | -71.024 | met | biquad_n extracted, other blocks schematic |
-| Supply current at 1.2 V, from a transient | at most 2.6 | 1.8256 | mA | typical | 1.8256 | 1.8256 | met | biquad_n extracted, other blocks schematic |
-| Phase margin of the NMOS SSF loop | at least 45 | 70.285 | deg | fast | 70.285 | 75.77 | met | biquad_n extracted, other blocks schematic |
-| Phase margin of the PMOS SSF loop | at least 45 | 62.047 | deg | fast | 62.047 | 64.085 | met | biquad_n extracted, other blocks schematic |
-| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient | at least 36 | 42.554 | dB | fast | 42.554 | 46.253 | met | biquad_n extracted, other blocks schematic |
-| Gain of a 37.5 MHz DAC tone, transient | at least -4, at most 0 | -2.2586 | dB | typical | -2.2586 | -2.2586 | met | biquad_n extracted, other blocks schematic |
-| Largest error of the model's -3 dB bandwidth over the 16 trim codes | at most 5 | 1.1502 | % | fast | 0.6779 | 1.1502 | met | model against biquad_n extracted, other blocks schematic |
-| IM3 of two full-scale tones at 50 and 60 MHz | at most -48 | -51.876 | dBc | slow | -56.536 | -51.876 | met | biquad_n extracted, other blocks schematic |
-| IM3 of two full-scale tones at 90 and 100 MHz | at most -32 | -36.982 | dBc | slow | -43.587 | -36.982 | met | biquad_n extracted, other blocks schematic |
-| IM3 of two full-scale tones at 130 and 140 MHz | at most -26 | -29.18 | dBc | slow | -35.427 | -29.18 | met | biquad_n extracted, other blocks schematic |
-| IM3 of two half-scale tones at 130 and 140 MHz | at most -38 | -42.821 | dBc | slow | -48.543 | -42.821 | met | biquad_n extracted, other blocks schematic |
-| Full-scale 150 MHz tone against the AC gain (compression) | at least -1, at most 1 | 0.80089 | dB | slow | 0.41183 | 0.80089 | met | biquad_n extracted, other blocks schematic |
-| Passband peaking over the 10 MHz gain at the best trim code | at most 0.5 | 0.28797 | dB | slow | 0.14921 | 0.28797 | met | biquad_n extracted, other blocks schematic |
-| Passband peaking at the best trim code, every mismatch sample | at most 0.5 | 0.31266 | dB | slow temp=-40 sample 22 | 0.14563 | 0.31266 | met | biquad_n extracted, other blocks schematic |
+| Attenuation at 600 MHz below the 10 MHz gain, at the best trim code | at least 36 | 46.961 | dB | slow | 46.961 | 47.509 | met | biquad_n extracted, other blocks schematic |
+| THD for 300 mVpp differential input at 10 MHz | at most -40 | -68.118 | dBc | fast | -78.305 | -68.118 | met | biquad_n extracted, other blocks schematic |
+| THD for 300 mVpp differential input at 10 MHz, stretch | at most -46 | -68.118 | dBc | fast | -78.305 | -68.118 | met (stretch) | biquad_n extracted, other blocks schematic |
+| Differential output noise from 1 to 150 MHz, rms | at most 300 | 150.7 | uV | typical | 150.7 | 150.7 | met | biquad_n extracted, other blocks schematic, from .noise |
+| Differential output noise from 1 to 150 MHz, rms, stretch | at most 200 | 150.7 | uV | typical | 150.7 | 150.7 | met (stretch) | biquad_n extracted, other blocks schematic, from .noise |
+| -3 dB bandwidth at the best trim code, every mismatch sample | at least 135, at most 165 | 153.42 | MHz | slow temp=-40 sample 27 | 146.7 | 153.42 | met | biquad_n extracted, other blocks schematic |
+| Gain at 10 MHz at the default trim code, every mismatch sample | at least -4, at most 0 | -2.5512 | dB | slow temp=85 sample 1 | -2.5512 | -2.1586 | met | biquad_n extracted, other blocks schematic |
+| THD for 300 mVpp differential input at 10 MHz, every mismatch sample | at most -36 | -71.008 | dBc | slow temp=85 sample 1 | -79.658 | -71.008 | met | biquad_n extracted, other blocks schematic |
+| Supply current at 1.2 V, from a transient | at most 2.6 | 2.0578 | mA | typical | 2.0578 | 2.0578 | met | biquad_n extracted, other blocks schematic |
+| Phase margin of the NMOS SSF loop | at least 45 | 70.286 | deg | fast | 70.286 | 75.775 | met | biquad_n extracted, other blocks schematic |
+| Phase margin of the PMOS SSF loop | at least 45 | 62.008 | deg | fast | 62.008 | 64.046 | met | biquad_n extracted, other blocks schematic |
+| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient | at least 36 | 42.565 | dB | fast | 42.565 | 46.248 | met | biquad_n extracted, other blocks schematic |
+| Gain of a 37.5 MHz DAC tone, transient | at least -4, at most 0 | -2.2587 | dB | typical | -2.2587 | -2.2587 | met | biquad_n extracted, other blocks schematic |
+| Largest error of the model's -3 dB bandwidth over the 16 trim codes | at most 5 | 1.149 | % | fast | 0.67437 | 1.149 | met | model against biquad_n extracted, other blocks schematic |
+| IM3 of two full-scale tones at 50 and 60 MHz | at most -48 | -51.923 | dBc | slow | -56.548 | -51.923 | met | biquad_n extracted, other blocks schematic |
+| IM3 of two full-scale tones at 90 and 100 MHz | at most -32 | -37.04 | dBc | slow | -43.606 | -37.04 | met | biquad_n extracted, other blocks schematic |
+| IM3 of two full-scale tones at 130 and 140 MHz | at most -26 | -29.217 | dBc | slow | -35.446 | -29.217 | met | biquad_n extracted, other blocks schematic |
+| IM3 of two half-scale tones at 130 and 140 MHz | at most -38 | -42.847 | dBc | slow | -48.563 | -42.847 | met | biquad_n extracted, other blocks schematic |
+| Full-scale 150 MHz tone against the AC gain (compression) | at least -1, at most 1 | 0.79658 | dB | slow | 0.41198 | 0.79658 | met | biquad_n extracted, other blocks schematic |
+| Passband peaking over the 10 MHz gain at the best trim code | at most 0.5 | 0.28783 | dB | slow | 0.14907 | 0.28783 | met | biquad_n extracted, other blocks schematic |
+| Passband peaking at the best trim code, every mismatch sample | at most 0.5 | 0.30389 | dB | slow temp=-40 sample 22 | 0.15277 | 0.30389 | met | biquad_n extracted, other blocks schematic |
+| Supply current with pd high, the 20 uA reference excluded, from a transient | at most 1 | 0.39471 | uA | typical | 0.39471 | 0.39471 | met | biquad_n extracted, other blocks schematic |
+| The same, every corner | at most 10 | 2.6442 | uA | fast | 0.39471 | 2.6442 | met | biquad_n extracted, other blocks schematic |
+| Wake-up from power-down to 1 mV differential and 10 mV common mode | at most 500 | 249.48 | ns | slow | 133.9 | 249.48 | met | biquad_n extracted, other blocks schematic |
 
 Each IM3 figure is the worse of the two third-order products, in dB against the weaker of the two tones at the
 output, at the corner's own best code. Each tone is 150 mVpp differential at full scale, so the pair spans the
@@ -80,8 +85,8 @@ its mismatch samples:
 
 | Condition | Samples | Least (mV) | Greatest (mV) | Mean (mV) | Standard deviation (mV) |
 |---|---|---|---|---|---|
-| slow, 1.08 V, -40 C | 30 | -3.23 | 5.50 | 0.75 | 2.49 |
-| slow, 1.08 V, 85 C | 30 | -2.80 | 5.34 | 0.79 | 2.39 |
+| slow, 1.08 V, -40 C | 30 | -3.57 | 4.47 | -0.19 | 1.97 |
+| slow, 1.08 V, 85 C | 30 | -3.12 | 4.20 | -0.09 | 1.80 |
 
 ### Layout
 
@@ -120,6 +125,7 @@ fault (the LSB unit of bank_n_c1 drawn in neither half, so its switch hangs from
 | iref | input | Reference current, 20 uA at 27 C, proportional to absolute temperature, sunk by the pin |
 | vcm | output | Input common-mode reference for the DAC's common-mode loop, 1 uA load at most |
 | d3..d0 | input | Trim code, static CMOS levels, active high, default 1000 |
+| pd | input | Power-down, static CMOS level, active high, default low: every current source off, outputs held near vss |
 
 ## Getting started
 
@@ -137,7 +143,7 @@ verdict, and only `SIGNOFF PASS` is signed off. The two commands below install t
 | `make crossings` | Runs every block bench at the corner crossings from `crossings/etaq_crossings.toml`, outside CI (`doc/crossings.rst`) |
 | `make signoff` | Runs `signoff run` on `signoff/biquad_n.toml` (DRC, LVS, extraction) and `signoff/etaq.toml` (every row at every corner and in mismatch, and the planted faults) |
 | `make yield` | Runs the model bench at the slow corner at -40 and 85 C and the model's 1,000-sample yield estimate, into `build/yield/report.md` |
-| `make plots` | Simulates the trim, DAC and THD benches at typical and the linearity bench at slow, and draws the datasheet's plots into `doc/` |
+| `make plots` | Simulates the trim, DAC and THD benches at typical and the linearity and wake benches at slow, and draws the datasheet's plots into `doc/` |
 
 CI runs `bash .ci/run`, which calls `make test`, `make blocks` and `make layout`, prints `signoff/pending`, and then
 runs `signoff run` whole on every configuration in `signoff/`.
@@ -150,8 +156,10 @@ with 30 fixed-seed mismatch samples at the slow corner at -40 and 85 C. Its last
 which also lists the parts that are not built yet and the plan's own figures that are not met. Besides the locked
 rows, `signoff/etaq.toml` holds the project's rows for IM3, compression and passband peaking at every corner, and
 peaking in every mismatch sample. Their limits come from the plan's estimate at the slow corner and ease no locked
-row. Etaq has no logic, so no logic bench,
-reset test or OpenROAD flow is owed.
+row. It also holds the project's power-down rows from the plan: the current with pd high (1 uA or less at typical,
+10 uA or less at every corner) and the wake-up after pd falls (500 ns or less at every corner). Etaq's only logic
+is the one inverter that drives the power-down switches, which the power-down and wake-up benches run at
+transistor level, so no logic bench, reset test or OpenROAD flow is owed.
 
 ## Design
 
@@ -162,7 +170,12 @@ testbenches are plain ngspice decks under `benches/`, except the trim search (`e
 linearity bench (`etaq/linearity.py`) and the model (`model/bench.py`), which are command benches. The linearity
 bench finds its own best code as the trim search does, then runs five DAC-stepped transients at that code (two
 full-scale tones at 50 and 60, 90 and 100, and 130 and 140 MHz, the last pair at half scale, and a full-scale
-150 MHz tone). It prints IM3, compression, and the drain-current swing of M1 and M2 of each section. The model in `model/` writes the nodal equations of the channel
+150 MHz tone). It prints IM3, compression, and the drain-current swing of M1 and M2 of each section. The
+`power_down` deck raises pd in a transient and averages the supply current with the reference fed from a supply
+of its own, and the `wake` deck releases pd after a long power-down with a steady differential input and hands
+its waveform to `python3 -m etaq.post wake`, which finds when the outputs stay within their bands. Every other
+deck holds pd low through the channel fixture `benches/channel.inc`. The model in `model/` writes the nodal
+equations of the channel
 with parameters from block simulations at the same corner, and gives the bandwidth at every code, the closed-form
 omega0 and Q of each biquad, the peaking of each section and of the channel, image rejection, output noise and a
 1,000-sample yield estimate (`model/yield_estimate.py`). `python3 -m model.place` scales the banks of both
@@ -171,10 +184,12 @@ the sections were placed. `doc/datasheet.rst` gives every figure with its source
 `doc/design_review.rst` keeps the review findings and where each one stands, and `doc/design_notes.rst` keeps the
 design failures met so far with their causes and fixes.
 
-Three planted faults, each a patch under `tests/faults/` whose first lines say that it is a deliberate test bug,
+Four planted faults, each a patch under `tests/faults/` whose first lines say that it is a deliberate test bug,
 check that the sign-off catches a designer's slip: the LSB unit of bank_n_c1 drawn in neither half (LVS,
-`signoff/biquad_n.toml`), biquad_p's C2 bank with a dropped digit in its fixed part (the bandwidth row, 177.9 MHz
-at fast even at code 15), and biquad_p's two gate lines swapped at its instance (the supply current row,
-4.00 mA), both in `signoff/etaq.toml`. The CI run above catches all three. The dropped digit moves the model too:
-on a patched copy, `signoff sim signoff/etaq.toml model --corner typical` gives biquad_p a closed-form Q of 0.96
-instead of 0.59 and the channel 187.7 MHz instead of 150.6 MHz at code 8.
+`signoff/biquad_n.toml`), and in `signoff/etaq.toml` biquad_p's C2 bank with a dropped digit in its fixed part
+(the bandwidth row, 177.8 MHz at fast even at code 15), biquad_p's two gate lines swapped at its instance (the
+supply current row, 3.39 mA), and bias's PMOS-line switch driven by pd instead of the inverter's output (the
+power-down current row, 3.72 uA at typical). The CI run above catches all four. The dropped digit moves the
+model too: on a patched copy, `signoff sim signoff/etaq.toml model --corner typical` gives biquad_p a
+closed-form Q of 0.96 instead of 0.59 and the channel 187.7 MHz instead of 150.6 MHz at code 8 (a run on the
+circuits before the power-down mode).
