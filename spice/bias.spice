@@ -7,7 +7,8 @@ xdiode iref iref vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u
 
 * Filter the NMOS gate line
 * About 1.4 kohm. After power-down the line is slewed by the reference alone and then settles through
-* this resistor and the diode into its decoupling and gates; 5.5 kohm held it 1% off for 270 ns at slow.
+* this resistor and the diode into its decoupling and gates; with 5.5 kohm it came within 1% at 270 ns
+* at slow, against 217 ns now.
 * The line feeds both halves alike, so its noise reaches the output in common mode.
 xfiltern iref vbn vss rhigh w=2u l=1.84u
 * 2 pF decoupling
@@ -17,7 +18,7 @@ xdecapn vbn vss cap_cmim w=36u l=36u
 * No cascode on the sink, because at 1.08 V and -40 C it would leave the sink or itself
 * short of headroom. Its drain sits within 0.4 V of the diode's, which costs about 2% of current.
 * 8 units, 80 uA, four times the reference at the same density. After power-down this sink alone
-* pulls the PMOS line 0.5 V down into its decoupling and about 1,700 um2 of gates, and the diode's gm
+* pulls the PMOS line 0.5 V down into its decoupling and about 1,800 um2 of gates, and the diode's gm
 * sets the settling after it; with 2 units the channel woke in 820 ns at slow and -40 C.
 xsinkp pgate vbn vss vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 * 8 units, diode

@@ -16,6 +16,7 @@ xwelln outn vdd vss isolbox w=12u l=12u
 xsinkn outn vbn vss vss sg13_lv_nmos w=140u l=1u ng=35 as=27.2p ad=27.2p ps=157.6u pd=157.6u
 
 * Power-down: each output held near vss, so that the next stage never sees a floating node
+* A few kohm against nothing but leakage when off, and about 2 fF on the output when awake
 xoffp outp pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xoffn outn pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
