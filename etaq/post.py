@@ -58,16 +58,22 @@ def loop(folder):
     return figures
 
 
-def wake(folder, settled):
-    """Wake-up from power-down: the time from pd's fall until the differential output stays within 1 mV
-    and the common mode within 10 mV of their settled values, the slower of the two."""
+def wake_waves(folder):
+    """Time, pd's fall, differential and common-mode output, and the two gate lines of the wake bench's table."""
     path = folder / "wake_wave.txt"
     table = read_table(path)
     time = column(table, "time", path)
-    plus, minus = column(table, "v(outp)", path), column(table, "v(outn)", path)
     release = measure.falling_edge(time, column(table, "v(pd)", path))
-    diff_s, diff_v = measure.settling_time(time, plus - minus, 1e-3, release, settled)
-    common_s, common_v = measure.settling_time(time, (plus + minus) / 2, 10e-3, release, settled)
+    plus, minus = column(table, "v(outp)", path), column(table, "v(outn)", path)
+    lines = {line: column(table, f"v(xdut.{line})", path) for line in ("vbn", "vbp")}
+    return time, release, plus - minus, (plus + minus) / 2, lines
+
+
+def wake_figures(time, release, diff, common, lines, settled):
+    """Wake-up from power-down: the time from pd's fall until the differential output stays within 1 mV
+    and the common mode within 10 mV of their settled values, the slower of the two."""
+    diff_s, diff_v = measure.settling_time(time, diff, 1e-3, release, settled)
+    common_s, common_v = measure.settling_time(time, common, 10e-3, release, settled)
     figures = {
         "wake_ns": max(diff_s, common_s) * 1e9,
         "wake_diff_ns": diff_s * 1e9,
@@ -77,11 +83,14 @@ def wake(folder, settled):
     }
 
     # Each gate line within 1% of its settled value, for the wake-up budget
-    for line in ("vbn", "vbp"):
-        value = column(table, f"v(xdut.{line})", path)
+    for line, value in lines.items():
         final = np.mean(value[time >= time[-1] - settled])
         figures[f"{line}_ns"] = measure.settling_time(time, value, 0.01 * abs(final), release, settled)[0] * 1e9
     return figures
+
+
+def wake(folder, settled):
+    return wake_figures(*wake_waves(folder), settled)
 
 
 def main(argv=None):

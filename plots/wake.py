@@ -7,12 +7,9 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 # Find etaq when run as plots/wake.py
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from etaq import measure, post
-from etaq.spicedata import column, read_table
 from plots import canvas
 
 SOFTWARE = "plots/wake.py"
@@ -23,18 +20,8 @@ SETTLED = 300e-9
 SPAN_NS = 700
 
 
-def waves(folder):
-    """Time since pd fell, differential and common-mode output, and the two gate lines."""
-    path = folder / SOURCE
-    table = read_table(path)
-    time = column(table, "time", path)
-    release = measure.falling_edge(time, column(table, "v(pd)", path))
-    plus, minus = column(table, "v(outp)", path), column(table, "v(outn)", path)
-    lines = [column(table, f"v(xdut.{line})", path) for line in ("vbn", "vbp")]
-    return time - release, plus - minus, (plus + minus) / 2, lines
-
-
 def draw(since, diff, common, lines, figures, corner, out, run):
+    """Outputs with their bands above, gate lines below, against the time since pd fell."""
     figure, (top, bottom) = canvas.new_figure(rows=2)
     shown = (since >= -50e-9) & (since <= SPAN_NS * 1e-9)
     nanoseconds = since[shown] * 1e9
@@ -52,8 +39,8 @@ def draw(since, diff, common, lines, figures, corner, out, run):
     top.grid(True, color="0.9", lw=0.6)
 
     # Gate lines
-    for value, name, color in ((lines[0], "vbn", "tab:green"), (lines[1], "vbp", "tab:purple")):
-        bottom.plot(nanoseconds, value[shown], color=color, lw=1.2, label=f"{name}, 1% at {figures[name + '_ns']:.0f} ns")
+    for name, color in (("vbn", "tab:green"), ("vbp", "tab:purple")):
+        bottom.plot(nanoseconds, lines[name][shown], color=color, lw=1.2, label=f"{name}, 1% at {figures[name + '_ns']:.0f} ns")
     bottom.set_ylabel("Gate line (V)")
     bottom.set_xlabel("Time since pd fell (ns)")
     bottom.set_xlim(-50, SPAN_NS)
@@ -74,8 +61,8 @@ def main(argv=None):
     try:
         if not args.run.is_dir():
             raise measure.MeasureError(f"run folder {args.run} is missing")
-        since, diff, common, lines = waves(args.run)
-        figures = post.wake(args.run, SETTLED)
+        time, release, diff, common, lines = post.wake_waves(args.run)
+        figures = post.wake_figures(time, release, diff, common, lines, SETTLED)
     except measure.MeasureError as error:
         print(f"wake: error: {error}", file=sys.stderr)
         return 1
@@ -83,7 +70,7 @@ def main(argv=None):
           f"{figures['wake_cm_ns']:.1f} ns, vbn {figures['vbn_ns']:.1f} ns, vbp {figures['vbp_ns']:.1f} ns")
 
     # Draw the plot
-    draw(since, diff, common, lines, figures, args.corner, args.out, args.run)
+    draw(time - release, diff, common, lines, figures, args.corner, args.out, args.run)
     print(f"wake: wrote {args.out}, {args.out.stat().st_size // 1024} kB")
     return 0
 
