@@ -643,7 +643,8 @@ Open items
 ----------
 
 ``signoff/pending`` lists what is open. biquad_p, the buffer and bias are not drawn yet, and the channel has no
-LEF abstract or xschem views yet (``drawn_channel``, ``views``).
+LEF abstract or xschem views yet, and the sweep of the largest two-tone level for -40 dBc of IM3 is not built
+(``drawn_channel``, ``views``, ``spur_free_level``).
 
 biquad_p's Q still moves with the code (0.76 at code 0 to 0.57 at code 15 at typical, ``block_ssf_p``),
 because its C2 switches sit on x'. The peaking rows hold at every corner's and every mismatch sample's best
