@@ -439,7 +439,7 @@ Wake-up from power-down held by the PMOS gate line
 
 With the power-down switches added to the first release's bias (a PMOS reference branch of 20 uA, and 5.5 kohm
 of rhigh between each diode and its gate line), the ``wake`` bench at slow and -40 C gave 823 ns, against the
-500 ns row. The waveforms showed what S19 of the design review predicted and more. The NMOS line is slewed by
+500 ns row (a copy of its run deck, biquad_n extracted, the other blocks schematic). The waveforms showed what S19 of the design review predicted and more. The NMOS line is slewed by
 the 15.5 uA reference and came within 4% of its 0.407 V about 200 ns after the release. The PMOS line starts to
 fall only once the NMOS line turns the PMOS branch's sink on, about 75 ns after the release, and the sink's 15 uA
 pulled it 0.38 V down by 300 ns. It then settled with a time constant near 185 ns, because its filter resistor
@@ -504,10 +504,11 @@ bias (wake-up to 1 mV differential and 10 mV common mode, to within a nanosecond
      - 60
 
 The kept bias has an 80 uA PMOS branch (eight units of sink and diode) and 1.4 kohm in both filters. The ``wake``
-bench gives 249, 179 and 134 ns at slow, typical and fast, half the row or less at the corner of least
+bench gives 249, 179 and 134 ns at slow, typical and fast (CI run of commit 41f561f, biquad_n extracted), half the row or less at the corner of least
 reference current, which leaves room for the wiring of the drawn bias. Both lines feed the two halves alike, so
 their noise reaches the output in common mode, and the noise row did not move (150.7 uVrms, ``signoff sim`` of
-``noise`` at typical). The block benches give the same gate-line levels to within 0.1 mV at every corner, and
+``noise`` at typical with biquad_n extracted, not on the schematic). The block benches (``make blocks``, schematic)
+give the same gate-line levels to within 0.1 mV at every corner, and
 ``make crossings`` the same margins as before (51.0, 52.0 and 52.9 mV for M2n, M1n and M3n).
 
 Supply current sampled before the bias settled
@@ -516,5 +517,6 @@ Supply current sampled before the bias settled
 The ``supply`` deck ramped the supply in 100 ns and averaged the current from 400 to 500 ns. With the slow PMOS
 line above, the PMOS sources were still short of their current then, so the row read 1.826 mA for a circuit
 that draws 1.987 mA once settled (the same deck run to 2 us and averaged over its last 200 ns, on the circuits of
-commit 057de70, at typical). The deck now averages over 1.8 to 2 us, and the faster lines settle within about
-300 ns of the ramp. The kept bias draws 2.058 mA at typical, of which 60 uA are its wider PMOS branch.
+commit 057de70, at typical, with biquad_n extracted). The deck now averages over 1.8 to 2 us, and the faster
+lines settle within about 300 ns of the ramp. The kept bias draws 2.058 mA at typical, of which 60 uA are its
+wider PMOS branch (CI run of commit 41f561f, biquad_n extracted).
