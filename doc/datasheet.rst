@@ -593,11 +593,13 @@ Wake-up budget
 ~~~~~~~~~~~~~~
 
 After pd falls the lines recover in turn, each slewed by the current that moves it and then settling (S19 of the
-design review). The budget is taken at slow and -40 C, where the PTAT reference is least.
+design review). The budget is taken at slow and -40 C, where the PTAT reference is least. The times below are
+read from the waveform of the ``wake`` run of ``make plots`` at slow (commit c4479cf, biquad_n extracted),
+whose figures equal CI's.
 
 #. The NMOS line rises from about 11 mV to 0.407 V on the reference alone, 15.5 uA at -40 C. Its charge is the
    2 pF decoupling (2.1 pF at the capacitors' wcs corner) and about 430 um2 of NMOS gates, at most 2.4 pC by the
-   review's estimate, so the budget gives it 155 ns of slewing. In the ``wake`` run it covers 90% of its swing
+   review's estimate, so the budget gives it 155 ns of slewing. In that run it covers 90% of its swing
    92 ns after pd falls, so about 1.4 pC moved by then, and it settles through the reference diode and its
    1.4 kohm filter to within 1% at 217 ns.
 #. The PMOS line starts to fall once the NMOS line turns the PMOS branch's sink on, 65 ns after pd falls. The
