@@ -524,7 +524,8 @@ The ``power_down`` bench raises pd 20 ns into a transient from the normal operat
 current over 1.5 to 2 us, with the reference fed from a supply of its own so that it is excluded. The nodes left
 floating discharge through devices in weak inversion, so the current still falls roughly as 1/t then, and the
 figure stands above the static current: at slow it is 3.4 uA over the 100 ns after 0.5 us and 0.44 uA over the 100
-ns before 2 us, and the same deck run on to 10 us gives 0.055 uA over its last 100 ns. The ``wake`` bench starts
+ns before 2 us, and the same deck run on to 10 us gives 0.055 uA over its last 100 ns (a copy of the slow run's deck, biquad_n
+extracted). The ``wake`` bench starts
 from the operating point with pd high, the channel after a long power-down, drives a steady 150 mV differential
 input (75 mV on each side about vcm, the THD row's peak), releases pd at 100 ns and runs 2.5 us on. It prints the
 time from pd's fall until the differential output stays within 1 mV and the common mode within 10 mV of their
