@@ -13,7 +13,7 @@ vcode2 d2 0 0
 vcode1 d1 0 0
 vcode0 d0 0 0
 xfirst vdd 0 inp inn midp midn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
-xlive vdd 0 midp midn outp outn vbn vbp d3 d2 d1 d0 biquad_p
+xlive vdd 0 midp midn outp outn vbn vbp d3 d2 d1 d0 livep livep liven liven biquad_p
 
 * Hold bank copies at the live levels, with their own code lines
 vbank3 b3 0 0
@@ -32,7 +32,7 @@ set num_threads=1
 * Copy the operating levels of one half
 op
 let out_level = v(outp)
-let x_level = v(xlive.xp)
+let x_level = v(livep)
 echo "out_v = $&out_level"
 echo "x_v = $&x_level"
 set supply = $&v(vdd)

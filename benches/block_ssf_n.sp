@@ -25,7 +25,7 @@ vcode0 d0 0 0
 xdut vddn 0 inp inn outp outn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
 
 * Load each output with the real biquad_p, itself loaded by the buffer and 0.5 pF
-xload vdd 0 outp outn loadp loadn vbn vbp d3 d2 d1 d0 biquad_p
+xload vdd 0 outp outn loadp loadn vbn vbp d3 d2 d1 d0 loadxp loadxp loadxn loadxn biquad_p
 xbuffer vdd 0 loadp loadn bufferp buffern vbn 0 buffer
 cloadp bufferp 0 0.5p
 cloadn buffern 0 0.5p

@@ -24,7 +24,7 @@ vcode0 d0 0 0
 
 * Drive biquad_p from a real biquad_n
 xfirst vdd 0 inp inn midp midn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
-xdut vddp 0 midp midn outp outn vbn vbp d3 d2 d1 d0 biquad_p
+xdut vddp 0 midp midn outp outn vbn vbp d3 d2 d1 d0 dutxp dutxp dutxn dutxn biquad_p
 
 * Load each output with the real buffer
 xload vdd 0 outp outn loadp loadn vbn 0 buffer
@@ -45,7 +45,7 @@ let supply = v(vdd)
 let vcm_v = v(vcm)
 let in_v = v(midp)
 let out_v = v(outp)
-let x_v = v(xdut.xp)
+let x_v = v(dutxp)
 let idd_ma = i(vsense)*1e3
 echo "vcm_v = $&vcm_v"
 echo "in_v = $&in_v"
@@ -77,7 +77,7 @@ foreach shift 0.075 -0.075
   let worst2 = min(worst2, m2)
   let worst3 = min(worst3, m3)
   let worst4 = min(worst4, m4)
-  echo "shift $shift: in $&v(midp) out $&v(outp) x $&v(xdut.xp)"
+  echo "shift $shift: in $&v(midp) out $&v(outp) x $&v(dutxp)"
   destroy all
 end
 alter voffset dc = 0

@@ -1,5 +1,6 @@
 Etaq SSF loop gain, Tian's probe in each biquad
 .include ../spice/biquad_n.spice
+.include ../spice/biquad_p.spice
 
 vsupply vdd 0 {vdd}
 bref vdd iref i=20u tc1=3.332m
@@ -22,25 +23,20 @@ vprobe_n xn xgn dc 0 ac 1
 iprobe_n 0 xn dc 0 ac 0
 
 * biquad_p with the positive loop broken between xd and xg
-xsecondp vdd 0 firstp secondp xp xgp vbn vbp ssf_p
+xsecond vdd 0 firstp firstn secondp secondn vbn vbp d3 d2 d1 d0 xp xgp xsn xsn biquad_p
 vprobe_p xp xgp dc 0 ac 0
 iprobe_p 0 xp dc 0 ac 0
-xc1sp secondp 0 d3 d2 d1 d0 0 bank_p_c1
-xc2sp secondp xp d3 d2 d1 d0 0 bank_p_c2
-xsecondn vdd 0 firstn secondn xsn xsn vbn vbp ssf_p
-xc1sn secondn 0 d3 d2 d1 d0 0 bank_p_c1
-xc2sn secondn xsn d3 d2 d1 d0 0 bank_p_c2
 
 * Buffer and load
 xbuffer vdd 0 secondp secondn outp outn vbn 0 buffer
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-* Estimated wire loads of biquad_p and the channel level
-xwire_xp xp 0 cparasitic c=4f
-xwire_xsn xsn 0 cparasitic c=4f
-xwire_secondp secondp 0 cparasitic c=11f
-xwire_secondn secondn 0 cparasitic c=11f
+* Estimated wire loads of the channel level, between the blocks
+xwire_firstp firstp 0 cparasitic c=6f
+xwire_firstn firstn 0 cparasitic c=6f
+xwire_secondp secondp 0 cparasitic c=6f
+xwire_secondn secondn 0 cparasitic c=6f
 xwire_outp outp 0 cparasitic c=8f
 xwire_outn outn 0 cparasitic c=8f
 

@@ -44,7 +44,6 @@ PRINTED_KEYS = tuple(key for key in DEVICE_KEYS if key != "exponent")
 # Estimated wire loads of the schematic levels, by file and instance, and the model node each loads
 WIRES = {
     "etaq": {"xwire_inp": "in", "xwire_firstp": "first", "xwire_secondp": "second", "xwire_outp": "out"},
-    "biquad_p": {"xwire_xp": "x2", "xwire_outp": "second"},
 }
 
 # The channel's chain at DC, as spice/etaq.spice joins the blocks, one half of each

@@ -10,7 +10,8 @@ xbias vdd vss iref vcm vbn vbp pd bias
 * Filter and output buffer
 * Close each SSF loop of biquad_n at its x node
 xfirst vdd vss inp inn firstp firstn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n
-xsecond vdd vss firstp firstn secondp secondn vbn vbp d3 d2 d1 d0 biquad_p
+* Close each SSF loop of biquad_p at its x' node
+xsecond vdd vss firstp firstn secondp secondn vbn vbp d3 d2 d1 d0 loop2p loop2p loop2n loop2n biquad_p
 xbuffer vdd vss secondp secondn outp outn vbn pd buffer
 
 * Estimated wire loads
