@@ -47,15 +47,30 @@ WIRES = {
 }
 
 # The channel's chain at DC, as spice/etaq.spice joins the blocks, one half of each
+# bias and the buffer come from their schematics under their own names, because an extracted block's devices
+# are renumbered and could not be probed.
 CHAIN = """vsupply vdd 0 {vdd}
 bref vdd iref i=20u tc1=3.332m
 istep vdd iref dc 0
-xbias vdd 0 iref vcm vbn vbp 0 bias
+xbias vdd 0 iref vcm vbn vbp 0 bias_schematic
 ecommon common 0 vcm 0 1
 rsource common in 50
 xfirst vdd 0 in first x1 x1 vbp ssf_n
 xsecond vdd 0 first second x2 x2 vbn vbp ssf_p
-xbuffer vdd 0 second second out spare vbn 0 buffer"""
+xbuffer vdd 0 second second out spare vbn 0 buffer_schematic"""
+SCHEMATIC_COPIES = ("bias", "buffer")
+
+
+def chain():
+    """The chain's lines, with the schematic copies of bias and the buffer."""
+    lines = [CHAIN]
+    for level in SCHEMATIC_COPIES:
+        text = (ROOT / "spice" / f"{level}.spice").read_text()
+        renamed = re.sub(rf"^(\.subckt|\.ends)\s+{level}\b", rf"\1 {level}_schematic", text, flags=re.M | re.I)
+        if renamed.lower().count(f"{level}_schematic") != 2:
+            raise ModelError(f"spice/{level}.spice does not hold one .subckt {level} with a named .ends")
+        lines.append(renamed)
+    return lines
 
 
 # Netlists
@@ -190,7 +205,7 @@ def _device_lines(suffix):
 def op_deck(header, netlist, text):
     """The chain's operating point, passive parts held at its levels, and a second point with more reference current."""
     copies = [
-        "* Divider resistors and bypass cap of ssf_n, and the buffer's well, at the chain's levels",
+        "* Divider resistors and bypass cap of ssf_n at the chain's levels",
         "vshiftx shiftx 0 dc 0 ac 1",
         "vshiftxg shiftxg 0 dc 0 ac 0",
         copy(text, "ssf_n", "xshift", "xshiftx", ["shiftx", "shiftxg", "0"]),
@@ -202,8 +217,6 @@ def op_deck(header, netlist, text):
         "vbypassx bypassx 0 dc 0 ac 1",
         "vbypassg bypassg 0 dc 0 ac 0",
         copy(text, "ssf_n", "xbypass", "xbypassx", ["bypassx", "bypassg"]),
-        "vwell well 0 dc 0 ac 1",
-        copy(text, "buffer", "xwellp", "xwellcopy", ["well", "vdd", "0"]),
         "* The corner's temperature, for the model's thermal noise",
         "btemper temper 0 v=temper",
         "vwireunit wireunit 0 dc 0 ac 1",
@@ -233,7 +246,6 @@ def op_deck(header, netlist, text):
         "alter vbottomg dc = $&level_gate",
         "alter vbypassx dc = $&level_x",
         "alter vbypassg dc = $&level_gate",
-        "alter vwell dc = $&level_out",
         f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
         "let shift_xx = -i(vshiftx)",
         "let shift_gx = -i(vshiftxg)",
@@ -241,9 +253,8 @@ def op_deck(header, netlist, text):
         "let shift_xg = -i(vshiftgx)",
         "let bottom_gg = -i(vbottomg)",
         "let bypass_xx = -i(vbypassx)",
-        "let well_yy = -i(vwell)",
         "let wire_yy = -i(vwireunit)",
-        "print shift_xx shift_gx shift_gg shift_xg bottom_gg bypass_xx well_yy wire_yy",
+        "print shift_xx shift_gx shift_gg shift_xg bottom_gg bypass_xx wire_yy",
     ]
     for biquad in halves:
         lines += degeneration_prints(biquad)
@@ -256,7 +267,7 @@ def op_deck(header, netlist, text):
         "op",
     ]
     lines += _device_lines("_step")
-    return "\n".join(_header("Etaq model operating point", header, netlist, [CHAIN] + copies) + _control(lines))
+    return "\n".join(_header("Etaq model operating point", header, netlist, chain() + copies) + _control(lines))
 
 
 def _code_lines(code, sources):
@@ -264,47 +275,76 @@ def _code_lines(code, sources):
     return [f"alter {sources}{bit} dc = {'$supply' if code >> bit & 1 else '0'}" for bit in range(4)]
 
 
-def banks_p_deck(header, netlist):
-    """Copies of biquad_p's banks at the chain's levels, measured at every code."""
-    copies = [
-        "* biquad_p's banks at the chain's levels, on their own code lines",
-        "vbank3 b3 0 dc 0",
-        "vbank2 b2 0 dc 0",
-        "vbank1 b1 0 dc 0",
-        "vbank0 b0 0 dc 0",
-        "vc1 c1top 0 dc 0 ac 1",
-        "xc1 c1top 0 b3 b2 b1 b0 0 bank_p_c1",
-        "* C2 driven from its output side, then from its x side",
-        "vc2outtop c2outtop 0 dc 0 ac 1",
-        "vc2outbot c2outbot 0 dc 0 ac 0",
-        "xc2out c2outtop c2outbot b3 b2 b1 b0 0 bank_p_c2",
-        "vc2xtop c2xtop 0 dc 0 ac 0",
-        "vc2xbot c2xbot 0 dc 0 ac 1",
-        "xc2x c2xtop c2xbot b3 b2 b1 b0 0 bank_p_c2",
-    ]
+def _current_drives(ports):
+    """Opposite AC currents into the two halves at each port, off until a drive is altered on."""
+    lines = []
+    for port, (positive, negative) in ports.items():
+        lines += [f"i{port}p 0 {positive} dc 0 ac 0", f"i{port}n {negative} 0 dc 0 ac 0"]
+    return lines
+
+
+def _two_port_lines(ports, code=None):
+    """Drive each port of a differential two-port in turn and print the half impedances z_{node}{port}."""
+    suffix = "" if code is None else f"_code{code}"
+    lines = []
+    for driven in ports:
+        for port in ports:
+            level = 1 if port == driven else 0
+            lines += [f"alter @i{port}p[acmag] = {level}", f"alter @i{port}n[acmag] = {level}"]
+        lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+        names = []
+        for port, (positive, negative) in ports.items():
+            names.append(f"z_{port}{driven}{suffix}")
+            lines.append(f"let {names[-1]} = (v({positive}) - v({negative}))/2")
+        lines.append(f"print {' '.join(names)}")
+    return lines
+
+
+def banks_p_deck(header, netlist, drawn):
+    """biquad_p as the netlist holds it, in differential mode, driven by current at x' and then at out, its inputs
+    held at biquad_n's output level with no signal."""
+    extra = [] if "biquad_p" in drawn else [f'.include "{ROOT}/spice/biquad_p.spice"']
+    ports = {"x": ("corexp", "corexn"), "o": ("coreoutp", "coreoutn")}
+    extra += chain() + [
+        "vcoreinp coreinp 0 dc 0",
+        "vcoreinn coreinn 0 dc 0",
+        "ecode3 d3 0 vdd 0 1",
+        "ecode2 d2 0 vdd 0 0",
+        "ecode1 d1 0 vdd 0 0",
+        "ecode0 d0 0 vdd 0 0",
+        "xcore vdd 0 coreinp coreinn coreoutp coreoutn vbn vbp d3 d2 d1 d0 corexp corexp corexn corexn biquad_p",
+    ] + _current_drives(ports)
     lines = [
         "op",
-        "set supply = $&v(vdd)",
-        "let level_out = v(second)",
-        "let level_x = v(x2)",
-        "alter vc1 dc = $&level_out",
-        "alter vc2outtop dc = $&level_out",
-        "alter vc2outbot dc = $&level_x",
-        "alter vc2xtop dc = $&level_out",
-        "alter vc2xbot dc = $&level_x",
+        "let level_first = v(first)",
+        "alter vcoreinp dc = $&level_first",
+        "alter vcoreinn dc = $&level_first",
     ]
     for code in range(CODES):
-        lines += _code_lines(code, "vbank")
-        lines += [
-            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-            f"let c1_code{code} = -i(vc1)",
-            f"let c2_oo_code{code} = -i(vc2outtop)",
-            f"let c2_xo_code{code} = -i(vc2outbot)",
-            f"let c2_ox_code{code} = -i(vc2xtop)",
-            f"let c2_xx_code{code} = -i(vc2xbot)",
-            f"print c1_code{code} c2_oo_code{code} c2_xo_code{code} c2_ox_code{code} c2_xx_code{code}",
-        ]
-    return "\n".join(_header("Etaq model, biquad_p banks", header, netlist, [CHAIN] + copies) + _control(lines))
+        lines += [f"alter ecode{bit} gain={code >> bit & 1}" for bit in range(4)]
+        lines += _two_port_lines(ports, code)
+    return "\n".join(_header("Etaq model, biquad_p two-port", header, netlist, extra) + _control(lines))
+
+
+def buffer_deck(header, netlist):
+    """The buffer as the netlist holds it, in differential mode, driven by current at its input and then at its
+    output, its inputs held at biquad_p's output level."""
+    ports = {"i": ("bufinp", "bufinn"), "o": ("bufoutp", "bufoutn")}
+    extra = chain() + [
+        "vbufferp bufsourcep 0 dc 0",
+        "vbuffern bufsourcen 0 dc 0",
+        "* 1 Gohm feeds hold the level and leave the input's admittance as measured",
+        "rbufferp bufsourcep bufinp 1g",
+        "rbuffern bufsourcen bufinn 1g",
+        "xcorebuffer vdd 0 bufinp bufinn bufoutp bufoutn vbn 0 buffer",
+    ] + _current_drives(ports)
+    lines = [
+        "op",
+        "let level_second = v(second)",
+        "alter vbufferp dc = $&level_second",
+        "alter vbuffern dc = $&level_second",
+    ] + _two_port_lines(ports)
+    return "\n".join(_header("Etaq model, buffer two-port", header, netlist, extra) + _control(lines))
 
 
 def banks_n_deck(header, netlist, drawn):
@@ -405,7 +445,6 @@ def passives_from(values):
     shift_g = value(values, "shift_gg", complex)
     shift_xg = value(values, "shift_xg", complex)
     bottom = value(values, "bottom_gg", complex)
-    well = value(values, "well_yy", complex)
     divider = {
         "g_shift": -shift_gx.real,
         "g_bottom": bottom.real,
@@ -415,7 +454,7 @@ def passives_from(values):
         "c_bypass": value(values, "bypass_xx", complex).imag / omega,
     }
     wire_scale = value(values, "wire_yy", complex).imag / omega / 1e-15
-    return divider, well.real, well.imag / omega, wire_scale
+    return divider, wire_scale
 
 
 def degeneration_from(values, biquad):
@@ -453,18 +492,33 @@ def pi_branches(matrix, omega, names):
     }
 
 
-def banks_p_from(values):
+def _impedance(values, ports, code=None):
+    """The 2x2 half impedance matrix of a two-port from its printed z_{node}{port} values."""
+    suffix = "" if code is None else f"_code{code}"
+    return np.array([[value(values, f"z_{node}{port}{suffix}", complex) for port in ports] for node in ports])
+
+
+def banks_p_from(values, model):
+    """biquad_p's banks and wiring per code, from its core as a two-port at (x', out) less the model's own ssf_p,
+    as biquad_n's are taken."""
     omega = 2 * np.pi * FREQUENCY
-    banks = {"c1": [], "c2": [], "c2_out": [], "c2_x": []}
+    own = nodal.ssf_p_two_port(model, FREQUENCY)
+    banks = {"c1": [], "c2": [], "c2_out": [], "c2_x": [], "coupling": []}
     for code in range(CODES):
-        banks["c1"].append(branch(value(values, f"c1_code{code}", complex), omega))
-        matrix = np.array([
-            [value(values, f"c2_oo_code{code}", complex), value(values, f"c2_ox_code{code}", complex)],
-            [value(values, f"c2_xo_code{code}", complex), value(values, f"c2_xx_code{code}", complex)],
-        ])
-        for name, found in pi_branches(matrix, omega, ("c2", "c2_out", "c2_x")).items():
+        rest = np.linalg.inv(_impedance(values, "xo", code)) - own
+        for name, found in pi_branches(rest, omega, ("c2", "c2_x", "c1")).items():
             banks[name].append(found)
+        banks["c2_out"].append({"c": 0.0, "g": 0.0})
+        banks["coupling"].append(branch((rest[1, 0] - rest[0, 1]) / 2, omega))
     return banks
+
+
+def buffer_from(values, model):
+    """The buffer's well, switch and wiring, from the buffer as a two-port at (in, out) less its follower and
+    sink."""
+    omega = 2 * np.pi * FREQUENCY
+    rest = np.linalg.inv(_impedance(values, "io")) - nodal.buffer_two_port(model, FREQUENCY)
+    return pi_branches(rest, omega, ("across", "in", "out"))
 
 
 def banks_n_from(values, model):
@@ -494,13 +548,11 @@ def build(folder, header, netlist):
     """Simulate the blocks and return the model's parameters."""
     text = Path(netlist).read_text()
     drawn = trim.drawn_levels(netlist)
-    if "biquad_p" in drawn:
-        raise ModelError("biquad_p is drawn, but the model takes its wire loads from its schematic")
     texts = {level: (ROOT / "spice" / f"{level}.spice").read_text() for level in WIRES}
 
     values = printed(simulate(folder, "op", op_deck(header, netlist, text)))
     devices = devices_from(values)
-    divider, well_s, well_f, wire_scale = passives_from(values)
+    divider, wire_scale = passives_from(values)
     units_f = {bank: value(values, f"unit_{bank}_yy", complex).imag / (2 * np.pi * FREQUENCY) for bank in BANKS}
     divider["bypass_area_um2"] = np.prod([_length_um(size) for size in re.findall(r"[wl]=(\S+)", instance(text, "ssf_n", "xbypass")[2])])
     model = {
@@ -508,8 +560,6 @@ def build(folder, header, netlist):
         "frequency_hz": FREQUENCY,
         "source_ohm": SOURCE_OHM,
         "load_f": LOAD_F,
-        "well_f": well_f,
-        "well_s": well_s,
         "temperature_c": value(values, "temperature"),
         "devices": devices,
         "divider": divider,
@@ -520,11 +570,13 @@ def build(folder, header, netlist):
         if model["degeneration"][biquad] is None:
             raise ModelError(f"the simulation printed no admittance of biquad_{biquad}'s degeneration")
 
-    values = printed(simulate(folder, "banks_p", banks_p_deck(header, netlist)))
-    banks = {"p": banks_p_from(values)}
+    values = printed(simulate(folder, "banks_p", banks_p_deck(header, netlist, drawn)))
+    banks = {"p": banks_p_from(values, model)}
     values = printed(simulate(folder, "banks_n", banks_n_deck(header, netlist, drawn)))
     banks["n"] = banks_n_from(values, model)
     model["banks"] = banks
+    values = printed(simulate(folder, "buffer", buffer_deck(header, netlist)))
+    model["buffer"] = buffer_from(values, model)
 
     model["units"] = {"n": {}, "p": {}}
     for bank in BANKS:
@@ -562,13 +614,12 @@ def datasheet(model):
 def x_capacitance(model):
     """Capacitance at x and x' per half at the default code, in fF, other than the model's own ssf devices.
 
-    biquad_n's is the x branch of its core's two-port (bottom plates, switches and the drawn wiring), and
-    biquad_p's the x' branch of its C2 bank with the estimated wire load at x'.
+    Each is the x branch of its core's two-port: bottom plates, switches and the wiring, drawn or estimated.
     """
     code = nodal.DEFAULT_CODE
     return {
         "x_n_ff": model["banks"]["n"]["x"][code]["c"] * 1e15,
-        "x_p_ff": (model["banks"]["p"]["c2_x"][code]["c"] + model["wire_f"]["x2"]) * 1e15,
+        "x_p_ff": model["banks"]["p"]["c2_x"][code]["c"] * 1e15,
     }
 
 

@@ -207,9 +207,13 @@ def ssf_n(network, params, code=None, x="x1", out="first", into="in", gate="gate
         network.coupling(x, out, banks["coupling"][code], at)
 
 
-def ssf_p(network, params, code, x="x2", out="second", into="first", source=SOURCES["p"]):
-    """biquad_p's half: M1p follower with its body on its source, M2p, M3p and M4p, and the banks."""
-    devices, banks, at = params["devices"], params["banks"]["p"], 2 * np.pi * params["frequency_hz"]
+def ssf_p(network, params, code=None, x="x2", out="second", into="first", source=SOURCES["p"]):
+    """biquad_p's half: M1p follower with its body on its source, M2p, M3p and M4p, and the banks.
+
+    Without a code, only the transistors and any degeneration are stamped, as removed from the core's
+    measurement.
+    """
+    devices = params["devices"]
     resistor = degeneration(params, "p")
     if resistor:
         network.mosfet(devices["m1p"], x, into, source, source, "m1p")
@@ -219,18 +223,28 @@ def ssf_p(network, params, code, x="x2", out="second", into="first", source=SOUR
     network.mosfet(devices["m2p"], out, x, GROUND, GROUND, "m2p")
     network.mosfet(devices["m3p"], x, GROUND, GROUND, GROUND, "m3p")
     network.mosfet(devices["m4p"], out, GROUND, GROUND, GROUND, "m4p")
-    network.bank(out, GROUND, banks["c1"][code], at, "banks_p")
-    network.bank(out, x, banks["c2"][code], at, "banks_p")
-    network.bank(out, GROUND, banks["c2_out"][code], at, "banks_p")
-    network.bank(x, GROUND, banks["c2_x"][code], at, "banks_p")
+
+    if code is not None:
+        banks, at = params["banks"]["p"], 2 * np.pi * params["frequency_hz"]
+        network.bank(out, GROUND, banks["c1"][code], at, "banks_p")
+        network.bank(out, x, banks["c2"][code], at, "banks_p")
+        network.bank(out, GROUND, banks["c2_out"][code], at, "banks_p")
+        network.bank(x, GROUND, banks["c2_x"][code], at, "banks_p")
+        network.coupling(x, out, banks["coupling"][code], at)
 
 
-def buffer(network, params, into="second", out="out"):
-    """Follower with its body on its source in the isolated p-well, the sink, the well junction and the load."""
+def buffer(network, params, into="second", out="out", devices_only=False):
+    """Follower with its body on its source in the isolated p-well, the sink, the rest of the buffer as measured
+    (well, switch and wiring) and the load."""
     devices = params["devices"]
     network.mosfet(devices["follower"], GROUND, into, out, out, "follower")
     network.mosfet(devices["sink"], out, GROUND, GROUND, GROUND, "sink")
-    network.admittance(out, GROUND, params["well_s"] + 1j * network.omega * params["well_f"])
+    if devices_only:
+        return
+    branches = params["buffer"]
+    network.admittance(into, out, branches["across"]["g"] + 1j * network.omega * branches["across"]["c"])
+    network.admittance(into, GROUND, branches["in"]["g"] + 1j * network.omega * branches["in"]["c"])
+    network.admittance(out, GROUND, branches["out"]["g"] + 1j * network.omega * branches["out"]["c"])
     network.capacitor(out, GROUND, params["load_f"])
 
 
@@ -263,15 +277,38 @@ def responses(params, frequency=None):
     return {code: (frequency, response(params, code, frequency)) for code in range(CODES)}
 
 
+def _reduced(network, ports):
+    """Admittance at the first `ports` nodes of a network with its other nodes eliminated."""
+    y = network.y
+    outer, inner = y[..., :ports, :ports], y[..., ports:, ports:]
+    if inner.shape[-1] == 0:
+        return outer
+    return outer - y[..., :ports, ports:] @ np.linalg.inv(inner) @ y[..., ports:, :ports]
+
+
 def ssf_n_two_port(params, frequency):
     """Admittance of ssf_n's own devices at (x, out), input grounded and M2n's gate node (and M1n's source
     behind its degeneration) eliminated."""
     inner = ("gate", SOURCES["n"]) if degeneration(params, "n") else ("gate",)
     network = Network(2 * np.pi * np.asarray(frequency, dtype=float), nodes=("x1", "first") + inner)
     ssf_n(network, params, into=GROUND)
-    y = network.y
-    outer, inner = y[..., :2, :2], y[..., 2:, 2:]
-    return outer - y[..., :2, 2:] @ np.linalg.inv(inner) @ y[..., 2:, :2]
+    return _reduced(network, 2)
+
+
+def ssf_p_two_port(params, frequency):
+    """Admittance of ssf_p's own devices at (x', out), input grounded and M1p's source behind its degeneration
+    eliminated."""
+    inner = (SOURCES["p"],) if degeneration(params, "p") else ()
+    network = Network(2 * np.pi * np.asarray(frequency, dtype=float), nodes=("x2", "second") + inner)
+    ssf_p(network, params, into=GROUND)
+    return _reduced(network, 2)
+
+
+def buffer_two_port(params, frequency):
+    """Admittance of the buffer's follower and sink at (in, out)."""
+    network = Network(2 * np.pi * np.asarray(frequency, dtype=float), nodes=("second", "out"))
+    buffer(network, params, devices_only=True)
+    return network.y
 
 
 def noise_grid(start=1e6, stop=150e6, per_decade=200):

@@ -26,14 +26,17 @@ DEVICES = (
     "reference", "mirror", "reference_p",
 )
 DIVIDER_KEYS = ("g_shift", "g_bottom", "c_shift_x", "c_shift_gate", "c_bottom_gate", "c_bypass", "bypass_area_um2")
-WIRE_NODES = ("in", "first", "second", "x2", "out")
+WIRE_NODES = ("in", "first", "second", "out")
 
 # Bank branches per biquad, each with a capacitance and a loss conductance at the bank frequency per code
-# biquad_n's come from the drawn core less the model's own ssf_n, biquad_p's from its schematic banks.
+# Each comes from the core as the netlist holds it, drawn or not, less the model's own SSF devices.
 BRANCHES = {
     "n": ("c1", "c2", "x", "coupling"),
-    "p": ("c1", "c2", "c2_out", "c2_x"),
+    "p": ("c1", "c2", "c2_out", "c2_x", "coupling"),
 }
+
+# The buffer less its follower and sink (well, switch and wiring): input and output to ground, and across
+BUFFER_BRANCHES = ("in", "across", "out")
 UNIT_KEYS = ("fixed", "per_lsb", "area_um2", "unit_f")
 
 # A follower's degeneration resistor: its conductance, the capacitance across it and from each end to the substrate
@@ -84,13 +87,13 @@ def check(data):
         "frequency_hz": _number(_entry(data, "frequency_hz", "parameters"), "frequency_hz"),
         "source_ohm": _number(_entry(data, "source_ohm", "parameters"), "source_ohm"),
         "load_f": _number(_entry(data, "load_f", "parameters"), "load_f"),
-        "well_f": _number(_entry(data, "well_f", "parameters"), "well_f"),
-        "well_s": _number(_entry(data, "well_s", "parameters"), "well_s"),
         "temperature_c": _number(_entry(data, "temperature_c", "parameters"), "temperature_c"),
     }
     devices = _table(_entry(data, "devices", "parameters"), "devices")
     checked["devices"] = {name: _numbers(_entry(devices, name, "devices"), DEVICE_KEYS, f"devices.{name}") for name in DEVICES}
     checked["divider"] = _numbers(_entry(data, "divider", "parameters"), DIVIDER_KEYS, "divider")
+    buffer = _table(_entry(data, "buffer", "parameters"), "buffer")
+    checked["buffer"] = {name: _numbers(_entry(buffer, name, "buffer"), ("c", "g"), f"buffer.{name}") for name in BUFFER_BRANCHES}
     checked["wire_f"] = _numbers(_entry(data, "wire_f", "parameters"), WIRE_NODES, "wire_f")
 
     degeneration = _table(_entry(data, "degeneration", "parameters"), "degeneration")

@@ -13,12 +13,12 @@ from . import nodal, params as parameters
 from .params import CODES, ModelError
 
 # Bank branches that each scale factor multiplies, capacitance and loss alike
-# biquad_p's C2 shunts belong to its own bank; biquad_n's x branch also holds the drawn wiring, so it stays put.
+# The x branches also hold the wiring, so they stay put.
 SCALED = {
     ("n", "c1"): ("c1",),
     ("n", "c2"): ("c2",),
     ("p", "c1"): ("c1",),
-    ("p", "c2"): ("c2", "c2_out", "c2_x"),
+    ("p", "c2"): ("c2",),
 }
 OPTIONS = {("n", "c1"): "c1_n", ("n", "c2"): "c2_n", ("p", "c1"): "c1_p", ("p", "c2"): "c2_p"}
 PEAKING_GOAL, ATTENUATION_GOAL = 0.5, 42.0

@@ -98,11 +98,11 @@ def test_singular_network_fails():
 
 
 def test_channel_at_typical_matches_its_run(typical):
-    # The fixture is the typical run's parameter file; that run printed bw_code8_mhz = 144.8 and gain_db = -2.334
+    # The fixture is a typical run's parameter file; that run printed bw_code8_mhz = 150.35 and gain_db = -2.364
     found = nodal.responses(typical)
     results, widths = nodal.figures(found)
-    assert results["bw_code8_mhz"] == pytest.approx(144.8, rel=0.002)
-    assert results["gain_db"] == pytest.approx(-2.334, abs=0.01)
+    assert results["bw_code8_mhz"] == pytest.approx(150.35, rel=0.002)
+    assert results["gain_db"] == pytest.approx(-2.364, abs=0.01)
     assert all(widths[code] > widths[code + 1] for code in range(15))
 
 
@@ -385,9 +385,9 @@ def test_integration_refuses_bad_input():
 
 
 def test_channel_noise_at_typical_matches_its_run(typical):
-    # The typical run printed noise_uvrms = 157.2 from the same parameters
+    # The typical run printed noise_uvrms = 155.6 from the same parameters
     total, parts = nodal.noise(typical)
-    assert total == pytest.approx(157.2, rel=0.002)
+    assert total == pytest.approx(155.6, rel=0.002)
     assert total ** 2 == pytest.approx(sum(part ** 2 for part in parts.values()), rel=1e-9)
 
 
@@ -426,14 +426,16 @@ def test_channel_stamps_degeneration(typical):
     # A milliohm changes nothing; 300 ohm behind M1p lowers its gm, so biquad_p's f0 and the bandwidth fall
     # and its closed-form f0 falls by the square root of 1 + gm1p Rs
     frequency = nodal.sweep()
-    plain = nodal.response(typical, 8, frequency)
-    assert np.allclose(nodal.response(with_degeneration(typical, "p", 1e-3), 8, frequency), plain, rtol=1e-4)
-    assert np.allclose(nodal.response(with_degeneration(typical, "n", 1e-3), 8, frequency), plain, rtol=1e-4)
-    model = with_degeneration(typical, "p", 300.0)
+    bare = copy.deepcopy(typical)
+    bare["degeneration"] = {"n": None, "p": None}
+    plain = nodal.response(bare, 8, frequency)
+    assert np.allclose(nodal.response(with_degeneration(bare, "p", 1e-3), 8, frequency), plain, rtol=1e-4)
+    assert np.allclose(nodal.response(with_degeneration(bare, "n", 1e-3), 8, frequency), plain, rtol=1e-4)
+    model = with_degeneration(bare, "p", 300.0)
     assert measure.bandwidth_hz(frequency, nodal.response(model, 8, frequency)) < measure.bandwidth_hz(frequency, plain)
-    assert nodal.sections(model)["p"][0] < nodal.sections(typical)["p"][0]
+    assert nodal.sections(model)["p"][0] < nodal.sections(bare)["p"][0]
     scale = 1 + typical["devices"]["m1p"]["gm"] * 300.0
-    ratio = nodal.closed_form(typical)["p"]["omega0"] / nodal.closed_form(model)["p"]["omega0"]
+    ratio = nodal.closed_form(bare)["p"]["omega0"] / nodal.closed_form(model)["p"]["omega0"]
     assert ratio == pytest.approx(math.sqrt(scale), rel=1e-9)
 
 
@@ -484,11 +486,11 @@ def test_degeneration_read_from_its_two_drives():
 
 
 def test_section_peaking_at_typical(typical):
-    # The typical run printed peaking_n_db = 0.623, peaking_p_db = 0.827 and peaking_db = 1.360 at code 8
+    # The typical run printed peaking_n_db = 0.114, peaking_p_db = 0.102 and peaking_db = 0.185 at code 8
     found = nodal.section_peaking(typical, 8)
-    assert found["n"] == pytest.approx(0.623, abs=0.002)
-    assert found["p"] == pytest.approx(0.827, abs=0.002)
-    assert found["channel"] == pytest.approx(1.360, abs=0.002)
+    assert found["n"] == pytest.approx(0.114, abs=0.002)
+    assert found["p"] == pytest.approx(0.102, abs=0.002)
+    assert found["channel"] == pytest.approx(0.185, abs=0.002)
 
 
 def test_x_capacitance_reads_the_default_code(typical):
@@ -497,10 +499,9 @@ def test_x_capacitance_reads_the_default_code(typical):
         entry["c"] = (100 + code) * 1e-15
     for code, entry in enumerate(model["banks"]["p"]["c2_x"]):
         entry["c"] = (200 + 2 * code) * 1e-15
-    model["wire_f"]["x2"] = 5e-15
     found = bench.x_capacitance(model)
     assert found["x_n_ff"] == pytest.approx(108)
-    assert found["x_p_ff"] == pytest.approx(221)
+    assert found["x_p_ff"] == pytest.approx(216)
 
 
 def test_x_capacitance_without_banks_fails(typical):
@@ -508,3 +509,63 @@ def test_x_capacitance_without_banks_fails(typical):
     del model["banks"]["n"]["x"]
     with pytest.raises(KeyError):
         bench.x_capacitance(model)
+
+
+# Two-ports of the drawn cores
+
+def two_port_values(own, rest, ports, codes=None):
+    """Printed half impedances of a two-port whose admittance is own + rest, as the decks print them."""
+    found = {}
+    for code in [None] if codes is None else codes:
+        impedance = np.linalg.inv(own + (rest if codes is None else rest[code]))
+        suffix = "" if code is None else f"_code{code}"
+        for row, node in enumerate(ports):
+            for column, port in enumerate(ports):
+                found[f"z_{node}{port}{suffix}"] = complex(impedance[row, column])
+    return found
+
+
+def pi(omega, across, a, b, coupling=0.0):
+    """Admittance of a pi of capacitors, with an antisymmetric coupling from a to b."""
+    return 1j * omega * np.array([[a + across, -across - coupling], [-across + coupling, b + across]])
+
+
+def test_biquad_p_core_gives_back_its_banks(typical):
+    # C2 of 300 fF plus 2 fF a code, x' shunt 250 fF, output shunt 600 fF plus 25 fF a code, and 1 fF of coupling
+    omega = 2 * np.pi * bench.FREQUENCY
+    own = nodal.ssf_p_two_port(typical, bench.FREQUENCY)
+    rest = {code: pi(omega, (300 + 2 * code) * 1e-15, 250e-15, (600 + 25 * code) * 1e-15, 1e-15) for code in range(16)}
+    banks = bench.banks_p_from(two_port_values(own, rest, "xo", range(16)), typical)
+    assert banks["c2"][4]["c"] == pytest.approx(308e-15, rel=1e-6)
+    assert banks["c2_x"][4]["c"] == pytest.approx(250e-15, rel=1e-6)
+    assert banks["c1"][4]["c"] == pytest.approx(700e-15, rel=1e-6)
+    assert banks["c2_out"][4] == {"c": 0.0, "g": 0.0}
+    assert banks["coupling"][4]["c"] == pytest.approx(1e-15, rel=1e-6)
+
+
+def test_biquad_p_core_needs_every_code(typical):
+    omega = 2 * np.pi * bench.FREQUENCY
+    own = nodal.ssf_p_two_port(typical, bench.FREQUENCY)
+    values = two_port_values(own, {code: pi(omega, 3e-13, 2e-13, 6e-13) for code in range(16)}, "xo", range(16))
+    del values["z_ox_code15"]
+    with pytest.raises(ModelError):
+        bench.banks_p_from(values, typical)
+
+
+def test_buffer_gives_back_its_well_and_wiring(typical):
+    # 80 fF of well at the output, 20 fF of wiring at the input, 5 fF across; swapping in and out must show
+    omega = 2 * np.pi * bench.FREQUENCY
+    own = nodal.buffer_two_port(typical, bench.FREQUENCY)
+    found = bench.buffer_from(two_port_values(own, pi(omega, 5e-15, 20e-15, 80e-15), "io"), typical)
+    assert found["out"]["c"] == pytest.approx(80e-15, rel=1e-6)
+    assert found["in"]["c"] == pytest.approx(20e-15, rel=1e-6)
+    assert found["across"]["c"] == pytest.approx(5e-15, rel=1e-6)
+
+
+def test_buffer_with_a_garbled_value_fails(typical):
+    omega = 2 * np.pi * bench.FREQUENCY
+    own = nodal.buffer_two_port(typical, bench.FREQUENCY)
+    values = two_port_values(own, pi(omega, 5e-15, 20e-15, 80e-15), "io")
+    values["z_oi"] = float("nan")
+    with pytest.raises(ModelError):
+        bench.buffer_from(values, typical)

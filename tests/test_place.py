@@ -16,20 +16,20 @@ def typical():
 
 
 def test_unscaled_row_matches_the_model_run(typical):
-    # The typical run printed best_code = 7 and peaking_best_db = 1.496, and f0 156.5 and 166.3 MHz at code 8
+    # The typical run printed best_code = 8 and peaking_best_db = 0.185, and f0 183.5 and 229.6 MHz at code 8
     print("place: unscaled typical parameters")
     row = place.placement(typical)
-    assert row["best_code"] == 7
-    assert row["peaking_db"] == pytest.approx(1.496, abs=0.002)
-    assert row["f0_n_mhz"] == pytest.approx(156.49, abs=0.02) and row["f0_p_mhz"] == pytest.approx(166.29, abs=0.02)
-    assert row["atten_db"] > 42 and not row["goal"]
+    assert row["best_code"] == 8
+    assert row["peaking_db"] == pytest.approx(0.185, abs=0.002)
+    assert row["f0_n_mhz"] == pytest.approx(183.52, abs=0.02) and row["f0_p_mhz"] == pytest.approx(229.60, abs=0.02)
+    assert row["atten_db"] > 42 and row["goal"]
 
 
 def test_scale_multiplies_only_its_own_branches(typical):
     model = place.scaled(typical, {("p", "c2"): 2.0, ("n", "c1"): 0.5})
     for code in (0, 8, 15):
         assert model["banks"]["p"]["c2"][code]["c"] == pytest.approx(2 * typical["banks"]["p"]["c2"][code]["c"])
-        assert model["banks"]["p"]["c2_x"][code]["g"] == pytest.approx(2 * typical["banks"]["p"]["c2_x"][code]["g"])
+        assert model["banks"]["p"]["c2_x"][code] == typical["banks"]["p"]["c2_x"][code]
         assert model["banks"]["n"]["c1"][code]["c"] == pytest.approx(0.5 * typical["banks"]["n"]["c1"][code]["c"])
         assert model["banks"]["n"]["c2"][code] == typical["banks"]["n"]["c2"][code]
         assert model["banks"]["p"]["c1"][code] == typical["banks"]["p"]["c1"][code]
