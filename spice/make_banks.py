@@ -14,7 +14,7 @@ BANKS = {
                       title="biquad_n C2 trim bank", switch_node="the output"),
     "bank_p_c1": dict(unit=4.1, fixed=17, lsb=1, switch_um=1.85, feed=False,
                       title="biquad_p C1 trim bank", switch_node="vss"),
-    "bank_p_c2": dict(unit=4.9, fixed=16, lsb=1, switch_um=4.7, feed=False,
+    "bank_p_c2": dict(unit=4.9, fixed=8, lsb=2, switch_um=4.7, feed=False,
                       title="biquad_p C2 trim bank", switch_node="x'"),
 }
 
