@@ -581,6 +581,16 @@ for net, x, y, metal, jog in PINS:
 for net, x, y, metal in ROW_TWO_PINS:
     taps.setdefault(net, []).append(x)
 taps.setdefault(VSS, []).extend((-RING_DROP, RING_DROP))
+
+# Bring every port to a side edge
+# The n half's signal ports leave on the right and every other port on the left, each track reaching the edge, so
+# that the channel joins the block from outside it.
+RIGHT = {outer(SSF["n"], port) for port in ("in", "out", "xd", "xg")}
+EXTENT = max(abs(x) for box in (top.dbbox(), ROW_TWO.dbbox()) for x in (box.left, box.right)) + 2.0
+EDGE = {net: EXTENT if net in RIGHT else -EXTENT for net in PORTS}
+for net in PORTS:
+    if net not in COLLECTORS:
+        taps.setdefault(net, []).append(EDGE[net])
 WIDE = {VSS: 1.0, VDD: 1.0}
 tracks, CHANNEL = [], {}
 for net in sorted(taps, key=lambda net: (net not in WIDE, min(taps[net]), net)):
@@ -682,6 +692,8 @@ for net, xs in landings.items():
         rect("Metal5", group[0] - 0.31, y - 0.31, group[-1] + 0.31, y + 0.31)
         via("Metal5", "TopMetal1", (group[0] + group[-1]) / 2, y)
 for net, xs in ends.items():
+    if net in EDGE:
+        xs.append(EDGE[net] - 1.0 if EDGE[net] > 0 else EDGE[net] + 1.0)
     rect("TopMetal1", min(xs) - 1.0, COLLECTOR_Y[net] - COLLECTOR / 2, max(xs) + 1.0, COLLECTOR_Y[net] + COLLECTOR / 2)
 
 # Route the channel
@@ -704,18 +716,22 @@ for x in (-RING_DROP, RING_DROP):
     rect("Metal5", x - 0.5, track_y(VSS), x + 0.5, 0.0)
     via("Metal3", "Metal5", x, track_y(VSS))
     spans[VSS].append(x)
+for net in PORTS:
+    if net not in COLLECTORS:
+        spans[net].append(EDGE[net] + (-0.5 if EDGE[net] > 0 else 0.5))
 for net, xs in spans.items():
     width = WIDE.get(net, 0.3)
     rect("Metal3", min(xs) - 0.5, track_y(net) - width / 2, max(xs) + 0.5, track_y(net) + width / 2)
 
-# Label the ports
+# Label the ports at their edge
 for name in PORTS:
+    inward = -0.3 if EDGE[name] > 0 else 0.3
     if name in COLLECTORS:
-        layer, x, y = "TopMetal1", min(ends[name]) - 0.5, COLLECTOR_Y[name]
+        layer, y = "TopMetal1", COLLECTOR_Y[name]
     else:
         assert name in spans, f"the port {name} reaches no bus"
-        layer, x, y = "Metal3", min(spans[name]) - 0.2, track_y(name)
-    SHEET.label(name, layer, x, y)
+        layer, y = "Metal3", track_y(name)
+    SHEET.label(name, layer, EDGE[name] + inward, y)
 
 Path("build/gds").mkdir(parents=True, exist_ok=True)
 layout.write("build/gds/biquad_n.gds")
