@@ -225,6 +225,17 @@ LEFT_END = max(PMOS_END, FILTER_END, LOWER_END)
 for name, parts in zip(("PMOS mirror", "NMOS mirror", "lower"), ROWS):
     print(f"bias: {name} row: " + " ".join(part.name for part in parts))
 
+# Report the mirrors' centroids
+for kind, parts in (("pmos", PMOS_ROW), ("nmos", NMOS_ROW)):
+    units = [part for part in parts if part.name in GROUPS[kind]]
+    centre = sum(part.x + part.right / 2 for part in units) / len(units)
+    for name in GROUPS[kind]:
+        mine = [part.x + part.right / 2 for part in units if part.name == name]
+        offset = sum(mine) / len(mine) - centre
+        assert abs(offset) < 1e-6, f"{name}'s centroid is {offset:.3f} um off its row's"
+        print(f"bias:   {name}: {len(mine)} units from {min(mine):.1f} to {max(mine):.1f} um, centroid at the "
+              f"row's, {centre:.1f} um")
+
 # Gather each channel's nets
 # Channel k lies above row k; each channel holds the upper row's down taps on its upper tracks and the lower
 # row's up taps on its lower ones, so that taps from both sides never meet.
