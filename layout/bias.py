@@ -269,18 +269,26 @@ for index in range(CHANNELS):
         y -= ROW_HEIGHTS[index]
 
 # Choose the risers
-# A net on more than one track, a port, a rail or a MIM plate gets a Metal4 riser beside the MIMs; a port's
-# riser goes on up to the top edge as its pin.
+# A net on more than one track, a port, a rail or a MIM plate gets a Metal4 riser. A port's stands over the MIMs
+# and goes on up to the top edge as its pin; any other's stands over the middle of its taps, to keep its tracks
+# short.
 TRACKS_OF = {}
 for (index, side, net), track_y in TRACK_Y.items():
     TRACKS_OF.setdefault(net, []).append(track_y)
 RISER_NETS = [net for net in PORTS] + sorted(net for net, ys in TRACKS_OF.items() if len(ys) > 1 and net not in PORTS)
 MIM_X = LEFT_END + 3.0
 RISER_X, along = {}, MIM_X + 2.0
-for net in sorted(RISER_NETS, key=lambda net: (net not in (VSS, VDD), RISER_NETS.index(net))):
+for net in sorted(PORTS, key=lambda net: (net not in (VSS, VDD), PORTS.index(net))):
     width = POWER if net in (VDD, VSS) else RISER
     RISER_X[net] = along + width / 2
     along += width + RISER_GAP
+for net in RISER_NETS[len(PORTS):]:
+    places = [part.x + (part.left + part.right) / 2 for parts in ROWS for part in parts
+              if any(tap_net == net for _, tap_net, _ in part.taps)]
+    x = grid((min(places) + max(places)) / 2)
+    while any(abs(x - other) < RISER + RISER_GAP for other in RISER_X.values()):
+        x += 0.05
+    RISER_X[net] = x
 MIM_SIZE = {kind: (DEVICES[MIMS[kind][0]]["w"], DEVICES[MIMS[kind][0]]["l"]) for kind in RAIL}
 assert along < MIM_X + min(size[0] for size in MIM_SIZE.values()), "the risers do not fit under the MIMs"
 print(f"bias: {len(TRACK_Y)} tracks in {CHANNELS} channels, risers for " + " ".join(RISER_X))
