@@ -12,7 +12,7 @@ sys.path.insert(0, "layout")
 from make_banks import BANKS as BANK_TABLE, SWITCH_LENGTH  # noqa: E402
 from draw import KINDS, Pen, Sheet, lying, mos, mos_pins, mos_width, read_subckt, size_um  # noqa: E402
 
-GAP_X, GAP_Y = 3.0, 2.0      # between MIM units
+GAP_X, GAP_Y = 4.0, 2.0      # between MIM units
 TRACK_PITCH = 1.0            # bottom-plate tracks under a column
 WIRE, WIRE_GAP = 0.3, 0.9    # channel tracks
 MARGIN = 1.6                 # from a channel's edge to its first track
@@ -100,6 +100,14 @@ def bottom_net(model, half, group):
     return outer(BANK[model, half], "bot" if group == "f" else f"s{group}")
 
 
+# Tell each half's own nets from the shared ones
+HALF_OF = {}
+for half in HALVES:
+    nets = {outer(SSF[half], net) for _, nodes, _, _ in SSF_DEVICES for net in nodes}
+    nets |= {outer(BANK[model, half], f"s{bit}") for model in BANK_MODELS for bit in range(4)}
+    for net in nets:
+        HALF_OF.setdefault(net, set()).add(half)
+HALF_OF = {net: halves.pop() for net, halves in HALF_OF.items() if len(halves) == 1}
 print(f"biquad_p: {len(SSF_DEVICES)} devices per half from spice/ssf_p.spice, banks {C1} and {C2} from the table")
 
 
@@ -479,16 +487,17 @@ for model, (cell, exits) in ARRAY_CELLS.items():
 LANES = []   # (net, side, x, layer, width, channels)
 
 
-def lane_clear(x, width, channels):
+def lane_clear(x, width, channels, layer):
     for name in channels:
         if any(abs(px - x) < CLEAR + width / 2 for _, px, _, kind in CHANNELS[name] if kind in ("above", "stub")):
             return False
-    return all(abs(lx - x) >= (width + lw) / 2 + 1.2 for _, _, lx, _, lw, _ in LANES)
+    return all(abs(lx - x) >= (width + lw) / 2 + (4.0 if "TopMetal2" in (layer, other) else 1.2)
+               for _, _, lx, other, lw, _ in LANES)
 
 
 def add_lane(net_by_side, layer, width, channels, start):
     x = start
-    while not (lane_clear(-x, width, channels) and lane_clear(x, width, channels)):
+    while not (lane_clear(-x, width, channels, layer) and lane_clear(x, width, channels, layer)):
         x += 0.1
     for side, net in net_by_side.items():
         lane_x = -x if side == "p" else x
@@ -523,7 +532,7 @@ def stub_clear(x, width, name):
         return False
     if any(abs(lx - x) < (width + lw) / 2 + 1.0 for _, _, lx, _, lw, channels in LANES if passes(channels, name)):
         return False
-    return all(abs(sx - x) >= (width + sw) / 2 + STUB_GAP for _, sx, sw, _, _ in STUBS)
+    return all(abs(sx - x) >= (width + sw) / 2 + STUB_GAP for _, sx, sw, channel, _ in STUBS if channel == name)
 
 
 for terminal in ("in", "xg", "xd"):
@@ -534,9 +543,9 @@ for terminal in ("in", "xg", "xd"):
         net = outer(SSF[half], terminal)
         STUBS.append((net, -x if half == "p" else x, STUB, "A", "up"))
         CHANNELS["A"].append((net, STUBS[-1][1], None, "stub"))
-BOTTOM = [OUT["p"], VSS, VDD, outer(SSF["p"], "vbp"), outer(SSF["p"], "vbn")] + [outer(BANK[C1, "p"], f"d{bit}")
-                                                                      for bit in (3, 2, 1, 0)] + [OUT["n"]]
-x = -14.0
+BOTTOM = [VSS, VDD, outer(SSF["p"], "vbp"), outer(SSF["p"], "vbn")] + [outer(BANK[C1, "p"], f"d{bit}")
+                                                                     for bit in (3, 2, 1, 0)]
+x = -sum(WIDE_STUB if net in (VSS, VDD) else STUB for net in BOTTOM) / 2 - STUB_GAP * (len(BOTTOM) - 1) / 2
 for net in BOTTOM:
     width = WIDE_STUB if net in (VSS, VDD) else STUB
     while not stub_clear(x + width / 2, width, "G"):
@@ -544,17 +553,42 @@ for net in BOTTOM:
     STUBS.append((net, x + width / 2, width, "G", "down"))
     CHANNELS["G"].append((net, x + width / 2, None, "stub"))
     x += width + STUB_GAP + 0.05
+x = 1.0
+while not (stub_clear(-x, STUB, "G") and stub_clear(x, STUB, "G")):
+    x += 0.1
+for half in HALVES:
+    STUBS.append((OUT[half], -x if half == "p" else x, STUB, "G", "down"))
+    CHANNELS["G"].append((OUT[half], STUBS[-1][1], None, "stub"))
 assert {net for net, *_ in STUBS} == set(PORTS), "a port has no stub"
 
-# Assign one track to each net of each channel
+# Assign the tracks
+# Each half's nets keep to their own end of the channel, with the shared ones between them; nets whose spans are 3 um apart or more share a track, so that the halves' nets of one kind, each on its own
+# side, are not drawn side by side.
 TRACKS = {}   # channel -> {net: offset from the channel's top}
 HEIGHT = {}
 for name, points in CHANNELS.items():
-    nets = sorted({net for net, *_ in points}, key=lambda net: (net not in (VSS, VDD), net))
-    offset, tracks = MARGIN, {}
+    spans = {}
+    for net, x, *_ in points:
+        spans.setdefault(net, []).append(x)
+    nets = sorted(spans, key=lambda net: ({"p": 0, "n": 2}.get(HALF_OF.get(net), 1), net))
+    shared = []   # (width, [(left, right)], [nets])
     for net in nets:
         width = 1.0 if net in (VSS, VDD) else WIRE
-        tracks[net] = offset + width / 2
+        left, right = min(spans[net]), max(spans[net])
+        for track_width, taken, members in shared:
+            if track_width == width and all(right + 3.0 < a or left - 3.0 > b for a, b in taken):
+                taken.append((left, right))
+                members.append(net)
+                break
+        else:
+            shared.append((width, [(left, right)], [net]))
+    # Keep the outputs' tracks further from their neighbours
+    offset, tracks = MARGIN, {}
+    for index, (width, _, members) in enumerate(shared):
+        wide_gap = index and set(members + shared[index - 1][2]) & set(OUT.values())
+        offset += 2.0 if wide_gap else 0.0
+        for net in members:
+            tracks[net] = offset + width / 2
         offset += width + WIRE_GAP
     TRACKS[name], HEIGHT[name] = tracks, offset - WIRE_GAP + MARGIN
     lone = [net for net in nets if len([p for p in points if p[0] == net]) < 2]
@@ -630,7 +664,8 @@ for name, points in CHANNELS.items():
 COLLECTOR_Y = {}
 for model, (cell, exits) in ARRAY_CELLS.items():
     edge = Y[model]
-    for k, half in enumerate(HALVES):
+    # Half p's collector is the nearer one at C2 and the farther one at C1, so that both halves' straps match
+    for k, half in enumerate(HALVES if model == C2 else HALVES[::-1]):
         step = MARGIN + COLLECTOR / 2 + k * (COLLECTOR + 2.5)
         COLLECTOR_Y[model, half] = edge + step if model == C2 else edge - step
     for net, x, metal in exits:
