@@ -131,11 +131,13 @@ class Array:
         self.model, self.unit = model, BANK_TABLE[model]["unit"]
         self.pitch_x, self.pitch_y = self.unit + GAP_X, self.unit + GAP_Y
         units = sum(groups(model).values())
-        shapes = [(side * -(-units // side) - units, abs((2 * side + 2) * self.pitch_x
-                   - (-(-units // side) + 1) * self.pitch_y), side) for side in range(2, 17)
+        # Choose the squarest shape, a spare unit counting as 8 um off square
+        shapes = [(abs((2 * side + 2) * self.pitch_x - (-(-units // side) + 1) * self.pitch_y)
+                   + 8.0 * (side * -(-units // side) - units), side) for side in range(2, 17)
                   if split(side) is not None and 3 <= -(-units // side) <= 16]
         assert shapes, f"no array shape holds {units} units of {model}"
-        spares, _, self.side = min(shapes)
+        _, self.side = min(shapes)
+        spares = self.side * -(-units // self.side) - units
         self.rows = -(-units // self.side)
         self.columns = 2 * self.side
         left_p = split(self.side)
