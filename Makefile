@@ -88,18 +88,40 @@ yield: deps layout
 # Run the whole sign-off
 signoff: deps layout
 	$(SIGNOFF) run signoff/biquad_n.toml
+	$(SIGNOFF) run signoff/biquad_p.toml
+	$(SIGNOFF) run signoff/buffer.toml
+	$(SIGNOFF) run signoff/bias.toml
+	$(SIGNOFF) run signoff/etaq_top.toml
 	$(SIGNOFF) run $(CONFIG)
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png wiring
 
-# Draw biquad_n and bias with IHP's PCells into build/gds/
+# Draw each block with IHP's PCells into build/gds/NAME.gds, then the channel from them into build/gds/etaq.gds
+LAYOUTS = biquad_n biquad_p buffer bias etaq
+
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad_n.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
+	@for script in $(LAYOUTS); do \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$script.py || exit 1; \
+	done
 
-# Render build/gds/biquad_n.gds to doc/layout.png
+# Render build/gds/etaq.gds to doc/layout.png
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
+
+# Extract each drawn block and the flat channel, and print the wiring on their signal nodes in fF
+WIRING_biquad_n = inp inn outp outn xp xn xgp xgn
+WIRING_biquad_p = inp inn outp outn xp xn xgp xgn
+WIRING_buffer = inp inn outp outn
+WIRING_bias = iref vbn vbp vcm
+WIRING_etaq = inp inn firstp firstn secondp secondn outp outn vbn vbp
+
+wiring: layout
+	@for block in biquad_n biquad_p buffer bias; do \
+	  signoff extract signoff/$$block.toml > /dev/null || exit 1; \
+	done
+	@signoff extract signoff/etaq_top.toml etaq > /dev/null
+	@$(foreach block,biquad_n biquad_p buffer bias etaq,echo "$(block):" && \
+	  $(PYTHON) layout/wiring.py build/extracted/$(block).spice $(WIRING_$(block)) &&) true
 
 PLOTS = build/plots
 
