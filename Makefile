@@ -92,9 +92,10 @@ signoff: deps layout
 
 .PHONY: layout layout-png
 
-# Draw biquad_n with IHP's PCells into build/gds/biquad_n.gds
+# Draw biquad_n and the buffer with IHP's PCells into build/gds/
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad_n.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/buffer.py
 
 # Render build/gds/biquad_n.gds to doc/layout.png
 layout-png: layout
