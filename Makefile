@@ -103,6 +103,28 @@ layout:
 	@for script in $(LAYOUTS); do \
 	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$script.py || exit 1; \
 	done
+	$(PYTHON) layout/isolbox_extract.py buffer spice/buffer.spice build/own/buffer.spice
+	$(PYTHON) layout/isolbox_extract.py etaq build/lvs/etaq.spice build/own/etaq.spice
+
+# Compare the isolbox cells' own extractions with their schematics in netgen, less their wiring and the MIM dummies
+# whose plates are shorted
+# signoff's LVS of these cells cannot run (signoff/pending), so this stands in for it.
+.PHONY: isolbox-lvs
+isolbox-lvs: layout
+	@mkdir -p build/own/lvs
+	@cat spice/bank_*.spice spice/ssf_*.spice spice/biquad_*.spice spice/buffer.spice spice/bias.spice \
+	  build/lvs/etaq.spice > build/own/lvs/etaq_schematic.spice
+	@for cell in buffer:spice/buffer.spice etaq:build/own/lvs/etaq_schematic.spice; do \
+	  name=$${cell%%:*}; schematic=$${cell#*:}; \
+	  awk '!/^Cw/ && !($$4 == "cap_cmim" && $$2 == $$3)' build/own/$$name.spice > build/own/lvs/$$name.spice; \
+	  netgen -batch lvs "build/own/lvs/$$name.spice $$name" "$$schematic $$name" \
+	    $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl build/own/lvs/$$name.out > build/own/lvs/$$name.log 2>&1; \
+	  if grep -q 'Final result: Circuits match uniquely' build/own/lvs/$$name.out; then \
+	    echo "isolbox-lvs: $$name matches its schematic uniquely"; \
+	  else \
+	    echo "isolbox-lvs: error: $$name does not match $$schematic, see build/own/lvs/$$name.out" >&2; exit 1; \
+	  fi; \
+	done
 
 # Render build/gds/etaq.gds to doc/layout.png
 layout-png: layout

@@ -32,13 +32,15 @@ xbuffer vdd 0 secondp secondn outp outn vbn 0 buffer
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-* Estimated wire loads of the channel level, between the blocks
-xwire_firstp firstp 0 cparasitic c=6f
-xwire_firstn firstn 0 cparasitic c=6f
-xwire_secondp secondp 0 cparasitic c=6f
-xwire_secondn secondn 0 cparasitic c=6f
-xwire_outp outp 0 cparasitic c=8f
-xwire_outn outn 0 cparasitic c=8f
+* Wiring between the blocks, as spice/etaq.spice estimates it
+xwire_firstp firstp 0 cparasitic c=19f
+xwire_firstn firstn 0 cparasitic c=19f
+xwire_secondp secondp 0 cparasitic c=9f
+xwire_secondn secondn 0 cparasitic c=9f
+xwire_outp outp 0 cparasitic c=4f
+xwire_outn outn 0 cparasitic c=4f
+xwire_vbn vbn 0 cparasitic c=44f
+xwire_vbp vbp 0 cparasitic c=54f
 
 .control
 set wr_singlescale

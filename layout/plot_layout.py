@@ -1,6 +1,6 @@
-"""biquad_n layout picture
+"""Etaq channel layout picture
 
-Generates doc/layout.png from build/gds/biquad_n.gds (make layout-png).
+Generates doc/layout.png from build/gds/etaq.gds (make layout-png).
 """
 
 import os
@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-SOURCE, IMAGE, WIDTH = "build/gds/biquad_n.gds", "doc/layout.png", 1000
+SOURCE, IMAGE, WIDTH = "build/gds/etaq.gds", "doc/layout.png", 1000
 
 view = lay.LayoutView()
 view.load_layout(SOURCE, True)

@@ -43,7 +43,8 @@ PRINTED_KEYS = tuple(key for key in DEVICE_KEYS if key != "exponent")
 
 # Estimated wire loads of the schematic levels, by file and instance, and the model node each loads
 WIRES = {
-    "etaq": {"xwire_inp": "in", "xwire_firstp": "first", "xwire_secondp": "second", "xwire_outp": "out"},
+    "etaq": {"xwire_inp": "in", "xwire_loopp": "x1", "xwire_firstp": "first", "xwire_secondp": "second",
+             "xwire_outp": "out"},
 }
 
 # The channel's chain at DC, as spice/etaq.spice joins the blocks, one half of each

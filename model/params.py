@@ -26,7 +26,7 @@ DEVICES = (
     "reference", "mirror", "reference_p",
 )
 DIVIDER_KEYS = ("g_shift", "g_bottom", "c_shift_x", "c_shift_gate", "c_bottom_gate", "c_bypass", "bypass_area_um2")
-WIRE_NODES = ("in", "first", "second", "out")
+WIRE_NODES = ("in", "x1", "first", "second", "out")
 
 # Bank branches per biquad, each with a capacitance and a loss conductance at the bank frequency per code
 # Each comes from the core as the netlist holds it, drawn or not, less the model's own SSF devices.

@@ -8,13 +8,13 @@ from pathlib import Path
 # The C2 banks of biquad_n switch on the output node, so their gates hang from
 # the code line through rhigh to keep them defined with the bit low.
 BANKS = {
-    "bank_n_c1": dict(unit=5.2, fixed=16, lsb=1, switch_um=2.5, feed=False,
+    "bank_n_c1": dict(unit=5.2, fixed=12, lsb=1, switch_um=2.5, feed=False,
                       title="biquad_n C1 trim bank", switch_node="vss"),
     "bank_n_c2": dict(unit=5.2, fixed=30, lsb=2, switch_um=4.4, feed=True,
                       title="biquad_n C2 trim bank", switch_node="the output"),
-    "bank_p_c1": dict(unit=4.1, fixed=17, lsb=1, switch_um=1.85, feed=False,
+    "bank_p_c1": dict(unit=4.1, fixed=7, lsb=1, switch_um=1.85, feed=False,
                       title="biquad_p C1 trim bank", switch_node="vss"),
-    "bank_p_c2": dict(unit=4.9, fixed=8, lsb=2, switch_um=4.7, feed=False,
+    "bank_p_c2": dict(unit=6.93, fixed=3, lsb=1, switch_um=9.4, feed=False,
                       title="biquad_p C2 trim bank", switch_node="x'"),
 }
 
