@@ -106,8 +106,8 @@ layout:
 	$(PYTHON) layout/isolbox_extract.py buffer spice/buffer.spice build/own/buffer.spice
 	$(PYTHON) layout/isolbox_extract.py etaq build/lvs/etaq.spice build/own/etaq.spice
 
-# Compare the isolbox cells' own extractions with their schematics in netgen, less their wiring and the MIM dummies
-# whose plates are shorted
+# Compare the isolbox cells' own extractions with their schematics in netgen, less their wiring, the ties of their
+# floating pieces and the MIM dummies whose plates are shorted
 # signoff's LVS of these cells cannot run (signoff/pending), so this stands in for it.
 .PHONY: isolbox-lvs
 isolbox-lvs: layout
@@ -116,7 +116,7 @@ isolbox-lvs: layout
 	  build/lvs/etaq.spice > build/own/lvs/etaq_schematic.spice
 	@for cell in buffer:spice/buffer.spice etaq:build/own/lvs/etaq_schematic.spice; do \
 	  name=$${cell%%:*}; schematic=$${cell#*:}; \
-	  awk '!/^Cw/ && !($$4 == "cap_cmim" && $$2 == $$3)' build/own/$$name.spice > build/own/lvs/$$name.spice; \
+	  awk '!/^Cw/ && !/^Rfloat/ && !($$4 == "cap_cmim" && $$2 == $$3)' build/own/$$name.spice > build/own/lvs/$$name.spice; \
 	  netgen -batch lvs "build/own/lvs/$$name.spice $$name" "$$schematic $$name" \
 	    $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl build/own/lvs/$$name.out > build/own/lvs/$$name.log 2>&1; \
 	  if grep -q 'Final result: Circuits match uniquely' build/own/lvs/$$name.out; then \

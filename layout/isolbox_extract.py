@@ -117,6 +117,17 @@ def main(arguments):
             count += 1
         else:
             body.append(line)
+    # Hold the pieces that only wiring capacitance reaches (poly under a resistor's ends, for example) at a
+    # defined level, as signoff does for its own extractions, so that no operating point needs a fallback
+    devices, wired = set(), set()
+    for line in body:
+        words = line.split()
+        if words[0].startswith("Cw"):
+            wired.update(words[1:3])
+        else:
+            devices.update([word for word in words[1:] if "=" not in word][:-1])
+    floating = sorted(wired - devices - set(ports))
+    body += [f"Rfloat{index} {net} 0 1e15" for index, net in enumerate(floating)]
     missing = [port for port in ports if not any(f" {port} " in f" {line} " for line in body)]
     if missing:
         print(f"isolbox_extract: error: Magic's netlist has no net {', '.join(missing)}", file=sys.stderr)
@@ -125,8 +136,8 @@ def main(arguments):
             "layout/isolbox_extract.py", f".subckt {cell} {' '.join(ports)}", *body, *wells, f".ends {cell}", ""]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(text))
-    print(f"isolbox_extract: wrote {out}, {len(body) - count} devices, {count} wiring capacitors and "
-          f"{len(wells)} isolbox instances", file=sys.stderr)
+    print(f"isolbox_extract: wrote {out}, {len(body) - count - len(floating)} devices, {count} wiring capacitors, "
+          f"{len(floating)} floating pieces and {len(wells)} isolbox instances", file=sys.stderr)
     return 0
 
 

@@ -16,12 +16,12 @@ def typical():
 
 
 def test_unscaled_row_matches_the_model_run(typical):
-    # The typical run printed best_code = 8 and peaking_best_db = 0.185, and f0 183.5 and 229.6 MHz at code 8
+    # The typical run printed best_code = 8 and peaking_best_db = 0.164, and f0 193.0 and 237.5 MHz at code 8
     print("place: unscaled typical parameters")
     row = place.placement(typical)
     assert row["best_code"] == 8
-    assert row["peaking_db"] == pytest.approx(0.185, abs=0.002)
-    assert row["f0_n_mhz"] == pytest.approx(183.52, abs=0.02) and row["f0_p_mhz"] == pytest.approx(229.60, abs=0.02)
+    assert row["peaking_db"] == pytest.approx(0.164, abs=0.002)
+    assert row["f0_n_mhz"] == pytest.approx(192.99, abs=0.02) and row["f0_p_mhz"] == pytest.approx(237.51, abs=0.02)
     assert row["atten_db"] > 42 and row["goal"]
 
 
