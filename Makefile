@@ -131,10 +131,10 @@ layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
 
 # Extract each drawn block and the flat channel, and print the wiring on their signal nodes in fF
-WIRING_biquad_n = inp inn outp outn xp xn xgp xgn
-WIRING_biquad_p = inp inn outp outn xp xn xgp xgn
+WIRING_biquad_n = inp inn outp outn xp xn xgp xgn xhalfp_source xhalfn_source xhalfp_gate xhalfn_gate
+WIRING_biquad_p = inp inn outp outn xp xn xgp xgn xhalfp_source xhalfn_source
 WIRING_buffer = inp inn outp outn
-WIRING_bias = iref vbn vbp vcm
+WIRING_bias = iref vbn vbp vcm pgate level satgate replicasource flat pd pdb
 WIRING_etaq = inp inn firstp firstn secondp secondn outp outn vbn vbp
 
 wiring: layout

@@ -520,3 +520,61 @@ that draws 1.987 mA once settled (the same deck run to 2 us and averaged over it
 commit 057de70, at typical, with biquad_n extracted). The deck now averages over 1.8 to 2 us, and the faster
 lines settle within about 300 ns of the ramp. The kept bias draws 2.058 mA at typical, of which 60 uA are its
 wider PMOS branch (CI run of commit 41f561f, biquad_n extracted).
+
+The trim range on the drawn channel
+-----------------------------------
+
+With biquad_n drawn, the corners picked codes 8, 2 and 14 at typical, slow and fast, which leaves the fast
+corner outside the 2 to 13 that the trim-code row holds. The fixed parts of the banks set where the typical
+corner falls, but not how many codes lie between the corners. That spread is the corners' ratio of bandwidths
+over the bandwidth step of one code, and the step is set by the LSB against the total capacitance. The model
+(``model/bench.py`` at each corner, with the banks' capacitance per code moved on a copy of its parameters)
+showed that the bandwidth follows the C2 banks far more than the C1 banks, because a larger C1 also raises the
+section's Q. The attempts, on the channel with biquad_n extracted and the other blocks drawn where noted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Change
+     - Best codes (typical, slow, fast)
+     - Result
+   * - None (``trim`` at each corner, biquad_n extracted)
+     - 8, 2, 14
+     - fast outside 2 to 13
+   * - bank_p_c2 LSB 2 units of 4.9 um, fixed part 8 (``trim``, biquad_n extracted)
+     - 8, 4, 11
+     - the range fits, but the drawn biquad_p then carries 185.9 fF on each output (extracted), over 180 fF
+   * - bank_p_c2 LSB 1 unit of 6.93 um (twice the area), fixed part 4 (``trim``, biquad_n, biquad_p, buffer and bias
+       extracted)
+     - 7, 4, 11
+     - outputs at 178.1 fF, but passband peaking 0.525 dB at typical and 0.517 dB at slow, over 0.5 dB
+   * - As above, with the fixed parts of bank_n_c1 from 16 to 12, bank_p_c1 from 17 to 7 and bank_p_c2 from 4 to 3
+       units (kept)
+     - 8, 4, 11
+     - peaking 0.210, 0.255 and 0.140 dB, outputs of biquad_p at 166.7 fF
+
+The drawn biquad_p carries 166 to 178 fF of wiring on each output, against the 5 fF that its schematic
+estimated. That capacitance adds to C1 and raised biquad_p's Q and the channel's peaking, so its C1 bank lost ten
+fixed units. The model placed the kept table (``model/bench.py`` at
+each corner on the drawn channel, then a grid over the fixed parts), and ``trim`` at each corner confirmed it on
+the transistors with every block extracted. The larger C2 unit of biquad_p also halves its unit count, which
+keeps its array's straps shorter, and its switches are 9.4 um per unit so that the switch pole is unchanged.
+
+The buffer's isolbox and the extraction
+---------------------------------------
+
+signoff extracts a drawn cell with Magic, which does not extract the kit's isolbox device, and signoff's LVS of a
+cell that holds an isolbox goes to the kit's KLayout deck, which reads neither the schematic's isolbox instance
+nor the kit symbol's form of it and ties the isolbox's n-buried layer to no other layer. Neither the buffer
+alone nor the flat channel could be extracted or compared by signoff. ``layout/isolbox_extract.py`` now runs
+Magic on the flattened cell and adds the isolbox instances of the schematic on their nets, and each
+configuration names that netlist as the cell's ``extracted``. signoff's extraction check accepts it. Its LVS
+stays open in ``signoff/pending`` with a reason that starts with ``tool:``, and ``make isolbox-lvs`` stands in.
+It compares the same netlist with the schematic in netgen, with the wiring, the ties of floating pieces and the
+shorted MIM dummies left out, and both cells match uniquely.
+
+The first own extraction of the flat channel left 20 pieces of poly and diffusion that only wiring capacitance
+reached, under the resistors' ends. The flat channel's AC and DAC decks then found their operating point only
+through ngspice's transient fallback. Each such piece is now tied to ground through 1e15 ohm, as signoff does
+in its own extractions.

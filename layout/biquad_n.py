@@ -10,7 +10,8 @@ import klayout.db as db
 sys.path.insert(0, "spice")
 sys.path.insert(0, "layout")
 from make_banks import BANKS as BANK_TABLE, FEED, SWITCH_LENGTH  # noqa: E402
-from draw import KINDS, LAYERS, Pen, Sheet, capacitor, lying, mos, mos_pins, mos_width, read_subckt, standing  # noqa: E402
+from draw import (KINDS, LAYERS, Level, Pen, Sheet, capacitor, lying, mos, mos_pins, mos_width, read_subckt,  # noqa: E402
+                  standing)
 from wiring import value as number  # noqa: E402
 
 GAP_X, GAP_Y = 3.0, 2.0      # between MIM units; the wider one keeps the columns' plates apart
@@ -24,21 +25,8 @@ MOST_UNITS = 250
 
 # Read the circuit ---------------------------------------------------------------------------------------------
 
-PORTS, TOP = read_subckt("spice/biquad_n.spice", "biquad_n")
-INSTANCES = {}
-for name, nodes, model, _ in TOP:
-    inner, _ = read_subckt(f"spice/{model}.spice", model)
-    INSTANCES[name] = (model, dict(zip(inner, nodes)))
-
-
-def outer(instance, net):
-    """The net of biquad_n that a net of one of its instances is."""
-    return INSTANCES[instance][1].get(net, f"{instance}.{net}")
-
-
-def instance_of(model, half):
-    (name,) = [name for name, (kind, _) in INSTANCES.items() if kind == model and name[-1] == half]
-    return name
+LEVEL = Level("biquad_n")
+PORTS, INSTANCES, outer, instance_of = LEVEL.ports, LEVEL.instances, LEVEL.outer, LEVEL.instance_of
 
 
 HALVES = "pn"  # p on the left, n on the right as its mirror image

@@ -10,7 +10,7 @@ import klayout.db as db
 sys.path.insert(0, "spice")
 sys.path.insert(0, "layout")
 from make_banks import BANKS as BANK_TABLE, SWITCH_LENGTH  # noqa: E402
-from draw import KINDS, Pen, Sheet, lying, mos, mos_pins, mos_width, read_subckt, size_um  # noqa: E402
+from draw import KINDS, Level, Pen, Sheet, lying, mos, mos_pins, mos_width, read_subckt, size_um  # noqa: E402
 
 GAP_X, GAP_Y = 4.0, 2.0      # between MIM units
 TRACK_PITCH = 1.0            # bottom-plate tracks under a column
@@ -25,22 +25,8 @@ COLLECTOR = 2.0
 
 # Read the circuit ---------------------------------------------------------------------------------------------
 
-PORTS, TOP = read_subckt("spice/biquad_p.spice", "biquad_p")
-INSTANCES = {}
-for name, nodes, model, _ in TOP:
-    inner, _ = read_subckt(f"spice/{model}.spice", model)
-    assert len(inner) == len(nodes), f"{name} has {len(nodes)} nodes for {len(inner)} ports"
-    INSTANCES[name] = (model, dict(zip(inner, nodes)))
-
-
-def outer(instance, net):
-    """The net of biquad_p that a net of one of its instances is."""
-    return INSTANCES[instance][1].get(net, f"{instance}.{net}")
-
-
-def instance_of(model, half):
-    (name,) = [name for name, (kind, _) in INSTANCES.items() if kind == model and name[-1] == half]
-    return name
+LEVEL = Level("biquad_p")
+PORTS, INSTANCES, outer, instance_of = LEVEL.ports, LEVEL.instances, LEVEL.outer, LEVEL.instance_of
 
 
 HALVES = "pn"   # p on the left, n on the right as its mirror image

@@ -6,7 +6,7 @@ SG13_dev is seen.
 
 import klayout.db as db
 
-from wiring import statements, value as number
+from wiring import subckt, value as number
 
 LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),
           "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
@@ -22,19 +22,37 @@ MIRROR = db.DTrans(db.DTrans.M90)
 
 def read_subckt(path, name):
     """Ports and instances (name, nodes, model, parameters) of one .subckt."""
-    ports, instances, inside = None, [], False
-    for _, words in statements(path):
-        if words[0].lower() == ".subckt":
-            inside = words[1] == name
-            ports = [word for word in words[2:] if "=" not in word] if inside else ports
-        elif words[0].lower() == ".ends" and inside:
-            break
-        elif inside and words[0][0] in "xX":
+    ports, body = subckt(path, name)
+    instances = []
+    for words in body:
+        if words[0][0] in "xX":
             plain = [word for word in words if "=" not in word]
             parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
             instances.append((plain[0], plain[1:-1], plain[-1], parameters))
-    assert ports is not None, f"{path} holds no .subckt {name}"
     return ports, instances
+
+
+class Level:
+    """A level of the circuit that only joins cells: its ports, and each instance's cell with the level's net on
+    each of the cell's ports."""
+
+    def __init__(self, name):
+        self.name = name
+        self.ports, top = read_subckt(f"spice/{name}.spice", name)
+        self.instances = {}
+        for instance, nodes, model, _ in top:
+            inner, _ = read_subckt(f"spice/{model}.spice", model)
+            assert len(inner) == len(nodes), f"{instance} has {len(nodes)} nodes for {len(inner)} ports"
+            self.instances[instance] = (model, dict(zip(inner, nodes)))
+
+    def outer(self, instance, net):
+        """The level's net that a net of one of its instances is."""
+        return self.instances[instance][1].get(net, f"{instance}.{net}")
+
+    def instance_of(self, model, half):
+        """The one instance of a cell in a half, named with the half's letter last."""
+        (name,) = [name for name, (kind, _) in self.instances.items() if kind == model and name[-1] == half]
+        return name
 
 
 def size_um(parameters, key, default=None):

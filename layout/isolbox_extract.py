@@ -16,7 +16,7 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wiring import WiringError, statements  # noqa: E402
+from wiring import WiringError, subckt  # noqa: E402
 
 MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 SCRIPT = """gds readonly true
@@ -32,23 +32,6 @@ ext2spice format ngspice
 ext2spice -o {cell}_flat.spice
 quit -noprompt
 """
-
-
-def subckt(path, name):
-    """Ports of a .subckt and its instances, as lists of words, flattened through the levels that it instantiates
-    from files beside it; every net is named as at the top."""
-    ports, body, inside = None, [], False
-    for _, words in statements(path):
-        if words[0].lower() == ".subckt":
-            inside = words[1] == name
-            ports = [word for word in words[2:] if "=" not in word] if inside else ports
-        elif words[0].lower() == ".ends" and inside:
-            inside = False
-        elif inside:
-            body.append(words)
-    if ports is None:
-        raise WiringError(f"{path} holds no .subckt {name}")
-    return ports, body
 
 
 def isolboxes(path, name, nets=None, prefix=""):

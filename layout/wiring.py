@@ -41,6 +41,22 @@ def statements(path):
     return lines
 
 
+def subckt(path, name):
+    """Ports of a .subckt and the statements inside it, as lists of words."""
+    ports, body, inside = None, [], False
+    for _, words in statements(path):
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            ports = [word for word in words[2:] if "=" not in word] if inside else ports
+        elif words[0].lower() == ".ends" and inside:
+            inside = False
+        elif inside:
+            body.append(words)
+    if ports is None:
+        raise WiringError(f"{path} holds no .subckt {name}")
+    return ports, body
+
+
 def wiring(path):
     """Wiring capacitance in fF of every net of an extracted netlist, from its Cw elements."""
     nets, total = set(), {}
