@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-SOURCE, IMAGE, WIDTH = "build/gds/etaq.gds", "doc/layout.png", 1000
+SOURCE, IMAGE, WIDTH = "build/gds/etaq.gds", "doc/layout.png", 600
 
 view = lay.LayoutView()
 view.load_layout(SOURCE, True)
