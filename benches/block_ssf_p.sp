@@ -102,12 +102,20 @@ foreach code 8 0 6 7 15
   let response = (v(outp) - v(outn))/(v(midp) - v(midn))
   let phase = 180/pi*cph(response)
   let magnitude = abs(response)
-  meas ac crossing when phase=-90
-  meas ac peak find magnitude at=crossing
-  let f0 = crossing/1e6
-  let q = peak/magnitude[0]
-  echo "f0_mhz_code$code = $&f0"
-  echo "q_code$code = $&q"
+  * Report f0 and Q where the phase reaches -90 degrees
+  * With most of C2 switched in, the zeros of x' can turn the phase back first, and then only the phase's
+  * least value is printed.
+  meas ac least min phase
+  if least < -90
+    meas ac crossing when phase=-90
+    meas ac peak find magnitude at=crossing
+    let f0 = crossing/1e6
+    let q = peak/magnitude[0]
+    echo "f0_mhz_code$code = $&f0"
+    echo "q_code$code = $&q"
+  else
+    echo "least_phase_deg_code$code = $&least"
+  end
   destroy ac1
 end
 .endc
