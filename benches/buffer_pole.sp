@@ -1,7 +1,7 @@
 buffer output pole with 0.5 pF on each output
 
 * Supply and NMOS gate line: the bias cell's reference diode on the PTAT reference
-* The bias cell has no layout, and every cell of a row's bench must be drawn.
+* bias is no cell of this block's configuration, whose benches may use only its own cells.
 vdd vdd 0 {vdd}
 bref vdd vbn i=20u tc1=3.332m
 xdiode vbn vbn 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u

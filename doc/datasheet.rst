@@ -16,17 +16,19 @@ Where the figures come from
 
 Every figure below names its source and its run.
 
-* **Extracted**: the whole channel in ngspice with biquad_n and its four banks extracted from their layout
-  (Magic, capacitance only) and bias, biquad_p and the buffer as schematics with estimated wire loads. This is
-  how every row of the specification runs in CI. ``signoff`` prints these runs as "met on the schematic",
-  because not every block is drawn.
+* **Extracted**: the whole channel in ngspice with each of its four blocks (biquad_n, biquad_p, the buffer and
+  bias) extracted from its own layout (capacitance only) and the wiring between the blocks estimated from the
+  flat channel's extraction (see `Layout`_). This is how every row of the specification runs in CI. The buffer
+  is extracted by ``layout/isolbox_extract.py``, because Magic does not extract its isolbox (see `Layout`_).
+* **Flat**: the whole channel as ``layout/etaq.py`` draws it, extracted flat, in ``signoff/etaq_top.toml``.
 * **Model**: the numpy and scipy model in ``model/``, which takes its parameters from block simulations at the
   same corner (see `Model`_).
-* The figures of the rows come from the CI run of commit 41f561f on 2026-12-23, which the README names
-  (``bash .ci/run`` in a fresh clone, ``signoff run signoff/etaq.toml``, SIGNOFF PASS). "CI" below means that
-  run. The model's own figures come from the ``model`` bench of the same run. The yield comes from ``make
-  yield`` on the same commit, and the plots from ``make plots`` on commit c4479cf, whose circuits, benches and
-  scripts are those of 41f561f.
+* The figures of the rows come from the CI run of commit c26ef8f on 2026-12-23, which the README names
+  (``bash .ci/run`` in a fresh clone, ``signoff run`` on every configuration). "CI" below means that run. The
+  model's own figures come from the ``model`` bench of the same run. The plots come from ``make plots`` on commit
+  51c7b11 and ``make layout-png`` on commit 64e67ba. Their circuits, drawings and benches are those of c26ef8f
+  (the layouts are the same shapes, compared layer by layer), but for the block bench of biquad_p, which no
+  plot reads.
 
 Pins
 ----
@@ -619,6 +621,92 @@ are in ``doc/design_notes.rst``.
 
 .. image:: wake.png
 
+Layout
+------
+
+Each block is drawn by its own klayout.db script with the kit's PCells (``make layout``), which reads the
+block's devices from its SPICE file and the banks from the table in ``spice/make_banks.py``. ``layout/etaq.py``
+then places the four blocks, biquad_n above biquad_p above the buffer and bias, and joins them with straight
+wires on fixed tracks: horizontal tracks in the gaps between the rows and vertical columns beside them, with the
+channel's pins at the ends of the columns on the top edge and the outputs at the bottom edge. There is no
+router.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 16 48
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Drawing
+   * - biquad_n
+     - 252.5 by 224.2
+     - 56,612
+     - one array of 5.2 um MIM units, 174 bank units and 50 dummies on vss; M1 and M2 of both halves in a cross-quad
+   * - biquad_p
+     - 217.9 by 225.3
+     - 49,104
+     - a C1 array of 4.1 um units and a C2 array of 6.93 um units, each common-centroid with the halves
+       interleaved and dummies on vss (80 bank units and 50 dummies); M1 and M2 cross-coupled over two rows
+   * - buffer
+     - 106.5 by 28.2
+     - 3,002
+     - each follower in its own 12 um isolbox p-well with its body on its source; the sinks of the halves
+       interdigitated in one row
+   * - bias
+     - 119.7 by 81.6
+     - 9,767
+     - the NMOS and the PMOS mirror devices each in one interdigitated row of unit fingers with every
+       device's centroid at the row's centre; the two 36 um decoupling MIMs beside them
+   * - Channel
+     - 287.7 by 589.6
+     - 169,648
+     - 358 MIM devices in all, dummies included
+
+The sizes are the bounding boxes of the GDS files that ``make layout`` writes at commit c26ef8f. The wiring on
+each signal node comes from the blocks' extractions (``make wiring``, which extracts each block and the flat
+channel and prints ``layout/wiring.py`` for the nets listed in the Makefile), at the same commit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Block
+     - Wiring (fF)
+   * - biquad_n
+     - outp 168.9, outn 168.8, xp 174.0, xn 169.1, xgp 16.9, xgn 13.0, inp 26.4, inn 24.2, M1n's sources
+       29.9 and 29.2, M2n's gates 26.8 and 29.7
+   * - biquad_p
+     - outp 166.7, outn 166.7, xp 85.4, xn 87.1, xgp 25.5, xgn 28.5, inp 18.3, inn 21.2, M1p's sources 28.4
+       and 29.0
+   * - buffer
+     - outp 41.6, outn 41.3, inp 4.2, inn 4.2
+   * - bias
+     - level 152.2, pgate 81.6, satgate 78.5, vcm 57.5, vbn 53.6, vbp 53.3, iref 34.2, pd 20.4,
+       replicasource 17.5, flat 16.0, pdb 11.8
+   * - Flat channel
+     - inp 46.4, inn 39.4, firstp 208.4, firstn 206.6, secondp 179.3, secondn 179.8, outp 45.9, outn 45.3,
+       vbn 258.5, vbp 525.5
+
+Every signal node of every block carries 180 fF or less. A net of the flat channel sums the blocks' wiring on
+it and the channel's own routes. The rows in ``signoff/etaq.toml`` run on the blocks' own extractions, joined
+by ``spice/etaq.spice``, whose wire loads between the blocks are the flat channel's wiring on each net less
+the blocks' own: 18 fF on each input, 11 fF on each of biquad_n's loop joins, 19 fF between biquad_n and
+biquad_p, 9 fF between biquad_p and the buffer, 4 fF on each output, and 44 and 54 fF on vbn and vbp. The loop
+rows must run there, because the flat netlist joins each biquad's xd and xg into one net (S5 of the design
+review). The flat channel's own configuration, ``signoff/etaq_top.toml``, runs DRC, LVS and the AC and DAC
+transient rows on its flat extraction (see `Flat channel`_).
+
+Magic does not extract the kit's isolbox device. ``layout/isolbox_extract.py`` therefore runs Magic on the
+flattened buffer and on the flattened channel and adds the schematic's isolbox instances on their nets, and
+the buffer's and the flat channel's configurations name these netlists as their extraction. signoff's LVS of
+these two cells cannot run, because the kit's KLayout deck that it turns to for an isolbox reads no isolbox
+instance in the schematic (``signoff/pending``). ``make isolbox-lvs`` stands in: netgen matches both netlists,
+less their wiring, the ties of floating pieces and the shorted dummy MIMs, with their schematics uniquely
+(in the CI run). biquad_n, biquad_p and bias pass signoff's DRC and LVS. Each block's configuration holds one
+row on the block alone: biquad_n's and biquad_p's f0 at code 1000, the buffer's output pole with 0.5 pF, and
+bias's vcm.
+
 Plots
 -----
 
@@ -634,7 +722,8 @@ Each plot is drawn from its run's own data by a committed script that says that 
   best code (``plots/two_tone.py`` on the ``linearity`` run of ``make plots``).
 * ``doc/wake.png``: outputs and gate lines after pd falls at the slow corner, with the bands that end the
   wake-up (``plots/wake.py`` on the ``wake`` run of ``make plots``), shown under `Power-down`_.
-* ``doc/layout.png``: the drawn biquad_n (``layout/plot_layout.py``, ``make layout-png``).
+* ``doc/layout.png``: the drawn channel (``layout/plot_layout.py``, ``make layout-png``), biquad_n at the top,
+  biquad_p under it, and the buffer and bias at the bottom.
 
 .. image:: response.png
 .. image:: dac_image.png
@@ -645,10 +734,11 @@ Each plot is drawn from its run's own data by a committed script that says that 
 Open items
 ----------
 
-``signoff/pending`` lists what is open. biquad_p, the buffer and bias are not drawn yet, and the channel has no
-LEF abstract or xschem views yet, and the sweep of the largest two-tone level for -40 dBc of IM3 is not built
-(``drawn_channel``, ``views``, ``spur_free_level``).
+``signoff/pending`` lists what is open. The channel has no LEF abstract or xschem views yet, and the sweep of
+the largest two-tone level for -40 dBc of IM3 is not built (``views``, ``spur_free_level``). signoff's LVS of
+the buffer and of the flat channel cannot run on their isolbox p-wells (``buffer:lvs`` and ``etaq_top:lvs``,
+both ``tool:``), and ``make isolbox-lvs`` stands in (see `Layout`_).
 
-biquad_p's Q still moves with the code (0.76 at code 0 to 0.57 at code 15 at typical, ``block_ssf_p``),
-because its C2 switches sit on x'. The peaking rows hold at every corner's and every mismatch sample's best
-code, so the drift needs no fix of its own.
+biquad_p's Q moves with the code, 0.95 at code 0 to 0.31 at code 15 at typical (``block_ssf_p``, schematic),
+because most of its C2 is switched and its switches sit on x'. The peaking rows hold at every corner's and
+every mismatch sample's best code, so the drift needs no fix of its own (``doc/design_notes.rst``).

@@ -578,3 +578,15 @@ The first own extraction of the flat channel left 20 pieces of poly and diffusio
 reached, under the resistors' ends. The flat channel's AC and DAC decks then found their operating point only
 through ngspice's transient fallback. Each such piece is now tied to ground through 1e15 ohm, as signoff does
 in its own extractions.
+
+biquad_p's Q over the codes after the re-proportioning
+------------------------------------------------------
+
+The kept bank table leaves 3 of biquad_p's 18 C2 units fixed, so C2 and the switch capacitance at x' move far
+more over the codes than before, and biquad_p's Q alone now runs from 0.95 at code 0 to 0.31 at code 15 at
+typical (``block_ssf_p``, schematic; it ran from 0.76 to 0.57 with the first table). At fast and code 15 the
+zeros of x' turn its phase back at -87.7 degrees, so the block bench's f0 at -90 degrees had no value there and
+``make blocks`` failed. The bench now prints the least phase where the phase never reaches -90 degrees. Near
+the typical corner's best code the bench gives 0.51, 0.47 and 0.45 at codes 6, 7 and 8. The channel's rows hold
+at every corner's best code (4 to 11), and the passband peaking rows see the whole response, so the drift needs
+no fix of its own.

@@ -90,30 +90,21 @@ its mismatch samples:
 
 ### Layout
 
-biquad_n and its four trim banks are drawn by `layout/biquad_n.py` with the kit's PCells (`make layout`, which
-writes `build/gds/biquad_n.gds`). The script reads ssf_n's devices from `spice/ssf_n.spice` and the banks from
-the table in `spice/make_banks.py`, so the drawing follows the netlist. All 182 MIM units of the banks (5.2 um
-square) sit in one array with 56 dummy units, 238 in all, every dummy with both plates on vss. Each column of
-the array holds one net's top plates under its own strap, the columns of the two halves stand in mirrored
-pairs, and each bank's units are placed about the array's centre. M1 and M2 of the two halves stand in a
-two-row cross-quad. The core measures 248.8 by 231.4 um (57,573 um2). In the CI run above it has no DRC error,
-matches its schematic in LVS, and extracts in a few seconds. The wiring on each signal node, from that run's
-extracted netlist, is given by
+Each block is drawn by its own klayout.db script with the kit's PCells (`layout/biquad_n.py`,
+`layout/biquad_p.py`, `layout/buffer.py`, `layout/bias.py`), which reads its devices from its SPICE file and the
+banks from the table in `spice/make_banks.py`. `layout/etaq.py` places the four blocks and joins them with
+straight wires on fixed tracks, and `make layout` runs them all into `build/gds/`. The channel measures 287.7 by
+589.6 um and holds 358 MIM devices with the dummies. Every signal node of every block carries 180 fF of wiring
+or less; `make wiring` extracts each block and the flat channel and prints the wiring on their signal nodes, and
+`doc/datasheet.rst` gives the figures. The banks' MIM arrays are common-centroid with the halves interleaved and
+their dummies on vss, and the matched devices of the halves are placed as cross-quads or interdigitated rows.
 
-    python3 layout/wiring.py build/signoff/biquad_n/netlists/biquad_n.spice xp xn outp outn xgp xgn inp inn
+Magic does not extract the buffer's isolbox p-wells, so `layout/isolbox_extract.py` extracts the buffer and the
+flat channel with Magic and adds the isolbox instances of the schematic, and their configurations name that
+netlist as the extraction. signoff's LVS of those two cells cannot run (`tool:` rows in `signoff/pending`), and
+`make isolbox-lvs`, which CI runs, matches both netlists with their schematics in netgen instead.
 
-(after `signoff run signoff/biquad_n.toml`, or on `build/extracted/biquad_n.spice` after `signoff extract
-signoff/biquad_n.toml biquad_n`):
-
-| Net | xp | xn | outp | outn | xgp | xgn | inp | inn |
-|---|---|---|---|---|---|---|---|---|
-| Wiring (fF) | 170.0 | 164.6 | 172.2 | 171.4 | 8.3 | 9.3 | 13.5 | 15.1 |
-
-The first drawing carried 357 and 362 fF on xp and xn and 400 and 424 fF on outp and outn. A planted layout
-fault (the LSB unit of bank_n_c1 drawn in neither half, so its switch hangs from no unit) is caught by LVS.
-`doc/layout.png` is generated from the GDS by `layout/plot_layout.py` (`make layout-png`).
-
-![biquad_n layout](doc/layout.png)
+![Etaq layout](doc/layout.png)
 
 ## Pins
 
@@ -129,24 +120,26 @@ fault (the LSB unit of bank_n_c1 drawn in neither half, so its switch hangs from
 
 ## Getting started
 
-You need ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with pip, and
+You need ngspice 45, KLayout, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with pip, and
 `signoff`, the project's sign-off tool. `signoff` is needed to run and judge the benches: its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. The two commands below install the Python packages they use
 (numpy, scipy, matplotlib and pytest, from `requirements.txt`).
 
 | Command | What it does |
 |---|---|
-| `make sim` | Draws biquad_n and simulates the whole channel at the typical corner with biquad_n extracted: the trim search over all 16 codes (AC) and the DAC transient |
+| `make sim` | Draws the channel and simulates it at the typical corner with every block extracted: the trim search over all 16 codes (AC) and the DAC transient |
 | `make test` | Runs the tests of the measurement code, the model and the plot scripts |
 | `make blocks` | Runs every block bench on the schematic at typical, slow, fast and slow at 85 C, and prints its operating margins |
-| `make layout` | Draws biquad_n into `build/gds/biquad_n.gds` |
+| `make layout` | Draws the four blocks and the channel into `build/gds/`, and extracts the buffer and the flat channel with `layout/isolbox_extract.py` |
+| `make isolbox-lvs` | Matches the own extractions of the buffer and the flat channel with their schematics in netgen |
+| `make wiring` | Extracts each block and the flat channel and prints the wiring on their signal nodes |
 | `make crossings` | Runs every block bench at the corner crossings from `crossings/etaq_crossings.toml`, outside CI (`doc/crossings.rst`) |
-| `make signoff` | Runs `signoff run` on `signoff/biquad_n.toml` (DRC, LVS, extraction) and `signoff/etaq.toml` (every row at every corner and in mismatch, and the planted faults) |
+| `make signoff` | Runs `signoff run` on each block's configuration (DRC, LVS, extraction, one row), on `signoff/etaq_top.toml` (the flat channel) and on `signoff/etaq.toml` (every row at every corner and in mismatch, and the planted faults) |
 | `make yield` | Runs the model bench at the slow corner at -40 and 85 C and the model's 1,000-sample yield estimate, into `build/yield/report.md` |
 | `make plots` | Simulates the trim, DAC and THD benches at typical and the linearity and wake benches at slow, and draws the datasheet's plots into `doc/` |
 
-CI runs `bash .ci/run`, which calls `make test`, `make blocks` and `make layout`, prints `signoff/pending`, and then
-runs `signoff run` whole on every configuration in `signoff/`.
+CI runs `bash .ci/run`, which calls `make test`, `make blocks`, `make layout` and `make isolbox-lvs`, prints
+`signoff/pending`, and then runs `signoff run` whole on every configuration in `signoff/`.
 
 ## Sign-off
 
