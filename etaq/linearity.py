@@ -1,6 +1,7 @@
 """Linearity across the band: two-tone IM3, band-edge compression and follower current swing"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -89,8 +90,9 @@ def _code_lines(code):
     return [f"alter ecode{bit} gain={code >> bit & 1}" for bit in range(4)]
 
 
-def deck(header, netlist, code, vectors, drawn=(), step=STEP):
-    """Five transients at one code, and an operating point with both tones silent for the currents at rest."""
+def deck(header, netlist, code, vectors, drawn=(), step=STEP, runs=None, rest=True):
+    """Transients at one code (all five unless runs names some), and an operating point with both tones silent
+    for the currents at rest."""
     currents = " ".join(vector for group in vectors.values() for vector in group)
     levels = "v(vdd) v(d3) v(d2) v(d1) v(d0)"
     lines = [
@@ -113,12 +115,13 @@ def deck(header, netlist, code, vectors, drawn=(), step=STEP):
     ]
 
     # Take the currents at rest at the same code
-    lines += _code_lines(code)
-    lines += ["op", f"wrdata {REST}.txt {levels} {currents}"]
+    if rest:
+        lines += _code_lines(code)
+        lines += ["op", f"wrdata {REST}.txt {levels} {currents}"]
 
     # Run every transient, setting the code again after each reset, which drops earlier alters
     stop = STOP + 1e-9
-    for name, first, second, amplitude, amplitude2 in RUNS:
+    for name, first, second, amplitude, amplitude2 in RUNS if runs is None else [run for run in RUNS if run[0] in runs]:
         kept = f"{levels} v(outp) v(outn) v(dacp) v(dacn)"
         if name == SWING_RUN:
             kept += f" {currents}"
@@ -208,10 +211,14 @@ def main():
         responses = trim.responses(folder)
         code = trim.figures(responses)["best_code"]
 
-        # Run the five transients at that code
+        # Run the five transients at that code, each in its own single-threaded ngspice, side by side
         vectors = devices(netlist, drawn)
         print(f"linearity: simulating five transients at code {code}", file=sys.stderr)
-        trim.run_deck(folder, "linearity", deck(header, netlist, code, vectors, drawn))
+        decks = {f"linearity_{name}": deck(header, netlist, code, vectors, drawn, runs={name}, rest=name == SWING_RUN)
+                 for name, *_ in RUNS}
+        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            for done in [pool.submit(trim.run_deck, folder, name, text) for name, text in decks.items()]:
+                done.result()
         results = figures(folder, responses, code, vectors)
     except (measure.MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -228,3 +228,10 @@ def test_command_without_environment_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert linearity.main() == 1
+
+
+def test_deck_of_one_run_holds_that_run_alone():
+    print("linearity: deck of the 150 MHz tone alone")
+    text = linearity.deck("header.spice", "cells.spice", 11, VECTORS, runs={"tone_150"}, rest=False)
+    assert text.count("\ntran ") == 1 and "wrdata tone_150.txt" in text
+    assert "\nop\n" not in text
