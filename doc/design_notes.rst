@@ -590,3 +590,18 @@ zeros of x' turn its phase back at -87.7 degrees, so the block bench's f0 at -90
 the typical corner's best code the bench gives 0.51, 0.47 and 0.45 at codes 6, 7 and 8. The channel's rows hold
 at every corner's best code (4 to 11), and the passband peaking rows see the whole response, so the drift needs
 no fix of its own.
+
+CI time with every block extracted
+----------------------------------
+
+Magic extracts every finger of a drawn device as a device of its own, so the channel with its four blocks
+extracted holds about ten times as many transistors as its schematic, and every transient slows down by about
+as much. The first CI run with every block drawn (commit c26ef8f) was stopped after 32 minutes in
+``signoff/etaq.toml`` alone. A ``thd`` run at slow took 138 s, so the 66 runs of the THD rows took more CPU time
+than the rest of the sign-off, and each ``linearity`` run ran its five transients one after another for about
+12 minutes. The THD deck now takes 100 ps steps and the DAC deck 25 ps steps between the DAC's own edges, which
+ngspice still resolves at their breakpoints. The THD moved by 0.06 dB or less: -78.14, -77.42 and -68.09 dBc at
+slow, typical and fast, against -78.20 dBc from a 20 ps run at slow and -77.42 and -68.09 dBc from the stopped CI
+run. The image rejection at typical moved by 0.05 dB (41.52 against 41.47 dB). The decks take a quarter and
+under half of their former time (``signoff sim`` of each deck, every block extracted). The linearity bench runs its five transients as five single-threaded ngspice runs side by side, which
+took the slow corner from about 12 minutes to 2 minutes 47 seconds with the same figures.
