@@ -707,6 +707,46 @@ less their wiring, the ties of floating pieces and the shorted dummy MIMs, with 
 row on the block alone: biquad_n's and biquad_p's f0 at code 1000, the buffer's output pole with 0.5 pF, and
 bias's vcm.
 
+Flat channel
+------------
+
+``signoff/etaq_top.toml`` holds the channel as ``layout/etaq.py`` draws it, extracted flat. In the CI run
+(commit 34eca44) it has no DRC error, and its extraction is ``layout/isolbox_extract.py``'s (see `Layout`_).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 11 11 11 11
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Source
+   * - -3 dB bandwidth at the default code (MHz)
+     - 104 to 186
+     - 143.49
+     - 115.48
+     - 169.15
+     - flat, CI
+   * - Rejection of the 600 MHz image, transient (dB)
+     - 36 or more
+     - 42.81
+     - 42.88
+     - 41.58
+     - flat, CI
+   * - Gain of a 37.5 MHz DAC tone, transient (dB)
+     - -4 to 0
+     - -2.20
+     -
+     -
+     - flat, CI
+
+The window of the first row holds its three corners with about 10% either side. The flat channel's bandwidth
+at the default code lies 2.7% below the block-level run's at typical (147.54 MHz), because the flat
+extraction also sees the coupling between the blocks' routes, which the estimates in ``spice/etaq.spice``
+count to ground.
+
 Plots
 -----
 

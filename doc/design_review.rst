@@ -224,7 +224,10 @@ Second release
      - medium
      - Both biquads bring xd and xg out as ports, and the loop rows run on the block-level extraction.
      - phase_margin_nmos and phase_margin_pmos with both biquads extracted.
-     - Open. It comes with the drawn biquad_p (``drawn_channel`` in pending).
+     - Met. biquad_p brings xd and xg out as ports, the channel joins them, and the loop bench inserts its
+       probe there with every block extracted: phase margins of 72.7 to 78.4 (NMOS) and 63.7 to 65.3 degrees
+       (PMOS) in the CI run of commit 34eca44. The flat channel's own configuration holds DRC, LVS and the AC and
+       DAC rows.
    * - S6
      - Trial runs showed that band-edge IM3 arises in the followers (C2's current flows through M1), not in
        M2, and that the band-edge THD cannot see in-band products.
@@ -303,9 +306,10 @@ work was reviewed by hand analysis against the landed netlists and ``make crossi
      - Re-proportion the fixed parts of the banks against the extracted wiring once every block is drawn,
        with rows that hold each corner's best code within 2 to 13 and every sample's within 1 to 14.
      - Those rows, with every block extracted.
-     - Open, for the drawn channel (``drawn_channel`` in pending). With the redrawn biquad_n the corners pick
-       codes 8, 2 and 14 at typical, slow and fast. The degeneration's rhigh follows the resistor
-       corner, which widens the spread between slow and fast by about two codes.
+     - Met. With every block drawn and extracted, the corners pick codes 8, 4 and 11 and the mismatch samples
+       3 to 5 (CI run of commit 34eca44). The fixed parts alone could not narrow the spread between the
+       corners, so biquad_p's C2 step was doubled in area and the fixed parts of three banks re-proportioned
+       against the drawn wiring (design notes).
    * - S14
      - biquad_n's own row held f0 at code 1000 in 100 to 220 MHz while its corners gave 155 to 216 MHz, so a
        drawing error that lowered f0 by a third would pass.

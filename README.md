@@ -27,49 +27,54 @@ their x nodes adds zeros that lift the response near the band edge. They are pla
 
 ## Results
 
-The figures below are from the CI run of commit 41f561f on 2026-12-23 (`bash .ci/run` in a fresh clone with an
-empty HOME and the specification's folder beside it). `signoff/biquad_n.toml` and `signoff/etaq.toml` both ended
-in SIGNOFF PASS, and the three planted faults of `signoff/etaq.toml` and the layout fault of
-`signoff/biquad_n.toml` were caught. Every transistor row runs the channel with biquad_n extracted from its
-layout (Magic, capacitance only) and the other blocks as schematics with estimated wire loads. `signoff` prints
-such mixed runs as "met on the schematic", because not every block is drawn. The mismatch rows hold 30
-fixed-seed samples at the slow corner at each of -40 and 85 C. The last ten rows are the project's own, from the
-plan's second release and its power-down mode, and are not in the locked limits. The whole CI run took 13
-minutes 33 seconds on 8 cores, 12 minutes 29 seconds of it in the sign-off of `signoff/etaq.toml`, with no other
-simulation beside it. The supply row now reads the settled current: the supply deck sampled the current 400 to
-500 ns after its ramp until this release, before the bias had settled, and read 1.826 mA where the same circuit
-draws 1.987 mA (`doc/design_notes.rst`). The channel now draws 2.058 mA, 60 uA of it in the wider PMOS reference
-branch that the wake-up from power-down needs.
+The figures below are from the CI run of commit 34eca44 on 2026-12-23 (`bash .ci/run` in a fresh clone with an
+empty HOME and the specification's folder beside it), which took 18 minutes 38 seconds on 8 cores. Every
+transistor row of `signoff/etaq.toml` runs the channel with each of its four blocks extracted from its layout
+(capacitance only) and the wiring between the blocks estimated from the flat channel's extraction; signoff
+prints the command benches' rows as "met on the schematic" because their leaf cells inside the drawn biquads
+are listed as schematics. The last three rows are the flat drawn channel's own, from `signoff/etaq_top.toml`.
+In that run the configurations of biquad_n, biquad_p and bias ended in SIGNOFF PASS, those of the buffer and the
+flat channel in SIGNOFF OPEN on their `tool:` LVS rows alone (see Layout), and `signoff/etaq.toml` failed on one
+planted fault: bias's power-down switch fault patched the netlist, but bias is now drawn from it and the fault
+did not draw it again. The fault now redraws the layout and is caught (4.01 uA at typical, `signoff run
+signoff/etaq.toml --only faults` on the work tree of commit 094a402), and the CI run of commit 094a402, which
+changes only that fault's entry and the documents, is recorded in the closing note of this release. Every row
+was met. The mismatch rows hold 30 fixed-seed samples at the slow corner at each of -40 and 85 C.
 `doc/datasheet.rst` gives every figure at each corner, the model's figures and the yield estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| -3 dB bandwidth at the best trim code | at least 135, at most 165 | 153.26 | MHz | slow | 150.17 | 153.26 | met | biquad_n extracted, other blocks schematic |
-| Gain at 10 MHz at the default trim code | at least -4, at most 0 | -2.5933 | dB | fast | -2.5933 | -2.1679 | met | biquad_n extracted, other blocks schematic |
-| Attenuation at 600 MHz below the 10 MHz gain, at the best trim code | at least 36 | 46.961 | dB | slow | 46.961 | 47.509 | met | biquad_n extracted, other blocks schematic |
-| THD for 300 mVpp differential input at 10 MHz | at most -40 | -68.118 | dBc | fast | -78.305 | -68.118 | met | biquad_n extracted, other blocks schematic |
-| THD for 300 mVpp differential input at 10 MHz, stretch | at most -46 | -68.118 | dBc | fast | -78.305 | -68.118 | met (stretch) | biquad_n extracted, other blocks schematic |
-| Differential output noise from 1 to 150 MHz, rms | at most 300 | 150.7 | uV | typical | 150.7 | 150.7 | met | biquad_n extracted, other blocks schematic, from .noise |
-| Differential output noise from 1 to 150 MHz, rms, stretch | at most 200 | 150.7 | uV | typical | 150.7 | 150.7 | met (stretch) | biquad_n extracted, other blocks schematic, from .noise |
-| -3 dB bandwidth at the best trim code, every mismatch sample | at least 135, at most 165 | 153.42 | MHz | slow temp=-40 sample 27 | 146.7 | 153.42 | met | biquad_n extracted, other blocks schematic |
-| Gain at 10 MHz at the default trim code, every mismatch sample | at least -4, at most 0 | -2.5512 | dB | slow temp=85 sample 1 | -2.5512 | -2.1586 | met | biquad_n extracted, other blocks schematic |
-| THD for 300 mVpp differential input at 10 MHz, every mismatch sample | at most -36 | -71.008 | dBc | slow temp=85 sample 1 | -79.658 | -71.008 | met | biquad_n extracted, other blocks schematic |
-| Supply current at 1.2 V, from a transient | at most 2.6 | 2.0578 | mA | typical | 2.0578 | 2.0578 | met | biquad_n extracted, other blocks schematic |
-| Phase margin of the NMOS SSF loop | at least 45 | 70.286 | deg | fast | 70.286 | 75.775 | met | biquad_n extracted, other blocks schematic |
-| Phase margin of the PMOS SSF loop | at least 45 | 62.008 | deg | fast | 62.008 | 64.046 | met | biquad_n extracted, other blocks schematic |
-| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient | at least 36 | 42.565 | dB | fast | 42.565 | 46.248 | met | biquad_n extracted, other blocks schematic |
-| Gain of a 37.5 MHz DAC tone, transient | at least -4, at most 0 | -2.2587 | dB | typical | -2.2587 | -2.2587 | met | biquad_n extracted, other blocks schematic |
-| Largest error of the model's -3 dB bandwidth over the 16 trim codes | at most 5 | 1.149 | % | fast | 0.67437 | 1.149 | met | model against biquad_n extracted, other blocks schematic |
-| IM3 of two full-scale tones at 50 and 60 MHz | at most -48 | -51.923 | dBc | slow | -56.548 | -51.923 | met | biquad_n extracted, other blocks schematic |
-| IM3 of two full-scale tones at 90 and 100 MHz | at most -32 | -37.04 | dBc | slow | -43.606 | -37.04 | met | biquad_n extracted, other blocks schematic |
-| IM3 of two full-scale tones at 130 and 140 MHz | at most -26 | -29.217 | dBc | slow | -35.446 | -29.217 | met | biquad_n extracted, other blocks schematic |
-| IM3 of two half-scale tones at 130 and 140 MHz | at most -38 | -42.847 | dBc | slow | -48.563 | -42.847 | met | biquad_n extracted, other blocks schematic |
-| Full-scale 150 MHz tone against the AC gain (compression) | at least -1, at most 1 | 0.79658 | dB | slow | 0.41198 | 0.79658 | met | biquad_n extracted, other blocks schematic |
-| Passband peaking over the 10 MHz gain at the best trim code | at most 0.5 | 0.28783 | dB | slow | 0.14907 | 0.28783 | met | biquad_n extracted, other blocks schematic |
-| Passband peaking at the best trim code, every mismatch sample | at most 0.5 | 0.30389 | dB | slow temp=-40 sample 22 | 0.15277 | 0.30389 | met | biquad_n extracted, other blocks schematic |
-| Supply current with pd high, the 20 uA reference excluded, from a transient | at most 1 | 0.39471 | uA | typical | 0.39471 | 0.39471 | met | biquad_n extracted, other blocks schematic |
-| The same, every corner | at most 10 | 2.6442 | uA | fast | 0.39471 | 2.6442 | met | biquad_n extracted, other blocks schematic |
-| Wake-up from power-down to 1 mV differential and 10 mV common mode | at most 500 | 249.48 | ns | slow | 133.9 | 249.48 | met | biquad_n extracted, other blocks schematic |
+| -3 dB bandwidth at the best trim code | at least 135, at most 165 | 147.54 | MHz | typical | 147.54 | 151.1 | met on the schematic | every block extracted |
+| Gain at 10 MHz at the default trim code | at least -4, at most 0 | -2.592 | dB | fast | -2.592 | -2.1686 | met on the schematic | every block extracted |
+| Attenuation at 600 MHz below the 10 MHz gain, at the best trim code | at least 36 | 43.117 | dB | fast | 43.117 | 44.213 | met on the schematic | every block extracted |
+| THD for 300 mVpp differential input at 10 MHz | at most -40 | -68.093 | dBc | fast | -78.14 | -68.093 | met | every block extracted |
+| THD for 300 mVpp differential input at 10 MHz, stretch | at most -46 | -68.093 | dBc | fast | -78.14 | -68.093 | met (stretch) | every block extracted |
+| Differential output noise from 1 to 150 MHz, rms | at most 300 | 152.93 | uV | typical | 152.93 | 152.93 | met | every block extracted, from .noise |
+| Differential output noise from 1 to 150 MHz, rms, stretch | at most 200 | 152.93 | uV | typical | 152.93 | 152.93 | met (stretch) | every block extracted, from .noise |
+| -3 dB bandwidth at the best trim code, every mismatch sample | at least 135, at most 165 | 154.69 | MHz | slow temp=-40 sample 17 | 145.75 | 154.69 | met on the schematic | every block extracted |
+| Gain at 10 MHz at the default trim code, every mismatch sample | at least -4, at most 0 | -2.5568 | dB | slow temp=85 sample 19 | -2.5568 | -2.16 | met on the schematic | every block extracted |
+| THD for 300 mVpp differential input at 10 MHz, every mismatch sample | at most -36 | -69.906 | dBc | slow temp=85 sample 19 | -79.362 | -69.906 | met | every block extracted |
+| Supply current at 1.2 V, from a transient | at most 2.6 | 2.0578 | mA | typical | 2.0578 | 2.0578 | met | every block extracted |
+| Phase margin of the NMOS SSF loop | at least 45 | 72.68 | deg | fast | 72.68 | 78.385 | met | every block extracted |
+| Phase margin of the PMOS SSF loop | at least 45 | 63.665 | deg | fast | 63.665 | 65.315 | met | every block extracted |
+| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient | at least 36 | 39.581 | dB | fast | 39.581 | 42.57 | met | every block extracted |
+| Gain of a 37.5 MHz DAC tone, transient | at least -4, at most 0 | -2.2544 | dB | typical | -2.2544 | -2.2544 | met | every block extracted |
+| Largest error of the model's -3 dB bandwidth over the 16 trim codes | at most 5 | 3.5482 | % | typical | 2.6166 | 3.5482 | met on the schematic | model against every block extracted |
+| IM3 of two full-scale tones at 50 and 60 MHz, against the weaker tone, at the best trim code | at most -48 | -50.822 | dBc | slow | -57.563 | -50.822 | met on the schematic | every block extracted |
+| IM3 of two full-scale tones at 90 and 100 MHz, against the weaker tone, at the best trim code | at most -32 | -36.463 | dBc | slow | -45.177 | -36.463 | met on the schematic | every block extracted |
+| IM3 of two full-scale tones at 130 and 140 MHz, against the weaker tone, at the best trim code | at most -26 | -29.477 | dBc | slow | -36.871 | -29.477 | met on the schematic | every block extracted |
+| IM3 of two half-scale tones at 130 and 140 MHz, against the weaker tone, at the best trim code | at most -38 | -42.987 | dBc | slow | -50.011 | -42.987 | met on the schematic | every block extracted |
+| Gain of a full-scale 150 MHz DAC tone against the AC gain at the same code, below it when positive | at least -1, at most 1 | 0.79948 | dB | slow | 0.35041 | 0.79948 | met on the schematic | every block extracted |
+| Passband peaking over the 10 MHz gain at the best trim code | at most 0.5 | 0.26451 | dB | slow | 0.14683 | 0.26451 | met on the schematic | every block extracted |
+| Passband peaking over the 10 MHz gain at the best trim code, every mismatch sample | at most 0.5 | 0.30915 | dB | slow temp=-40 sample 6 | 0.18443 | 0.30915 | met on the schematic | every block extracted |
+| Best trim code, every corner | at least 2, at most 13 | 4 | code | slow | 4 | 11 | met on the schematic | every block extracted |
+| Best trim code, every mismatch sample | at least 1, at most 14 | 3 | code | slow temp=-40 sample 6 | 3 | 5 | met on the schematic | every block extracted |
+| Supply current with pd high, the 20 uA reference excluded, from a transient | at most 1 | 0.35045 | uA | typical | 0.35045 | 0.35045 | met | every block extracted |
+| Supply current with pd high, the 20 uA reference excluded, from a transient, every corner | at most 10 | 2.6473 | uA | fast | 0.35045 | 2.6473 | met | every block extracted |
+| Time from pd's fall until the differential output is within 1 mV and the common mode within 10 mV of their settled values | at most 500 | 257.98 | ns | slow | 139.08 | 257.98 | met | every block extracted |
+| -3 dB bandwidth of the flat drawn channel at the default trim code | at least 104, at most 186 | 115.48 | MHz | slow | 115.48 | 169.15 | met | flat drawn channel, signoff/etaq_top.toml |
+| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient, flat drawn channel | at least 36 | 41.58 | dB | fast | 41.58 | 42.881 | met | flat drawn channel, signoff/etaq_top.toml |
+| Gain of a 37.5 MHz DAC tone, transient, flat drawn channel | at least -4, at most 0 | -2.2009 | dB | typical | -2.2009 | -2.2009 | met | flat drawn channel, signoff/etaq_top.toml |
 
 Each IM3 figure is the worse of the two third-order products, in dB against the weaker of the two tones at the
 output, at the corner's own best code. Each tone is 150 mVpp differential at full scale, so the pair spans the
