@@ -37,9 +37,9 @@ In that run the configurations of biquad_n, biquad_p and bias ended in SIGNOFF P
 flat channel in SIGNOFF OPEN on their `tool:` LVS rows alone (see Layout), and `signoff/etaq.toml` failed on one
 planted fault: bias's power-down switch fault patched the netlist, but bias is now drawn from it and the fault
 did not draw it again. The fault now redraws the layout and is caught (4.01 uA at typical, `signoff run
-signoff/etaq.toml --only faults` on the work tree of commit 094a402), and the CI run of commit 094a402, which
-changes only that fault's entry and the documents, is recorded in the closing note of this release. Every row
-was met. The mismatch rows hold 30 fixed-seed samples at the slow corner at each of -40 and 85 C.
+signoff/etaq.toml --only faults` on the work tree of commit 094a402). In the CI run of commit 094a402 that fault was caught, but the
+fault on biquad_p's C2 bank failed in its own build (KLayout's PCell library raised FileNotFoundError while two
+faults drew the layout), so that run did not pass. Every row was met. The mismatch rows hold 30 fixed-seed samples at the slow corner at each of -40 and 85 C.
 `doc/datasheet.rst` gives every figure at each corner, the model's figures and the yield estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
