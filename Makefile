@@ -99,9 +99,13 @@ signoff: deps layout
 # Draw each block with IHP's PCells into build/gds/NAME.gds, then the channel from them into build/gds/etaq.gds
 LAYOUTS = biquad_n biquad_p buffer bias etaq
 
+# The kit's PCell library writes a fixed file name into the temporary folder as KLayout starts, so each run
+# gets a folder of its own, and two builds side by side (the planted faults') cannot remove each other's file.
+KLAYOUT = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
 layout:
 	@for script in $(LAYOUTS); do \
-	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$script.py || exit 1; \
+	  ( $(KLAYOUT) layout/$$script.py; status=$$?; rm -rf $$tmp; exit $$status ) || exit 1; \
 	done
 	$(PYTHON) layout/isolbox_extract.py buffer spice/buffer.spice build/own/buffer.spice
 	$(PYTHON) layout/isolbox_extract.py etaq build/lvs/etaq.spice build/own/etaq.spice
@@ -128,7 +132,7 @@ isolbox-lvs: layout
 
 # Render build/gds/etaq.gds to doc/layout.png
 layout-png: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
+	( $(KLAYOUT) layout/plot_layout.py; status=$$?; rm -rf $$tmp; exit $$status )
 
 # Extract each drawn block and the flat channel, and print the wiring on their signal nodes in fF
 WIRING_biquad_n = inp inn outp outn xp xn xgp xgn xhalfp_source xhalfn_source xhalfp_gate xhalfn_gate
