@@ -213,7 +213,7 @@ def joint(lower, upper, x, y, thickness):
     SHEET.place("via_stack", db.DTrans(x, y), b_layer=lower, t_layer=upper, vn_columns=cuts, vn_rows=cuts)
 
 
-VERTICAL_STUBS = []   # (gap, net, x, y1, y2) for the crossing check
+VERTICAL_STUBS = []   # (gap, net, x, width, y1, y2) for the crossing check
 for net, pins in NETS.items():
     thickness = width(net)
     column_ys, track_xs, named = [], {}, None

@@ -351,6 +351,7 @@ def buffer_deck(header, netlist):
 def banks_n_deck(header, netlist, drawn):
     """biquad_n as the netlist holds it, in differential mode, driven by current at x and then at out, input grounded."""
     extra = [] if "biquad_n" in drawn else [f'.include "{ROOT}/spice/biquad_n.spice"']
+    ports = {"x": ("loopp", "loopn"), "o": ("firstp", "firstn")}
     extra += [
         "vsupply vdd 0 {vdd}",
         "bref vdd iref i=20u tc1=3.332m",
@@ -362,26 +363,11 @@ def banks_n_deck(header, netlist, drawn):
         "ecode1 d1 0 vdd 0 0",
         "ecode0 d0 0 vdd 0 0",
         "xfirst vdd 0 inp inn firstp firstn vbp d3 d2 d1 d0 loopp loopp loopn loopn biquad_n",
-        "* Opposite currents into the two halves",
-        "ixp 0 loopp dc 0 ac 0",
-        "ixn loopn 0 dc 0 ac 0",
-        "ioutp 0 firstp dc 0 ac 0",
-        "ioutn firstn 0 dc 0 ac 0",
-    ]
+    ] + _current_drives(ports)
     lines = []
     for code in range(CODES):
         lines += [f"alter ecode{bit} gain={code >> bit & 1}" for bit in range(4)]
-        for port, drive in (("x", (1, 0)), ("o", (0, 1))):
-            lines += [
-                f"alter @ixp[acmag] = {drive[0]}",
-                f"alter @ixn[acmag] = {drive[0]}",
-                f"alter @ioutp[acmag] = {drive[1]}",
-                f"alter @ioutn[acmag] = {drive[1]}",
-                f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                f"let z_x{port}_code{code} = (v(loopp) - v(loopn))/2",
-                f"let z_o{port}_code{code} = (v(firstp) - v(firstn))/2",
-                f"print z_x{port}_code{code} z_o{port}_code{code}",
-            ]
+        lines += _two_port_lines(ports, code)
     return "\n".join(_header("Etaq model, biquad_n two-port", header, netlist, extra) + _control(lines))
 
 
@@ -499,18 +485,24 @@ def _impedance(values, ports, code=None):
     return np.array([[value(values, f"z_{node}{port}{suffix}", complex) for port in ports] for node in ports])
 
 
-def banks_p_from(values, model):
-    """biquad_p's banks and wiring per code, from its core as a two-port at (x', out) less the model's own ssf_p,
-    as biquad_n's are taken."""
+def core_branches(values, own, shunt_x):
+    """A core's banks and wiring per code: its two-port at (x, out) less the model's own devices, as a pi of
+    C2 across, a shunt at x and C1 at out, and the antisymmetric rest as a coupling from x to out."""
     omega = 2 * np.pi * FREQUENCY
-    own = nodal.ssf_p_two_port(model, FREQUENCY)
-    banks = {"c1": [], "c2": [], "c2_out": [], "c2_x": [], "coupling": []}
+    banks = {"c1": [], "c2": [], shunt_x: [], "coupling": []}
     for code in range(CODES):
         rest = np.linalg.inv(_impedance(values, "xo", code)) - own
-        for name, found in pi_branches(rest, omega, ("c2", "c2_x", "c1")).items():
+        for name, found in pi_branches(rest, omega, ("c2", shunt_x, "c1")).items():
             banks[name].append(found)
-        banks["c2_out"].append({"c": 0.0, "g": 0.0})
         banks["coupling"].append(branch((rest[1, 0] - rest[0, 1]) / 2, omega))
+    return banks
+
+
+def banks_p_from(values, model):
+    """biquad_p's banks and wiring per code, from its core as a two-port at (x', out) less the model's own ssf_p,
+    as biquad_n's are taken. C2's shunt at the output is part of C1 there."""
+    banks = core_branches(values, nodal.ssf_p_two_port(model, FREQUENCY), "c2_x")
+    banks["c2_out"] = [{"c": 0.0, "g": 0.0} for _ in range(CODES)]
     return banks
 
 
@@ -530,19 +522,7 @@ def banks_n_from(values, model):
     off. What is left is the banks, the wiring and the switches, plus a small antisymmetric part that the
     drawn core's gate wiring adds to M2n's drive and that the model keeps as a coupling from x to out.
     """
-    omega = 2 * np.pi * FREQUENCY
-    own = nodal.ssf_n_two_port(model, FREQUENCY)
-    banks = {"c1": [], "c2": [], "x": [], "coupling": []}
-    for code in range(CODES):
-        impedance = np.array([
-            [value(values, f"z_xx_code{code}", complex), value(values, f"z_xo_code{code}", complex)],
-            [value(values, f"z_ox_code{code}", complex), value(values, f"z_oo_code{code}", complex)],
-        ])
-        rest = np.linalg.inv(impedance) - own
-        for name, found in pi_branches(rest, omega, ("c2", "x", "c1")).items():
-            banks[name].append(found)
-        banks["coupling"].append(branch((rest[1, 0] - rest[0, 1]) / 2, omega))
-    return banks
+    return core_branches(values, nodal.ssf_n_two_port(model, FREQUENCY), "x")
 
 
 def build(folder, header, netlist):
