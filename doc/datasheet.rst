@@ -23,12 +23,12 @@ Every figure below names its source and its run.
 * **Flat**: the whole channel as ``layout/etaq.py`` draws it, extracted flat, in ``signoff/etaq_top.toml``.
 * **Model**: the numpy and scipy model in ``model/``, which takes its parameters from block simulations at the
   same corner (see `Model`_).
-* The figures of the rows come from the CI run of commit c26ef8f on 2026-12-23, which the README names
+* The figures of the rows come from the CI run of commit 19c9658 on 2026-12-23, which the README names
   (``bash .ci/run`` in a fresh clone, ``signoff run`` on every configuration). "CI" below means that run. The
   model's own figures come from the ``model`` bench of the same run. The plots come from ``make plots`` on commit
-  51c7b11 and ``make layout-png`` on commit 64e67ba. Their circuits, drawings and benches are those of c26ef8f
-  (the layouts are the same shapes, compared layer by layer), but for the block bench of biquad_p, which no
-  plot reads.
+  51c7b11 and ``make layout-png`` on commit 64e67ba. Their circuits and drawings are those of 19c9658 (the layouts are
+  the same shapes, compared layer by layer). Their THD and DAC runs took finer steps, which moved those figures
+  by 0.06 dB or less (``doc/design_notes.rst``).
 
 Pins
 ----
@@ -92,7 +92,7 @@ Specification figures
 ---------------------
 
 Each row of the specification with its limit and its value at each corner. The transistor rows run on the
-channel with biquad_n extracted.
+channel with every block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -107,42 +107,42 @@ channel with biquad_n extracted.
      - Run
    * - -3 dB bandwidth at the best code (MHz)
      - 135 to 165
-     - 150.95 (code 8)
-     - 153.26 (code 2)
-     - 150.17 (code 14)
+     - 147.54 (code 8)
+     - 148.20 (code 4)
+     - 151.10 (code 11)
      - extracted
      - CI, ``trim``
    * - Gain at 10 MHz at the default code, before trim (dB)
      - -4 to 0
-     - -2.372
-     - -2.168
-     - -2.593
+     - -2.371
+     - -2.169
+     - -2.592
      - extracted
      - CI, ``trim``
    * - Attenuation at 600 MHz below the 10 MHz gain, best code (dB)
      - 36 or more
-     - 47.51
-     - 46.96
-     - 47.42
+     - 44.21
+     - 43.99
+     - 43.12
      - extracted
      - CI, ``trim``
    * - Passband peaking over the 10 MHz gain, best code (dB)
      - 0.5 or less (project row)
-     - 0.219
-     - 0.288
-     - 0.149
+     - 0.218
+     - 0.265
+     - 0.147
      - extracted
      - CI, ``trim``
    * - THD, 300 mVpp differential at 10 MHz (dBc)
      - -40 or less (stretch -46)
-     - -77.45
-     - -78.31
-     - -68.12
+     - -77.42
+     - -78.14
+     - -68.09
      - extracted
      - CI, ``thd``
    * - Output noise, 1 to 150 MHz, differential (uVrms)
      - 300 or less (stretch 200), typical
-     - 150.70
+     - 152.93
      - not run
      - not run
      - extracted, from ``.noise``
@@ -156,51 +156,51 @@ channel with biquad_n extracted.
      - CI, ``supply``
    * - Phase margin, NMOS SSF loop (deg)
      - 45 or more
-     - 72.66
-     - 75.77
-     - 70.29
+     - 75.20
+     - 78.38
+     - 72.68
      - extracted
      - CI, ``loop``
    * - Phase margin, PMOS SSF loop (deg)
      - 45 or more
-     - 63.24
-     - 64.05
-     - 62.01
+     - 64.57
+     - 65.31
+     - 63.67
      - extracted
      - CI, ``loop``
    * - Rejection of the 600 MHz image of a full-scale 150 MHz DAC tone, code 8 (dB)
      - 36 or more
-     - 44.91
-     - 46.25
-     - 42.56
+     - 41.52
+     - 42.57
+     - 39.58
      - extracted, transient
      - CI, ``dac``
    * - Gain of a 37.5 MHz DAC tone (dB)
      - -4 to 0, typical
-     - -2.259
+     - -2.254
      - not run
      - not run
      - extracted, transient
      - CI, ``dac``
    * - Model bandwidth error over the 16 codes (%)
      - 5 or less
-     - 1.125
-     - 0.674
-     - 1.149
+     - 3.548
+     - 2.674
+     - 2.617
      - model against extracted
      - CI, ``model``
    * - Supply current with pd high, reference excluded (uA)
      - 1 or less at typical, 10 or less at every corner (project rows)
-     - 0.395
-     - 0.515
-     - 2.644
+     - 0.350
+     - 0.546
+     - 2.647
      - extracted, transient
      - CI, ``power_down``
    * - Wake-up from power-down (ns)
      - 500 or less (project row)
-     - 178.7
-     - 249.5
-     - 133.9
+     - 186.0
+     - 258.0
+     - 139.1
      - extracted, transient
      - CI, ``wake``
 
@@ -228,24 +228,29 @@ Row 6 of the specification: 30 fixed-seed mismatch samples at the slow corner (s
      - Greatest
    * - -3 dB bandwidth at the sample's best code (MHz)
      - 135 to 165
-     - 146.70
-     - 153.42
+     - 145.75
+     - 154.69
    * - Gain at 10 MHz at the default code (dB)
      - -4 to 0
-     - -2.551
-     - -2.159
+     - -2.557
+     - -2.160
    * - THD, 300 mVpp differential at 10 MHz (dBc)
      - -36 or less
-     - -79.66
-     - -71.01
+     - -79.36
+     - -69.91
    * - Passband peaking over the 10 MHz gain at the sample's best code (dB)
      - 0.5 or less (project row)
-     - 0.153
-     - 0.304
+     - 0.184
+     - 0.309
+   * - Best trim code of the sample
+     - 1 to 14 (project row)
+     - 3
+     - 5
 
 The output offset at rest (differential, default code), which becomes LO leakage after the mixer, is held by
-no row. Over the same samples it lies between -3.57 and 4.47 mV at -40 C and between -3.12 and 4.20 mV at 85 C,
-with a standard deviation of 1.97 and 1.80 mV. The samples pick codes 2 and 3 at -40 C and 4 and 5 at 85 C.
+no row. Over the same samples it lies between -7.62 and 4.01 mV at -40 C and between -7.28 and 4.42 mV at 85 C,
+with a standard deviation of 2.77 and 2.74 mV (1.97 and 1.80 mV with only biquad_n drawn). The samples pick codes
+3 and 4 at -40 C and 5 at 85 C.
 
 Model
 -----
@@ -254,10 +259,12 @@ Model
 every frequency and code (``model/nodal.py``). Each transistor enters with its PSP operating point: gm, gmb,
 gds and the full charge matrix with overlap and junction capacitances, so M1 of each biquad carries gm, gmb and
 gds, M2 gm and gds, and Cgs and Cgd of every device are in. The banks enter as a capacitance and a switch loss
-per code, biquad_p's from its schematic banks at their DC levels and biquad_n's from its extracted netlist as a
-two-port at (x, out) less the model's own ssf_n, so its wiring, junctions and coupling are in. The rhigh
-divider of ssf_n, the degeneration resistors of M1n and M1p with their own source nodes, the estimated wire loads, the buffer
-with its p-well junction and the 0.5 pF load complete it. The ``model`` bench (``model/bench.py``) simulates
+per code, each biquad's from its extracted core as a two-port at (x, out) less the model's own SSF devices, so
+its wiring, junctions and coupling are in. The buffer enters the same way, as its extracted two-port at (in, out)
+less its follower and sink, which leaves its p-well, its power-down switch and its wiring. The rhigh divider of
+ssf_n, the degeneration resistors of M1n and M1p with their own source nodes, the estimated wire loads between
+the blocks and the 0.5 pF load complete it. The transistors' operating points come from the schematic leaves,
+because the extracted blocks' devices are renumbered. The ``model`` bench (``model/bench.py``) simulates
 these blocks at the corner that CI gives it, then the transistors' own trim sweep, and prints the largest
 bandwidth error over the 16 codes.
 
@@ -282,21 +289,21 @@ from the CI run's ``model`` bench:
      - Slow
      - Fast
    * - biquad_n f0, closed form / full nodal (MHz)
-     - 214.1 / 183.5
-     - 164.3 / 147.1
-     - 260.1 / 220.4
+     - 228.8 / 193.0
+     - 175.9 / 155.2
+     - 277.2 / 231.5
    * - biquad_n Q, sqrt(gm1' C1/(gm2 C2)) / 0.5 sqrt(C1/C2) / full nodal
-     - 0.792 / 0.410 / 0.599
-     - 0.780 / 0.407 / 0.575
-     - 0.821 / 0.417 / 0.620
+     - 0.740 / 0.382 / 0.559
+     - 0.728 / 0.380 / 0.538
+     - 0.768 / 0.391 / 0.578
    * - biquad_p f0, closed form / full nodal (MHz)
-     - 374.9 / 228.8
-     - 324.2 / 206.7
-     - 427.4 / 252.5
+     - 392.7 / 237.5
+     - 345.2 / 216.8
+     - 438.9 / 262.8
    * - biquad_p Q, sqrt(gm1' C1/(gm2 C2)) / 0.5 sqrt(C1/C2) / full nodal
-     - 0.590 / 0.438 / 0.624
-     - 0.600 / 0.437 / 0.626
-     - 0.598 / 0.439 / 0.615
+     - 0.583 / 0.432 / 0.524
+     - 0.585 / 0.427 / 0.526
+     - 0.599 / 0.439 / 0.504
 
 The full nodal figures hold every device and parasitic, each section loaded by the next, and take f0 where
 the section's phase crosses -90 degrees and Q as its gain there over its low-frequency gain, as the block
@@ -317,63 +324,65 @@ Figures of the model over all 16 codes, from the CI run's ``model`` bench:
      - Slow
      - Fast
    * - Bandwidth at code 0 / 8 / 15 (MHz)
-     - 210.2 / 150.6 / 121.7
-     - 168.8 / 119.7 / 96.6
-     - 250.1 / 180.5 / 145.9
+     - 253.2 / 146.2 / 107.9
+     - 198.2 / 117.8 / 87.5
+     - 299.6 / 173.1 / 127.4
    * - Transistors' bandwidth at code 0 / 8 / 15 (MHz)
-     - 212.6 / 151.0 / 121.8
-     - 169.9 / 119.8 / 96.5
-     - 253.0 / 181.1 / 146.2
+     - 262.5 / 147.5 / 108.7
+     - 203.6 / 118.4 / 88.0
+     - 307.7 / 174.7 / 128.2
    * - Largest bandwidth error over the 16 codes (%)
-     - 1.125
-     - 0.674
-     - 1.149
+     - 3.548
+     - 2.674
+     - 2.617
    * - Best code, and the channel's peaking there (dB)
-     - 8, 0.19
-     - 2, 0.25
-     - 14, 0.15
+     - 8, 0.16
+     - 4, 0.20
+     - 11, 0.13
    * - Peaking of biquad_n / biquad_p / the channel at code 8 (dB)
-     - 0.11 / 0.11 / 0.19
-     - 0.08 / 0.09 / 0.12
-     - 0.14 / 0.17 / 0.27
+     - 0.06 / 0.16 / 0.16
+     - 0.04 / 0.12 / 0.09
+     - 0.08 / 0.23 / 0.26
    * - Largest peaking over the 10 MHz gain, any code (dB)
-     - 0.43
-     - 0.30
-     - 0.59
+     - 0.56
+     - 0.31
+     - 0.93
    * - Largest droop below the 10 MHz gain, any code (dB)
      - 0.01
      - 0.01
      - 0.01
    * - Image rejection of a 150 MHz tone's 600 MHz image, least over the codes (dB)
-     - 41.4
-     - 44.0
-     - 36.5
+     - 35.0
+     - 36.6
+     - 31.1
    * - Image rejection at code 8 (dB)
-     - 48.8
-     - 47.8
-     - 45.3
+     - 44.8
+     - 43.2
+     - 42.2
    * - Gain at 10 MHz, code 8 (dB)
-     - -2.372
-     - -2.170
-     - -2.590
+     - -2.364
+     - -2.167
+     - -2.591
    * - Capacitance at x / x' per half, code 8 (fF)
-     - 188.8 / 289.9
-     - 205.0 / 273.0
-     - 192.3 / 302.5
+     - 195.2 / 648.3
+     - 211.8 / 619.0
+     - 198.7 / 670.5
    * - Output noise, 1 to 150 MHz, differential, code 8 (uVrms)
-     - 155.7
-     - 150.2
-     - 152.5
+     - 157.6
+     - 151.3
+     - 155.5
 
-The peaking rows hold at each corner's best code. The largest peaking over any code (0.59 dB at fast) comes at a
+The peaking rows hold at each corner's best code. The largest peaking over any code (0.93 dB at fast) comes at a
 code other than the corner's best. Image rejection is 20 log10 (\|H(150 MHz)\| / \|H(600 MHz)\|), how much further
 the image falls below the tone at the output than at the source, as the ``function`` row takes it from the DAC
 transient. The least value is at code 0, the widest bandwidth, which no corner picks. The model's noise sums the
 white and flicker channel noise that PSP reports for each device (``sid`` and ``sfl``), the thermal noise of the
 rhigh divider, of both followers' degeneration, of the 50 ohm source and of the banks' switch loss, each through
-its transimpedance to the output. Its 155.7 uVrms at typical lies 3.3% above the 150.70 uVrms of ``.noise``. Its
-largest parts at typical are the divider (87 uV), M3n (56 uV), M3 of ssf_p (55 uV) and M1p (52 uV). The
-degeneration resistors add 38 uV (M1p) and 21 uV (M1n).
+its transimpedance to the output. Its 157.6 uVrms at typical lies 3.0% above the 152.93 uVrms of ``.noise``. Its
+largest parts at typical are the divider (86 uV), M3n (56 uV), M3 of ssf_p (55 uV) and M1p (52 uV). The
+degeneration resistors add 38 uV (M1p) and 21 uV (M1n). The capacitance at x' is 648 fF at typical, over the
+450 fF that the plan budgets, because most of biquad_p's C2 is now switched through switches of twice the width
+(``doc/design_notes.rst``); it is listed in ``signoff/pending``.
 
 Yield
 -----
@@ -386,7 +395,8 @@ and 0.33% um, each over the square root of the device's area), and the area mism
 ``capacitors_mod_mismatch.lib``). The currents move through the mirrors to first order, each gm moves with its
 current by the exponent that the bench measures, and the sample is trimmed to its own best code.
 
-Figures from ``make yield`` at commit 41f561f (``build/yield/report.md``):
+Figures from ``make yield`` at commit 41f561f (``build/yield/report.md``), with only biquad_n drawn and the
+first bank table; ``make yield`` has not been run on the drawn channel:
 
 .. list-table::
    :header-rows: 1
@@ -433,10 +443,11 @@ confidence. A tighter claim needs more samples or a fit to the tails. The trim h
 code within about half a code step of 150 MHz, so its spread is mostly the trim's quantisation, and it sits
 11.5 MHz or more inside each limit. The samples pick codes 1 to 4 at -40 C and 4 and 5 at 85 C, so one code
 below the lowest is still free at the slow corner. The gain sits 1.42 dB or more inside its window, more than
-100 of its standard deviations. The estimate does not cover the peaking row. In the 60 transistor samples of CI
-peaking reaches 0.304 dB against 0.5 dB.
+100 of its standard deviations. The estimate does not cover the peaking row. In the 60 transistor samples of the CI run of commit 41f561f
+peaking reached 0.304 dB against 0.5 dB (0.309 dB in CI with every block drawn).
 
-Against the 30-sample transistor run of CI: the transistors' bandwidth spans 146.70 to 153.42 MHz, against
+Against the transistor samples of the CI run of commit 41f561f, whose circuits ``make yield`` ran on (only
+biquad_n drawn): the transistors' bandwidth spans 146.70 to 153.42 MHz, against
 146.69 to 153.46 MHz in the model's 1,000 samples, and their gain spans -2.551 to -2.159 dB over both
 temperatures, against -2.579 to -2.123 dB. The model leaves out the mismatch of the rhigh divider, of the
 degeneration resistors and of the wiring, moves the currents through the mirrors to first order and holds each
@@ -459,43 +470,43 @@ tones at the output. Extracted, from CI:
    * - Figure
      - Project row
      - Typical (code 8)
-     - Slow (code 2)
-     - Fast (code 14)
+     - Slow (code 4)
+     - Fast (code 11)
    * - IM3, 50 and 60 MHz, full scale (dBc)
      - -48 or less
      - -55.8
-     - -51.9
-     - -56.5
+     - -50.8
+     - -57.6
    * - IM3, 90 and 100 MHz, full scale (dBc)
      - -32 or less
-     - -41.5
-     - -37.0
-     - -43.6
+     - -41.9
+     - -36.5
+     - -45.2
    * - IM3, 130 and 140 MHz, full scale (dBc)
      - -26 or less
-     - -33.5
-     - -29.2
-     - -35.4
+     - -33.9
+     - -29.5
+     - -36.9
    * - IM3, 130 and 140 MHz, half scale (dBc)
      - -38 or less
-     - -46.7
-     - -42.8
-     - -48.6
+     - -47.0
+     - -43.0
+     - -50.0
    * - Full-scale 150 MHz tone below the AC gain (dB)
      - 1.0 or less
-     - 0.49
+     - 0.47
      - 0.80
-     - 0.41
+     - 0.35
    * - Peak swing of M1n / M2n drain current over its bias, 130 and 140 MHz
      -
-     - 1.19 / 0.29
-     - 1.55 / 0.35
-     - 1.02 / 0.27
+     - 1.17 / 0.26
+     - 1.53 / 0.30
+     - 0.97 / 0.24
    * - Peak swing of M1p / M2p drain current over its bias, 130 and 140 MHz
      -
-     - 0.47 / 0.17
-     - 0.47 / 0.24
-     - 0.45 / 0.13
+     - 0.48 / 0.16
+     - 0.44 / 0.23
+     - 0.47 / 0.12
 
 On the first release's circuit the same bench (``signoff sim`` at each corner) gave -21.2, -17.6 and -25.1 dBc at
 130 and 140 MHz at typical, slow and fast, and 1.83, 2.83 and 1.23 dB of compression. The landed second release
@@ -545,39 +556,39 @@ from the plan's section on power-down. Extracted, from CI:
      - Fast
    * - Supply current with pd high, reference excluded (uA)
      - 1 or less at typical, 10 or less at every corner
-     - 0.395
-     - 0.515
-     - 2.644
+     - 0.350
+     - 0.546
+     - 2.647
    * - Output level with pd high, the higher side (mV)
      - no row
-     - 0.057
-     - 0.098
+     - 0.049
+     - 0.104
      - 0.213
    * - Wake-up to 1 mV differential and 10 mV common mode (ns)
      - 500 or less
-     - 178.7
-     - 249.5
-     - 133.9
+     - 186.0
+     - 258.0
+     - 139.1
    * - Differential output within 1 mV (ns)
      - no row
-     - 146.6
-     - 225.9
-     - 100.8
+     - 155.7
+     - 240.2
+     - 106.7
    * - Common mode within 10 mV (ns)
      - no row
-     - 178.7
-     - 249.5
-     - 133.9
+     - 186.0
+     - 258.0
+     - 139.1
    * - NMOS gate line within 1% (ns)
      - no row
-     - 156.1
-     - 216.9
-     - 110.7
+     - 171.4
+     - 231.6
+     - 124.9
    * - PMOS gate line within 1% (ns)
      - no row
-     - 180.6
-     - 256.0
-     - 134.2
+     - 185.9
+     - 262.2
+     - 137.9
    * - Settled differential output, 150 mV in (mV)
      - no row
      - 114.0
@@ -597,8 +608,8 @@ Wake-up budget
 
 After pd falls the lines recover in turn, each slewed by the current that moves it and then settling (S19 of the
 design review). The budget is taken at slow and -40 C, where the PTAT reference is least. The times below are
-read from the waveform of the ``wake`` run of ``make plots`` at slow (commit c4479cf, biquad_n extracted),
-whose figures equal CI's.
+read from the waveform of the ``wake`` run of ``make plots`` at slow on commit c4479cf, with only biquad_n drawn
+and bias a schematic. With bias drawn, CI gives the lines 231.6 and 262.2 ns at slow (see the table above).
 
 #. The NMOS line rises from about 11 mV to 0.407 V on the reference alone, 15.5 uA at -40 C. Its charge is the
    2 pF decoupling (2.1 pF at the capacitors' wcs corner) and about 430 um2 of NMOS gates, at most 2.4 pC by the
@@ -663,7 +674,7 @@ router.
      - 169,648
      - 358 MIM devices in all, dummies included
 
-The sizes are the bounding boxes of the GDS files that ``make layout`` writes at commit c26ef8f. The wiring on
+The sizes are the bounding boxes of the GDS files that ``make layout`` writes at commit 19c9658. The wiring on
 each signal node comes from the blocks' extractions (``make wiring``, which extracts each block and the flat
 channel and prints ``layout/wiring.py`` for the nets listed in the Makefile), at the same commit:
 
@@ -711,7 +722,7 @@ Flat channel
 ------------
 
 ``signoff/etaq_top.toml`` holds the channel as ``layout/etaq.py`` draws it, extracted flat. In the CI run
-(commit 34eca44) it has no DRC error, and its extraction is ``layout/isolbox_extract.py``'s (see `Layout`_).
+(commit 19c9658) it has no DRC error, and its extraction is ``layout/isolbox_extract.py``'s (see `Layout`_).
 
 .. list-table::
    :header-rows: 1
@@ -733,7 +744,7 @@ Flat channel
      - 36 or more
      - 42.81
      - 42.88
-     - 41.58
+     - 41.59
      - flat, CI
    * - Gain of a 37.5 MHz DAC tone, transient (dB)
      - -4 to 0

@@ -605,3 +605,28 @@ slow, typical and fast, against -78.20 dBc from a 20 ps run at slow and -77.42 a
 run. The image rejection at typical moved by 0.05 dB (41.52 against 41.47 dB). The decks take a quarter and
 under half of their former time (``signoff sim`` of each deck, every block extracted). The linearity bench runs its five transients as five single-threaded ngspice runs side by side, which
 took the slow corner from about 12 minutes to 2 minutes 47 seconds with the same figures.
+
+Planted faults on drawn blocks
+------------------------------
+
+Two planted faults failed once every block was drawn. The fault that drives bias's PMOS-line switch from pd
+patched ``spice/bias.spice`` only, but the channel's rows run the extracted bias, which ``layout/bias.py`` draws
+from that netlist, so the patched copy simulated the unpatched drawing and the power-down current row passed
+(CI run of commit 34eca44). The fault now draws the layout again (``build = "make layout"``), and the patched
+copy reads 4.01 uA at typical. In the next CI run (commit 094a402) the bank fault's build failed instead: two
+faults now drew their layouts side by side, and the kit's PCell library writes a preprocessed file under a fixed
+name into the temporary folder as KLayout starts and removes it after, so one build removed the other's file
+(``FileNotFoundError: /tmp/bondpad_code_pre.py``). Each KLayout run of the Makefile now gets a temporary folder of
+its own, and the CI run of commit 19c9658 catches all five faults.
+
+The x' capacitance over the plan
+--------------------------------
+
+The plan budgets 450 fF at most at x and at x' per half at code 8. With the kept bank table the model bench prints
+648, 619 and 671 fF at x' at typical, slow and fast (CI run of commit 19c9658), against 286 fF before the
+re-proportioning (``model`` bench at typical, biquad_n extracted). Most of biquad_p's C2 is now switched, and its
+switches are 9.4 um per unit so that the switch pole holds for the units of twice the area, so their junctions
+and bottom plates add to x'. Every row holds with it, the peaking rows at every corner's and every sample's best
+code, and the phase margin of the PMOS loop is 63.7 degrees or more, so the budget stays open in
+``signoff/pending`` rather than met. A smaller x' needs a C2 step that is not carried by a small fixed part, which
+the trim range rows then constrain; that was not attempted.

@@ -226,7 +226,7 @@ Second release
      - phase_margin_nmos and phase_margin_pmos with both biquads extracted.
      - Met. biquad_p brings xd and xg out as ports, the channel joins them, and the loop bench inserts its
        probe there with every block extracted: phase margins of 72.7 to 78.4 (NMOS) and 63.7 to 65.3 degrees
-       (PMOS) in the CI run of commit 34eca44. The flat channel's own configuration holds DRC, LVS and the AC and
+       (PMOS) in the CI run of commit 19c9658. The flat channel's own configuration holds DRC, LVS and the AC and
        DAC rows.
    * - S6
      - Trial runs showed that band-edge IM3 arises in the followers (C2's current flows through M1), not in
@@ -307,7 +307,7 @@ work was reviewed by hand analysis against the landed netlists and ``make crossi
        with rows that hold each corner's best code within 2 to 13 and every sample's within 1 to 14.
      - Those rows, with every block extracted.
      - Met. With every block drawn and extracted, the corners pick codes 8, 4 and 11 and the mismatch samples
-       3 to 5 (CI run of commit 34eca44). The fixed parts alone could not narrow the spread between the
+       3 to 5 (CI run of commit 19c9658). The fixed parts alone could not narrow the spread between the
        corners, so biquad_p's C2 step was doubled in area and the fixed parts of three banks re-proportioned
        against the drawn wiring (design notes).
    * - S14

@@ -14,8 +14,8 @@ claimed.
  iref ──► bias ──► gate lines, vcm (to the DAC's common-mode loop)
  pd ────►   │      (pd high: lines to the rails, outputs held near vss)
  inp/inn ──► biquad_n ──► biquad_p ──► buffer ──► outp/outn (0.5 pF each)
- (50 ohm)    Q 0.60       Q 0.62       isolated
-             183 MHz      229 MHz      NMOS follower
+ (50 ohm)    Q 0.56       Q 0.52       isolated
+             193 MHz      238 MHz      NMOS follower
                  ▲            ▲
  d[3:0] ─────────┴────────────┘ (8 banks, one shared code)
 ```
@@ -27,19 +27,16 @@ their x nodes adds zeros that lift the response near the band edge. They are pla
 
 ## Results
 
-The figures below are from the CI run of commit 34eca44 on 2026-12-23 (`bash .ci/run` in a fresh clone with an
-empty HOME and the specification's folder beside it), which took 18 minutes 38 seconds on 8 cores. Every
-transistor row of `signoff/etaq.toml` runs the channel with each of its four blocks extracted from its layout
-(capacitance only) and the wiring between the blocks estimated from the flat channel's extraction; signoff
-prints the command benches' rows as "met on the schematic" because their leaf cells inside the drawn biquads
-are listed as schematics. The last three rows are the flat drawn channel's own, from `signoff/etaq_top.toml`.
-In that run the configurations of biquad_n, biquad_p and bias ended in SIGNOFF PASS, those of the buffer and the
-flat channel in SIGNOFF OPEN on their `tool:` LVS rows alone (see Layout), and `signoff/etaq.toml` failed on one
-planted fault: bias's power-down switch fault patched the netlist, but bias is now drawn from it and the fault
-did not draw it again. The fault now redraws the layout and is caught (4.01 uA at typical, `signoff run
-signoff/etaq.toml --only faults` on the work tree of commit 094a402). In the CI run of commit 094a402 that fault was caught, but the
-fault on biquad_p's C2 bank failed in its own build (KLayout's PCell library raised FileNotFoundError while two
-faults drew the layout), so that run did not pass. Every row was met. The mismatch rows hold 30 fixed-seed samples at the slow corner at each of -40 and 85 C.
+The figures below are from the CI run of commit 19c9658 on 2026-12-23 (`bash .ci/run` in a fresh clone with an
+empty HOME and the specification's folder beside it), which took 18 minutes 31 seconds on 8 cores, 13 minutes 48
+seconds of it in `signoff/etaq.toml`. Every transistor row of `signoff/etaq.toml` runs the channel with each of
+its four blocks extracted from its layout (capacitance only) and the wiring between the blocks estimated from the
+flat channel's extraction. signoff prints the command benches' rows (trim, linearity, model) as "met on the
+schematic", because their leaf cells inside the drawn biquads are listed as schematics, but those benches too run
+the extracted blocks. The last three rows are the flat drawn channel's own, from `signoff/etaq_top.toml`. In that
+run `signoff/etaq.toml` and the configurations of biquad_n, biquad_p and bias ended in SIGNOFF PASS, those of the
+buffer and the flat channel in SIGNOFF OPEN on their `tool:` LVS rows alone (see Layout), and all five planted
+faults were caught. The mismatch rows hold 30 fixed-seed samples at the slow corner at each of -40 and 85 C.
 `doc/datasheet.rst` gives every figure at each corner, the model's figures and the yield estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
@@ -73,7 +70,7 @@ faults drew the layout), so that run did not pass. Every row was met. The mismat
 | Supply current with pd high, the 20 uA reference excluded, from a transient, every corner | at most 10 | 2.6473 | uA | fast | 0.35045 | 2.6473 | met | every block extracted |
 | Time from pd's fall until the differential output is within 1 mV and the common mode within 10 mV of their settled values | at most 500 | 257.98 | ns | slow | 139.08 | 257.98 | met | every block extracted |
 | -3 dB bandwidth of the flat drawn channel at the default trim code | at least 104, at most 186 | 115.48 | MHz | slow | 115.48 | 169.15 | met | flat drawn channel, signoff/etaq_top.toml |
-| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient, flat drawn channel | at least 36 | 41.58 | dB | fast | 41.58 | 42.881 | met | flat drawn channel, signoff/etaq_top.toml |
+| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient, flat drawn channel | at least 36 | 41.589 | dB | fast | 41.589 | 42.881 | met | flat drawn channel, signoff/etaq_top.toml |
 | Gain of a 37.5 MHz DAC tone, transient, flat drawn channel | at least -4, at most 0 | -2.2009 | dB | typical | -2.2009 | -2.2009 | met | flat drawn channel, signoff/etaq_top.toml |
 
 Each IM3 figure is the worse of the two third-order products, in dB against the weaker of the two tones at the
@@ -90,8 +87,8 @@ its mismatch samples:
 
 | Condition | Samples | Least (mV) | Greatest (mV) | Mean (mV) | Standard deviation (mV) |
 |---|---|---|---|---|---|
-| slow, 1.08 V, -40 C | 30 | -3.57 | 4.47 | -0.19 | 1.97 |
-| slow, 1.08 V, 85 C | 30 | -3.12 | 4.20 | -0.09 | 1.80 |
+| slow, 1.08 V, -40 C | 30 | -7.62 | 4.01 | -0.76 | 2.77 |
+| slow, 1.08 V, 85 C | 30 | -7.28 | 4.42 | -0.81 | 2.74 |
 
 ### Layout
 
@@ -182,12 +179,10 @@ the sections were placed. `doc/datasheet.rst` gives every figure with its source
 `doc/design_review.rst` keeps the review findings and where each one stands, and `doc/design_notes.rst` keeps the
 design failures met so far with their causes and fixes.
 
-Four planted faults, each a patch under `tests/faults/` whose first lines say that it is a deliberate test bug,
+Five planted faults, each a patch under `tests/faults/` whose first lines say that it is a deliberate test bug,
 check that the sign-off catches a designer's slip: the LSB unit of bank_n_c1 drawn in neither half (LVS,
-`signoff/biquad_n.toml`), and in `signoff/etaq.toml` biquad_p's C2 bank with a dropped digit in its fixed part
-(the bandwidth row, 177.8 MHz at fast even at code 15), biquad_p's two gate lines swapped at its instance (the
-supply current row, 3.39 mA), and bias's PMOS-line switch driven by pd instead of the inverter's output (the
-power-down current row, 3.72 uA at typical). The CI run above catches all four. The dropped digit moves the
-model too: on a patched copy, `signoff sim signoff/etaq.toml model --corner typical` gives biquad_p a
-closed-form Q of 0.96 instead of 0.59 and the channel 187.7 MHz instead of 150.6 MHz at code 8 (a run on the
-circuits before the power-down mode).
+`signoff/biquad_n.toml`), the dummies' top plates of biquad_p left off vss (LVS, `signoff/biquad_p.toml`), and in
+`signoff/etaq.toml` biquad_p's C2 bank with a digit too many in its fixed part (the bandwidth row), biquad_p's two
+gate lines swapped at its instance (the supply current row), and bias's PMOS-line switch driven by pd instead of
+the inverter's output (the power-down current row). The faults that change a drawn block's netlist or bank table
+draw the layout again. The CI run above catches all five.
