@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 bref vdd iref i=20u tc1=3.332m
 xbias vdd 0 iref vcm vbn vbp 0 bias
 
-* Drive the code at CMOS levels, default 1000
+* Drive the code at CMOS levels; the sweep below sets each code
 ecode3 d3 0 vdd 0 1
 ecode2 d2 0 vdd 0 0
 ecode1 d1 0 vdd 0 0
@@ -47,20 +47,35 @@ set wr_singlescale
 set wr_vecnames
 save xn xp vprobe_n#branch vprobe_p#branch
 
+* Sweep every code, because the loops' margins move with the banks
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let value = $code
+  let bit3 = floor(value / 8)
+  let bit2 = floor(value / 4) - 2 * floor(value / 8)
+  let bit1 = floor(value / 2) - 2 * floor(value / 4)
+  let bit0 = value - 2 * floor(value / 2)
+  alter ecode3 gain = $&bit3
+  alter ecode2 gain = $&bit2
+  alter ecode1 gain = $&bit1
+  alter ecode0 gain = $&bit0
+
 * Inject voltage, then current, in each loop
-ac dec 50 100k 20g
-wrdata loop_n_voltage.txt v(xn) i(vprobe_n)
-alter @vprobe_n[acmag] = 0
-alter @iprobe_n[acmag] = 1
-ac dec 50 100k 20g
-wrdata loop_n_current.txt v(xn) i(vprobe_n)
-alter @iprobe_n[acmag] = 0
-alter @vprobe_p[acmag] = 1
-ac dec 50 100k 20g
-wrdata loop_p_voltage.txt v(xp) i(vprobe_p)
-alter @vprobe_p[acmag] = 0
-alter @iprobe_p[acmag] = 1
-ac dec 50 100k 20g
-wrdata loop_p_current.txt v(xp) i(vprobe_p)
+  alter @vprobe_n[acmag] = 1
+  ac dec 50 1meg 20g
+  wrdata loop_n_voltage_{$code}.txt v(xn) i(vprobe_n)
+  alter @vprobe_n[acmag] = 0
+  alter @iprobe_n[acmag] = 1
+  ac dec 50 1meg 20g
+  wrdata loop_n_current_{$code}.txt v(xn) i(vprobe_n)
+  alter @iprobe_n[acmag] = 0
+  alter @vprobe_p[acmag] = 1
+  ac dec 50 1meg 20g
+  wrdata loop_p_voltage_{$code}.txt v(xp) i(vprobe_p)
+  alter @vprobe_p[acmag] = 0
+  alter @iprobe_p[acmag] = 1
+  ac dec 50 1meg 20g
+  wrdata loop_p_current_{$code}.txt v(xp) i(vprobe_p)
+  alter @iprobe_p[acmag] = 0
+end
 .endc
 .end

@@ -9,6 +9,7 @@ import numpy as np
 
 from . import measure
 from .spicedata import column, read_table
+from .trim import CODES, DEFAULT_CODE
 
 
 def differential(table, path):
@@ -43,18 +44,28 @@ def dac(folder, start, stop):
     return figures
 
 
+def loop_code(folder, name, code):
+    """Phase margin in degrees and loop gain at 10 MHz in dB of one SSF loop at one code."""
+    runs = []
+    for kind in ("voltage", "current"):
+        path = folder / f"loop_{name}_{kind}_{code}.txt"
+        table = read_table(path)
+        runs.append((column(table, f"v(x{name})", path), column(table, f"i(vprobe_{name})", path)))
+        frequency = column(table, "frequency", path)
+    gain = measure.tian_loop_gain(*runs)
+    return measure.phase_margin_deg(frequency, gain), 20 * np.log10(measure.magnitude_at(frequency, gain, 10e6))
+
+
 def loop(folder):
+    """Least phase margin of each loop over every code, the code where it falls, and the default code's figures."""
     figures = {}
     for name in ("n", "p"):
-        runs = []
-        for kind in ("voltage", "current"):
-            path = folder / f"loop_{name}_{kind}.txt"
-            table = read_table(path)
-            runs.append((column(table, f"v(x{name})", path), column(table, f"i(vprobe_{name})", path)))
-            frequency = column(table, "frequency", path)
-        gain = measure.tian_loop_gain(*runs)
-        figures[f"pm_{name}_deg"] = measure.phase_margin_deg(frequency, gain)
-        figures[f"loop_gain_{name}_10mhz_db"] = 20 * np.log10(measure.magnitude_at(frequency, gain, 10e6))
+        found = {code: loop_code(folder, name, code) for code in CODES}
+        worst = min(CODES, key=lambda code: found[code][0])
+        figures[f"pm_{name}_deg"] = found[worst][0]
+        figures[f"pm_{name}_code"] = worst
+        figures[f"pm_{name}_default_deg"] = found[DEFAULT_CODE][0]
+        figures[f"loop_gain_{name}_10mhz_db"] = found[DEFAULT_CODE][1]
     return figures
 
 

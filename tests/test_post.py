@@ -39,25 +39,70 @@ def test_missing_wave_fails(tmp_path, capsys):
     assert "missing" in capsys.readouterr().err
 
 
+def write_loop(folder, name, code, frequency, second_pole=None):
+    """Tian's two runs of a loop with a DC gain of 100, a pole at 2e-5 / 1.5e-12 and an optional second pole
+    in its forward path, as ngspice writes them for one code."""
+    s = 2j * np.pi * frequency
+    forward = -2e-3 if second_pole is None else -2e-3 / (1 + s / second_pole)
+    admittance_x, admittance_y = 2e-5 + s * 1e-12, s * 0.5e-12
+    total = admittance_x + admittance_y - forward
+    voltage = (admittance_y - forward) / total
+    runs = {"voltage": (voltage, admittance_y * voltage - admittance_y), "current": (1 / total, admittance_y / total)}
+    for kind, (node, current) in runs.items():
+        columns = [frequency, node.real, node.imag, current.real, current.imag]
+        text = f" frequency v(x{name}) v(x{name}) i(vprobe_{name}) i(vprobe_{name})\n"
+        text += "\n".join(" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(columns))
+        (folder / f"loop_{name}_{kind}_{code}.txt").write_text(text + "\n")
+
+
+def two_pole_margin(second_pole):
+    """Phase margin of 2e-3 / ((2e-5 + s 1.5e-12) (1 + s / second_pole)) from its closed form."""
+    omega = np.logspace(6, 12, 600001)
+    gain = 2e-3 / ((2e-5 + 1j * omega * 1.5e-12) * (1 + 1j * omega / second_pole))
+    crossing = np.argmin(np.abs(np.abs(gain) - 1))
+    return 180 + np.degrees(np.angle(gain[crossing]))
+
+
 def test_loop_figures(tmp_path):
     frequency = np.logspace(5, 10, 501)
-    s = 2j * np.pi * frequency
     for name in ("n", "p"):
-        forward, admittance_x, admittance_y = -2e-3, 2e-5 + s * 1e-12, s * 0.5e-12
-        total = admittance_x + admittance_y - forward
-        runs = {"voltage": ((admittance_y - forward) / total, None), "current": (1 / total, None)}
-        runs["voltage"] = (runs["voltage"][0], admittance_y * runs["voltage"][0] - admittance_y)
-        runs["current"] = (runs["current"][0], admittance_y * runs["current"][0])
-        for kind, (voltage, current) in runs.items():
-            columns = [frequency, voltage.real, voltage.imag, current.real, current.imag]
-            text = f" frequency v(x{name}) v(x{name}) i(vprobe_{name}) i(vprobe_{name})\n"
-            text += "\n".join(" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(columns))
-            (tmp_path / f"loop_{name}_{kind}.txt").write_text(text + "\n")
+        for code in range(16):
+            write_loop(tmp_path, name, code, frequency)
     figures = post.loop(tmp_path)
 
     # One pole at 2e-5 / 1.5e-12 with a DC loop gain of 100 gives 90 degrees
     assert figures["pm_n_deg"] == pytest.approx(90, abs=1)
+    assert figures["pm_n_default_deg"] == pytest.approx(90, abs=1)
     assert figures["loop_gain_n_10mhz_db"] == pytest.approx(20 * np.log10(2e-3 / abs(2e-5 + 2j * np.pi * 10e6 * 1.5e-12)), abs=0.05)
+
+
+def test_loop_takes_the_least_margin_over_the_codes_in_both_orders(tmp_path):
+    frequency = np.logspace(5, 11, 1201)
+    # A second pole at the crossing takes 45 degrees off, one four times higher about 18
+    low, high = 9.4e8, 3.76e9
+    assert two_pole_margin(low) == pytest.approx(45, abs=1)
+    for worst, other in ((3, 12), (12, 3)):
+        for code in range(16):
+            write_loop(tmp_path, "n", code, frequency)
+            pole = low if code == worst else high if code == other else None
+            write_loop(tmp_path, "p", code, frequency, pole)
+        figures = post.loop(tmp_path)
+        assert figures["pm_p_deg"] == pytest.approx(two_pole_margin(low), abs=0.5)
+        assert figures["pm_p_code"] == worst
+        assert figures["pm_p_default_deg"] == pytest.approx(90, abs=1)
+        assert figures["pm_n_deg"] == pytest.approx(90, abs=1)
+
+
+def test_loop_needs_every_code(tmp_path, capsys):
+    frequency = np.logspace(5, 10, 501)
+    for name in ("n", "p"):
+        for code in range(16):
+            write_loop(tmp_path, name, code, frequency)
+    (tmp_path / "loop_p_current_15.txt").unlink()
+    assert post.main(["loop", "--folder", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+    (tmp_path / "loop_p_current_15.txt").write_text(" frequency v(xp) v(xp)\n1e5 0.1 0.2\n")
+    assert post.main(["loop", "--folder", str(tmp_path)]) == 1
 
 
 def write_wake(path, time, plus, minus, pd, lines=None):
