@@ -7,14 +7,16 @@ from pathlib import Path
 # fixed and lsb are counts of MIM units, switch_um is switch width per unit.
 # The C2 banks of biquad_n switch on the output node, so their gates hang from
 # the code line through rhigh to keep them defined with the bit low.
+# biquad_p's C2 keeps 7 of its 22 units fixed, because its Q at code 0, and with
+# it the PMOS loop's margin, follows the ratio of C2 at code 0 to C2 at code 8.
 BANKS = {
     "bank_n_c1": dict(unit=5.2, fixed=12, lsb=1, switch_um=2.5, feed=False,
                       title="biquad_n C1 trim bank", switch_node="vss"),
     "bank_n_c2": dict(unit=5.2, fixed=30, lsb=2, switch_um=4.4, feed=True,
                       title="biquad_n C2 trim bank", switch_node="the output"),
-    "bank_p_c1": dict(unit=4.1, fixed=7, lsb=1, switch_um=1.85, feed=False,
+    "bank_p_c1": dict(unit=4.1, fixed=4, lsb=1, switch_um=1.85, feed=False,
                       title="biquad_p C1 trim bank", switch_node="vss"),
-    "bank_p_c2": dict(unit=6.93, fixed=3, lsb=1, switch_um=9.4, feed=False,
+    "bank_p_c2": dict(unit=6.0, fixed=7, lsb=1, switch_um=7.05, feed=False,
                       title="biquad_p C2 trim bank", switch_node="x'"),
 }
 
