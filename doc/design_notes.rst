@@ -589,7 +589,8 @@ zeros of x' turn its phase back at -87.7 degrees, so the block bench's f0 at -90
 ``make blocks`` failed. The bench now prints the least phase where the phase never reaches -90 degrees. Near
 the typical corner's best code the bench gives 0.51, 0.47 and 0.45 at codes 6, 7 and 8. The channel's rows hold
 at every corner's best code (4 to 11), and the passband peaking rows see the whole response, so the drift needs
-no fix of its own.
+no fix of its own. The loop bench then ran code 8 alone, and the PMOS loop's margin at code 0 fell under 45
+degrees unseen (see `The PMOS loop at code 0`_).
 
 CI time with every block extracted
 ----------------------------------
@@ -630,3 +631,117 @@ and bottom plates add to x'. Every row holds with it, the peaking rows at every 
 code, and the phase margin of the PMOS loop is 63.7 degrees or more, so the budget stays open in
 ``signoff/pending`` rather than met. A smaller x' needs a C2 step that is not carried by a small fixed part, which
 the trim range rows then constrain; that was not attempted.
+
+The PMOS loop at code 0
+-----------------------
+
+The loop bench drove code 8 alone, so its phase margin rows never saw the codes where biquad_p's Q is highest.
+Run over all 16 codes on the extracted channel (``signoff sim signoff/etaq.toml loop`` on commit 1896e98), the
+PMOS loop kept 44.78 degrees at code 0 at the fast corner and 44.33 degrees at ff, 1.32 V and -40 C, against
+48.8 at code 1 and 63.7 at code 8. With 3 of bank_p_c2's 18 units fixed, C2 at code 0 was 0.27 of its code-8
+value, while C1 at code 0, held up by the output's wiring and devices, stayed near 0.7 of its own, so biquad_p's
+Q rose to 0.95 at code 0 (``block_ssf_p`` at typical, schematic). The loop bench now sweeps every code, and the
+phase margin rows take the least margin over the codes, so this case stays in the rows.
+
+The margin at code 0 follows the ratio of C2 at code 0 to C2 at code 8, and it rises as C1 falls. Each trial
+below changed biquad_p's bank table on a copy of the tree, with the C2 switches scaled with the unit's area so
+that the switch pole holds, and was run with every block extracted: ``loop`` at fast and at fast with -40 C,
+``trim`` at the three corners and, for the last four, the ``model`` bench at typical for x'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 10 22 18 18
+
+   * - C2 fixed units
+     - C2 unit and switch per unit (um)
+     - C1 fixed units
+     - PMOS margin at code 0, fast and ff, 1.32 V, -40 C (deg)
+     - Best codes (typical, slow, fast)
+     - x' at code 8, typical (fF)
+   * - 3 (before)
+     - 6.93, 9.4
+     - 7
+     - 44.78, 44.33
+     - 8, 4, 11
+     - 648
+   * - 4
+     - 6.93, 9.4
+     - 7
+     - 47.73, 47.72
+     - 7, 3, 11
+     -
+   * - 5
+     - 6.37, 7.95
+     - 7
+     - 48.57, 48.74
+     - 8, 3, 12
+     -
+   * - 6
+     - 6.14, 7.39
+     - 7
+     - 49.88, 50.25
+     - 8, 3, 12
+     -
+   * - 4
+     - 6.93, 9.4
+     - 5
+     - 48.66, 48.69
+     - 7, 3, 11
+     -
+   * - 5
+     - 6.93, 9.4
+     - 5
+     - 51.48, 51.89
+     - 6, 3, 10
+     -
+   * - 5
+     - 6.93, 9.4
+     - 3
+     - 52.44, 52.89
+     - 6, 3, 10
+     -
+   * - 5
+     - 6.5, 8.27
+     - 4
+     - 50.49, 50.77
+     - 7, 3, 11
+     - 585
+   * - 6
+     - 6.35, 7.9
+     - 3
+     - 52.64, 53.18
+     - 7, 3, 11
+     - 563
+   * - 6
+     - 6.14, 7.39
+     - 4
+     - 51.36, 51.79
+     - 8, 3, 12
+     - 531
+   * - 7 (kept)
+     - 6.0, 7.05
+     - 4
+     - 53.05, 53.70
+     - 8, 3, 12
+     - 510
+
+Lowering C1 also lowers biquad_p's Q at code 8 a little and with it the channel's bandwidth at a given code, so
+fewer fixed C1 units move the best codes down, as more fixed C2 units do. Every unit taken from C2's switched
+part also shrinks the bandwidth step of one code, so the corners' best codes spread further (4 to 11 before, 3
+to 12 kept) within the trim-code row's 2 to 13. The kept table holds 7 fixed and 15 switched C2 units of 6.0 um
+with 7.05 um of switch per unit, and 4 fixed C1 units. At code 0 the PMOS loop keeps 54.4, 55.5 and 53.05
+degrees at typical, slow and fast, and 53.7, 53.3 and 53.05 degrees at ff with 1.32 V and -40 C, 1.08 V and -40
+C, and 1.08 V and 85 C (``loop``, every block extracted, commit 1c465fc); code 0 remains its worst code everywhere.
+biquad_p's Q runs from 0.70 at code 0 to 0.36 at code 15 at typical (``block_ssf_p``, schematic), and the bank
+pole of C2 lies at 3.99 GHz or above at slow and 85 C (``make blocks``). The model's largest peaking over the
+codes falls from 0.56, 0.31 and 0.93 dB to 0.36, 0.22 and 0.57 dB at typical, slow and fast, and x' at code 8
+from 648, 619 and 671 fF to 510, 488 and 527 fF, still over the plan's 450 fF (``x_capacitance`` in
+``signoff/pending``). The linearity figures moved by 0.9 dB or less, IM3 at 130 and 140 MHz at slow from -29.48
+to -29.97 dBc. The loop bench takes about 80 s a corner with every block extracted, against about 10 s for code 8
+alone.
+
+``make crossings`` on commit 1c465fc marks ``block_ssf_p`` failed at ``fast_hot_low``. biquad_p's phase at code 15
+turns back at -88.9 degrees there before it reaches -90, so the bench prints its least phase instead of f0 and Q,
+and the crossings' run row and tables want ``q_code15``. Every margin of that run is met (99.2 mV or more). The
+same run on commit 1896e98, before the change, gives -86.7 degrees, so the gap came with the re-proportioned
+banks, and it stays listed in ``signoff/pending`` (``crossings_ssf_p``).
