@@ -23,12 +23,10 @@ Every figure below names its source and its run.
 * **Flat**: the whole channel as ``layout/etaq.py`` draws it, extracted flat, in ``signoff/etaq_top.toml``.
 * **Model**: the numpy and scipy model in ``model/``, which takes its parameters from block simulations at the
   same corner (see `Model`_).
-* The figures of the rows come from the CI run of commit 19c9658 on 2026-12-23, which the README names
+* The figures of the rows come from the CI run of commit ab96435 started on 2026-12-23, which the README names
   (``bash .ci/run`` in a fresh clone, ``signoff run`` on every configuration). "CI" below means that run. The
-  model's own figures come from the ``model`` bench of the same run. The plots come from ``make plots`` on commit
-  51c7b11 and ``make layout-png`` on commit 64e67ba. Their circuits and drawings are those of 19c9658 (the layouts are
-  the same shapes, compared layer by layer). Their THD and DAC runs took finer steps, which moved those figures
-  by 0.06 dB or less (``doc/design_notes.rst``).
+  model's own figures come from the ``model`` bench of the same run. The plots come from ``make plots`` and
+  ``make layout-png`` on commit 1c465fc, whose circuits and drawings are those of ab96435.
 
 Pins
 ----
@@ -107,42 +105,42 @@ channel with every block extracted.
      - Run
    * - -3 dB bandwidth at the best code (MHz)
      - 135 to 165
-     - 147.54 (code 8)
-     - 148.20 (code 4)
-     - 151.10 (code 11)
+     - 147.07 (code 8)
+     - 148.44 (code 3)
+     - 149.72 (code 12)
      - extracted
      - CI, ``trim``
    * - Gain at 10 MHz at the default code, before trim (dB)
      - -4 to 0
-     - -2.371
-     - -2.169
-     - -2.592
+     - -2.374
+     - -2.172
+     - -2.594
      - extracted
      - CI, ``trim``
    * - Attenuation at 600 MHz below the 10 MHz gain, best code (dB)
      - 36 or more
-     - 44.21
-     - 43.99
-     - 43.12
+     - 44.41
+     - 43.56
+     - 43.72
      - extracted
      - CI, ``trim``
    * - Passband peaking over the 10 MHz gain, best code (dB)
      - 0.5 or less (project row)
-     - 0.218
-     - 0.265
-     - 0.147
+     - 0.135
+     - 0.203
+     - 0.074
      - extracted
      - CI, ``trim``
    * - THD, 300 mVpp differential at 10 MHz (dBc)
      - -40 or less (stretch -46)
-     - -77.42
-     - -78.14
-     - -68.09
+     - -77.46
+     - -78.23
+     - -68.12
      - extracted
      - CI, ``thd``
    * - Output noise, 1 to 150 MHz, differential (uVrms)
      - 300 or less (stretch 200), typical
-     - 152.93
+     - 150.25
      - not run
      - not run
      - extracted, from ``.noise``
@@ -154,59 +152,62 @@ channel with every block extracted.
      - not run
      - extracted
      - CI, ``supply``
-   * - Phase margin, NMOS SSF loop (deg)
+   * - Phase margin, NMOS SSF loop, least over the 16 codes (deg)
      - 45 or more
-     - 75.20
-     - 78.38
-     - 72.68
+     - 74.72 (code 3)
+     - 78.06 (code 3)
+     - 71.86 (code 1)
      - extracted
      - CI, ``loop``
-   * - Phase margin, PMOS SSF loop (deg)
+   * - Phase margin, PMOS SSF loop, least over the 16 codes (deg)
      - 45 or more
-     - 64.57
-     - 65.31
-     - 63.67
+     - 54.38 (code 0)
+     - 55.51 (code 0)
+     - 53.05 (code 0)
      - extracted
      - CI, ``loop``
    * - Rejection of the 600 MHz image of a full-scale 150 MHz DAC tone, code 8 (dB)
      - 36 or more
-     - 41.52
-     - 42.57
-     - 39.58
+     - 41.71
+     - 42.92
+     - 39.65
      - extracted, transient
      - CI, ``dac``
    * - Gain of a 37.5 MHz DAC tone (dB)
      - -4 to 0, typical
-     - -2.254
+     - -2.291
      - not run
      - not run
      - extracted, transient
      - CI, ``dac``
    * - Model bandwidth error over the 16 codes (%)
      - 5 or less
-     - 3.548
-     - 2.674
-     - 2.617
+     - 2.304
+     - 1.436
+     - 2.124
      - model against extracted
      - CI, ``model``
    * - Supply current with pd high, reference excluded (uA)
      - 1 or less at typical, 10 or less at every corner (project rows)
-     - 0.350
-     - 0.546
-     - 2.647
+     - 0.353
+     - 0.509
+     - 2.645
      - extracted, transient
      - CI, ``power_down``
    * - Wake-up from power-down (ns)
      - 500 or less (project row)
-     - 186.0
+     - 186.2
      - 258.0
-     - 139.1
+     - 139.3
      - extracted, transient
      - CI, ``wake``
 
 Noise is the integrated output noise of ngspice's ``.noise`` analysis, a small-signal analysis at the
 operating point; the channel has no clocked part. The noise, supply current and 37.5 MHz DAC gain rows hold at
-the typical corner alone, as the specification states them, so CI does not run them at slow and fast.
+the typical corner alone, as the specification states them, so CI does not run them at slow and fast. The
+``loop`` bench opens each loop at every one of the 16 codes, and each phase margin above is the least over the
+codes, with the code where it falls. At the default code the PMOS loop keeps 66.06, 66.94 and 64.89 degrees and
+the NMOS loop 75.23, 78.44 and 72.68 degrees at typical, slow and fast.
 The supply current is averaged over 1.8 to 2 us of a transient whose supply ramps up in 100 ns, well after the
 gate lines settle. It includes the 20 uA reference and the 80 uA of bias's PMOS reference branch, which the
 wake-up from power-down needs (see `Power-down`_). Until this release the deck averaged 400 to 500 ns, before
@@ -228,29 +229,29 @@ Row 6 of the specification: 30 fixed-seed mismatch samples at the slow corner (s
      - Greatest
    * - -3 dB bandwidth at the sample's best code (MHz)
      - 135 to 165
-     - 145.75
-     - 154.69
+     - 145.99
+     - 154.05
    * - Gain at 10 MHz at the default code (dB)
      - -4 to 0
-     - -2.557
-     - -2.160
+     - -2.560
+     - -2.164
    * - THD, 300 mVpp differential at 10 MHz (dBc)
      - -36 or less
-     - -79.36
-     - -69.91
+     - -79.47
+     - -70.05
    * - Passband peaking over the 10 MHz gain at the sample's best code (dB)
      - 0.5 or less (project row)
-     - 0.184
-     - 0.309
+     - 0.094
+     - 0.230
    * - Best trim code of the sample
      - 1 to 14 (project row)
-     - 3
+     - 2
      - 5
 
 The output offset at rest (differential, default code), which becomes LO leakage after the mixer, is held by
-no row. Over the same samples it lies between -7.62 and 4.01 mV at -40 C and between -7.28 and 4.42 mV at 85 C,
-with a standard deviation of 2.77 and 2.74 mV (1.97 and 1.80 mV with only biquad_n drawn). The samples pick codes
-3 and 4 at -40 C and 5 at 85 C.
+no row. Over the same samples it lies between -5.55 and 4.82 mV at -40 C and between -5.45 and 4.44 mV at 85 C,
+with a standard deviation of 2.53 and 2.50 mV (1.97 and 1.80 mV with only biquad_n drawn). The samples pick codes
+2 and 3 at -40 C and 4 and 5 at 85 C.
 
 Model
 -----
@@ -289,26 +290,26 @@ from the CI run's ``model`` bench:
      - Slow
      - Fast
    * - biquad_n f0, closed form / full nodal (MHz)
-     - 228.8 / 193.0
-     - 175.9 / 155.2
-     - 277.2 / 231.5
+     - 228.8 / 193.2
+     - 175.9 / 155.5
+     - 277.2 / 231.6
    * - biquad_n Q, sqrt(gm1' C1/(gm2 C2)) / 0.5 sqrt(C1/C2) / full nodal
      - 0.740 / 0.382 / 0.559
-     - 0.728 / 0.380 / 0.538
-     - 0.768 / 0.391 / 0.578
+     - 0.728 / 0.380 / 0.537
+     - 0.768 / 0.391 / 0.579
    * - biquad_p f0, closed form / full nodal (MHz)
-     - 392.7 / 237.5
-     - 345.2 / 216.8
-     - 438.9 / 262.8
+     - 424.4 / 249.4
+     - 373.5 / 228.0
+     - 473.7 / 274.4
    * - biquad_p Q, sqrt(gm1' C1/(gm2 C2)) / 0.5 sqrt(C1/C2) / full nodal
-     - 0.583 / 0.432 / 0.524
-     - 0.585 / 0.427 / 0.526
-     - 0.599 / 0.439 / 0.504
+     - 0.530 / 0.393 / 0.516
+     - 0.531 / 0.387 / 0.515
+     - 0.545 / 0.400 / 0.503
 
 The full nodal figures hold every device and parasitic, each section loaded by the next, and take f0 where
 the section's phase crosses -90 degrees and Q as its gain there over its low-frequency gain, as the block
 benches do. The closed form leaves out the conductance and capacitance at x (the banks' bottom plates,
-switches and wiring, 188.8 fF in biquad_n and 289.9 fF in biquad_p at typical, code 8, printed by the ``model``
+switches and wiring, 195.2 fF in biquad_n and 510.4 fF in biquad_p at typical, code 8, printed by the ``model``
 bench as ``x_n_ff`` and ``x_p_ff``), the overlap capacitances,
 and the bypass capacitor across ssf_n's divider, which raises M2n's drive above a few tens of MHz. The bypass
 is why biquad_n's full-nodal Q lies so far below its closed form: it is the element that sets Q1.
@@ -324,65 +325,65 @@ Figures of the model over all 16 codes, from the CI run's ``model`` bench:
      - Slow
      - Fast
    * - Bandwidth at code 0 / 8 / 15 (MHz)
-     - 253.2 / 146.2 / 107.9
-     - 198.2 / 117.8 / 87.5
-     - 299.6 / 173.1 / 127.4
+     - 223.7 / 145.7 / 112.6
+     - 177.5 / 116.3 / 90.2
+     - 267.4 / 174.2 / 134.3
    * - Transistors' bandwidth at code 0 / 8 / 15 (MHz)
-     - 262.5 / 147.5 / 108.7
-     - 203.6 / 118.4 / 88.0
-     - 307.7 / 174.7 / 128.2
+     - 229.0 / 147.1 / 113.5
+     - 180.0 / 116.9 / 90.7
+     - 273.2 / 175.9 / 135.2
    * - Largest bandwidth error over the 16 codes (%)
-     - 3.548
-     - 2.674
-     - 2.617
+     - 2.304
+     - 1.436
+     - 2.124
    * - Best code, and the channel's peaking there (dB)
-     - 8, 0.16
-     - 4, 0.20
-     - 11, 0.13
+     - 7, 0.12
+     - 3, 0.15
+     - 12, 0.06
    * - Peaking of biquad_n / biquad_p / the channel at code 8 (dB)
-     - 0.06 / 0.16 / 0.16
-     - 0.04 / 0.12 / 0.09
-     - 0.08 / 0.23 / 0.26
+     - 0.06 / 0.05 / 0.09
+     - 0.04 / 0.03 / 0.05
+     - 0.08 / 0.11 / 0.15
    * - Largest peaking over the 10 MHz gain, any code (dB)
-     - 0.56
-     - 0.31
-     - 0.93
+     - 0.36
+     - 0.22
+     - 0.57
    * - Largest droop below the 10 MHz gain, any code (dB)
      - 0.01
      - 0.01
      - 0.01
    * - Image rejection of a 150 MHz tone's 600 MHz image, least over the codes (dB)
-     - 35.0
-     - 36.6
-     - 31.1
+     - 37.1
+     - 38.9
+     - 33.1
    * - Image rejection at code 8 (dB)
-     - 44.8
-     - 43.2
-     - 42.2
+     - 45.1
+     - 43.6
+     - 42.4
    * - Gain at 10 MHz, code 8 (dB)
-     - -2.364
-     - -2.167
-     - -2.591
+     - -2.367
+     - -2.170
+     - -2.593
    * - Capacitance at x / x' per half, code 8 (fF)
-     - 195.2 / 648.3
-     - 211.8 / 619.0
-     - 198.7 / 670.5
+     - 195.2 / 510.4
+     - 211.8 / 488.0
+     - 198.7 / 526.9
    * - Output noise, 1 to 150 MHz, differential, code 8 (uVrms)
-     - 157.6
-     - 151.3
-     - 155.5
+     - 154.8
+     - 148.9
+     - 152.6
 
-The peaking rows hold at each corner's best code. The largest peaking over any code (0.93 dB at fast) comes at a
-code other than the corner's best. Image rejection is 20 log10 (\|H(150 MHz)\| / \|H(600 MHz)\|), how much further
+The peaking rows hold at each corner's best code. The largest peaking over any code (0.57 dB at fast) comes at
+code 0, which no corner picks. Image rejection is 20 log10 (\|H(150 MHz)\| / \|H(600 MHz)\|), how much further
 the image falls below the tone at the output than at the source, as the ``function`` row takes it from the DAC
 transient. The least value is at code 0, the widest bandwidth, which no corner picks. The model's noise sums the
 white and flicker channel noise that PSP reports for each device (``sid`` and ``sfl``), the thermal noise of the
 rhigh divider, of both followers' degeneration, of the 50 ohm source and of the banks' switch loss, each through
-its transimpedance to the output. Its 157.6 uVrms at typical lies 3.0% above the 152.93 uVrms of ``.noise``. Its
-largest parts at typical are the divider (86 uV), M3n (56 uV), M3 of ssf_p (55 uV) and M1p (52 uV). The
-degeneration resistors add 38 uV (M1p) and 21 uV (M1n). The capacitance at x' is 648 fF at typical, over the
-450 fF that the plan budgets, because most of biquad_p's C2 is now switched through switches of twice the width
-(``doc/design_notes.rst``); it is listed in ``signoff/pending``.
+its transimpedance to the output. Its 154.8 uVrms at typical lies 3.1% above the 150.25 uVrms of ``.noise``. Its
+largest parts at typical are the divider (85 uV), M3n (55 uV), M3 of ssf_p (54 uV) and M1p (51 uV). The
+degeneration resistors add 38 uV (M1p) and 21 uV (M1n). The capacitance at x' is 510 fF at typical, over the
+450 fF that the plan budgets, because 15 of biquad_p's 22 C2 units are switched on x' (``doc/design_notes.rst``);
+it is listed in ``signoff/pending``.
 
 Yield
 -----
@@ -444,7 +445,7 @@ code within about half a code step of 150 MHz, so its spread is mostly the trim'
 11.5 MHz or more inside each limit. The samples pick codes 1 to 4 at -40 C and 4 and 5 at 85 C, so one code
 below the lowest is still free at the slow corner. The gain sits 1.42 dB or more inside its window, more than
 100 of its standard deviations. The estimate does not cover the peaking row. In the 60 transistor samples of the CI run of commit 41f561f
-peaking reached 0.304 dB against 0.5 dB (0.309 dB in CI with every block drawn).
+peaking reached 0.304 dB against 0.5 dB (0.230 dB in CI with every block drawn).
 
 Against the transistor samples of the CI run of commit 41f561f, whose circuits ``make yield`` ran on (only
 biquad_n drawn): the transistors' bandwidth spans 146.70 to 153.42 MHz, against
@@ -470,54 +471,54 @@ tones at the output. Extracted, from CI:
    * - Figure
      - Project row
      - Typical (code 8)
-     - Slow (code 4)
-     - Fast (code 11)
+     - Slow (code 3)
+     - Fast (code 12)
    * - IM3, 50 and 60 MHz, full scale (dBc)
      - -48 or less
-     - -55.8
-     - -50.8
-     - -57.6
+     - -56.1
+     - -51.7
+     - -57.5
    * - IM3, 90 and 100 MHz, full scale (dBc)
      - -32 or less
-     - -41.9
-     - -36.5
+     - -42.3
+     - -37.3
      - -45.2
    * - IM3, 130 and 140 MHz, full scale (dBc)
      - -26 or less
-     - -33.9
-     - -29.5
-     - -36.9
+     - -34.3
+     - -30.0
+     - -37.0
    * - IM3, 130 and 140 MHz, half scale (dBc)
      - -38 or less
-     - -47.0
-     - -43.0
-     - -50.0
+     - -47.5
+     - -43.5
+     - -50.2
    * - Full-scale 150 MHz tone below the AC gain (dB)
      - 1.0 or less
-     - 0.47
-     - 0.80
+     - 0.45
+     - 0.76
      - 0.35
    * - Peak swing of M1n / M2n drain current over its bias, 130 and 140 MHz
      -
-     - 1.17 / 0.26
-     - 1.53 / 0.30
+     - 1.16 / 0.26
+     - 1.53 / 0.31
      - 0.97 / 0.24
    * - Peak swing of M1p / M2p drain current over its bias, 130 and 140 MHz
      -
-     - 0.48 / 0.16
-     - 0.44 / 0.23
-     - 0.47 / 0.12
+     - 0.45 / 0.14
+     - 0.43 / 0.20
+     - 0.44 / 0.11
 
 On the first release's circuit the same bench (``signoff sim`` at each corner) gave -21.2, -17.6 and -25.1 dBc at
 130 and 140 MHz at typical, slow and fast, and 1.83, 2.83 and 1.23 dB of compression. The landed second release
 with M1n undegenerated gave -31.5, -27.1 and -35.0 dBc and 0.65, 1.08 and 0.45 dB. IM3 is third order: from full to
 half scale it falls by 13.1 to 13.6 dB, close to the 12 dB per 6 dB of a cubic. For 40 dB of spur-free range with
-two tones near the band edge, back the DAC off by about 3 dB at typical and 5 dB at slow, from the full- and
+two tones near the band edge, back the DAC off by about 3 dB at typical and 4.5 dB at slow, from the full- and
 half-scale figures, since IM3 relative to the tones falls by a little over 2 dB for every dB of back-off. At 50 and
 60 MHz full scale already gives 51 dB or more. M1n's current still swings furthest, because C2's current flows
 through it, most of all at slow and -40 C, where the PTAT bias gives it its least current. Its degeneration in
-rhigh takes the swing at slow from 2.03 to 1.55 times its bias. The ``dac`` bench still prints ``band_edge_thd_db``
-(-55.5 to -58.9 dBc) and ``band_edge_gain_db`` as records, but its harmonics fall where the filter removes them,
+rhigh takes the swing at slow from 2.03 to 1.53 times its bias. The ``dac`` bench still prints ``band_edge_thd_db``
+(-52.0 to -58.6 dBc) and ``band_edge_gain_db`` as records, but its harmonics fall where the filter removes them,
 so no figure of linearity rests on it.
 
 The two-tone spectrum at the slow corner is in `Plots`_.
@@ -556,39 +557,39 @@ from the plan's section on power-down. Extracted, from CI:
      - Fast
    * - Supply current with pd high, reference excluded (uA)
      - 1 or less at typical, 10 or less at every corner
-     - 0.350
-     - 0.546
-     - 2.647
+     - 0.353
+     - 0.509
+     - 2.645
    * - Output level with pd high, the higher side (mV)
      - no row
      - 0.049
-     - 0.104
+     - 0.096
      - 0.213
    * - Wake-up to 1 mV differential and 10 mV common mode (ns)
      - 500 or less
-     - 186.0
+     - 186.2
      - 258.0
-     - 139.1
+     - 139.3
    * - Differential output within 1 mV (ns)
      - no row
-     - 155.7
+     - 155.3
      - 240.2
-     - 106.7
+     - 106.4
    * - Common mode within 10 mV (ns)
      - no row
-     - 186.0
+     - 186.2
      - 258.0
-     - 139.1
+     - 139.3
    * - NMOS gate line within 1% (ns)
      - no row
-     - 171.4
-     - 231.6
-     - 124.9
+     - 170.0
+     - 231.0
+     - 123.6
    * - PMOS gate line within 1% (ns)
      - no row
-     - 185.9
-     - 262.2
-     - 137.9
+     - 186.1
+     - 262.4
+     - 138.1
    * - Settled differential output, 150 mV in (mV)
      - no row
      - 114.0
@@ -609,7 +610,7 @@ Wake-up budget
 After pd falls the lines recover in turn, each slewed by the current that moves it and then settling (S19 of the
 design review). The budget is taken at slow and -40 C, where the PTAT reference is least. The times below are
 read from the waveform of the ``wake`` run of ``make plots`` at slow on commit c4479cf, with only biquad_n drawn
-and bias a schematic. With bias drawn, CI gives the lines 231.6 and 262.2 ns at slow (see the table above).
+and bias a schematic. With bias drawn, CI gives the lines 231.0 and 262.4 ns at slow (see the table above).
 
 #. The NMOS line rises from about 11 mV to 0.407 V on the reference alone, 15.5 uA at -40 C. Its charge is the
    2 pF decoupling (2.1 pF at the capacitors' wcs corner) and about 430 um2 of NMOS gates, at most 2.4 pC by the
@@ -655,10 +656,10 @@ router.
      - 56,612
      - one array of 5.2 um MIM units, 174 bank units and 50 dummies on vss; M1 and M2 of both halves in a cross-quad
    * - biquad_p
-     - 217.9 by 225.3
-     - 49,104
-     - a C1 array of 4.1 um units and a C2 array of 6.93 um units, each common-centroid with the halves
-       interleaved and dummies on vss (80 bank units and 50 dummies); M1 and M2 cross-coupled over two rows
+     - 217.9 by 221.6
+     - 48,302
+     - a C1 array of 4.1 um units and a C2 array of 6.0 um units, each common-centroid with the halves
+       interleaved and dummies on vss (82 bank units and 48 dummies); M1 and M2 cross-coupled over two rows
    * - buffer
      - 106.5 by 28.2
      - 3,002
@@ -670,13 +671,14 @@ router.
      - the NMOS and the PMOS mirror devices each in one interdigitated row of unit fingers with every
        device's centroid at the row's centre; the two 36 um decoupling MIMs beside them
    * - Channel
-     - 287.7 by 589.6
-     - 169,648
+     - 287.7 by 586.0
+     - 168,590
      - 358 MIM devices in all, dummies included
 
-The sizes are the bounding boxes of the GDS files that ``make layout`` writes at commit 19c9658. The wiring on
-each signal node comes from the blocks' extractions (``make wiring``, which extracts each block and the flat
-channel and prints ``layout/wiring.py`` for the nets listed in the Makefile), at the same commit:
+The sizes are the bounding boxes of the GDS files that ``make layout`` writes at commit 1c465fc, and the areas
+are signoff's figures from the CI run. The wiring on each signal node comes from the blocks' extractions (``make
+wiring``, which extracts each block and the flat channel and prints ``layout/wiring.py`` for the nets listed in
+the Makefile), at the same commit:
 
 .. list-table::
    :header-rows: 1
@@ -688,7 +690,7 @@ channel and prints ``layout/wiring.py`` for the nets listed in the Makefile), at
      - outp 168.9, outn 168.8, xp 174.0, xn 169.1, xgp 16.9, xgn 13.0, inp 26.4, inn 24.2, M1n's sources
        29.9 and 29.2, M2n's gates 26.8 and 29.7
    * - biquad_p
-     - outp 166.7, outn 166.7, xp 85.4, xn 87.1, xgp 25.5, xgn 28.5, inp 18.3, inn 21.2, M1p's sources 28.4
+     - outp 160.8, outn 160.8, xp 93.3, xn 93.3, xgp 25.4, xgn 28.4, inp 18.3, inn 21.2, M1p's sources 28.4
        and 29.0
    * - buffer
      - outp 41.6, outn 41.3, inp 4.2, inn 4.2
@@ -696,8 +698,8 @@ channel and prints ``layout/wiring.py`` for the nets listed in the Makefile), at
      - level 152.2, pgate 81.6, satgate 78.5, vcm 57.5, vbn 53.6, vbp 53.3, iref 34.2, pd 20.4,
        replicasource 17.5, flat 16.0, pdb 11.8
    * - Flat channel
-     - inp 46.4, inn 39.4, firstp 208.4, firstn 206.6, secondp 179.3, secondn 179.8, outp 45.9, outn 45.3,
-       vbn 258.5, vbp 525.5
+     - inp 46.4, inn 39.4, firstp 208.4, firstn 206.6, secondp 173.4, secondn 173.9, outp 45.9, outn 45.3,
+       vbn 261.5, vbp 524.7
 
 Every signal node of every block carries 180 fF or less. A net of the flat channel sums the blocks' wiring on
 it and the channel's own routes. The rows in ``signoff/etaq.toml`` run on the blocks' own extractions, joined
@@ -722,7 +724,7 @@ Flat channel
 ------------
 
 ``signoff/etaq_top.toml`` holds the channel as ``layout/etaq.py`` draws it, extracted flat. In the CI run
-(commit 19c9658) it has no DRC error, and its extraction is ``layout/isolbox_extract.py``'s (see `Layout`_).
+(commit ab96435) it has no DRC error, and its extraction is ``layout/isolbox_extract.py``'s (see `Layout`_).
 
 .. list-table::
    :header-rows: 1
@@ -736,25 +738,26 @@ Flat channel
      - Source
    * - -3 dB bandwidth at the default code (MHz)
      - 104 to 186
-     - 143.49
-     - 115.48
-     - 169.15
+     - 143.54
+     - 114.39
+     - 170.96
      - flat, CI
    * - Rejection of the 600 MHz image, transient (dB)
      - 36 or more
-     - 42.81
-     - 42.88
-     - 41.59
+     - 43.36
+     - 43.54
+     - 42.00
      - flat, CI
    * - Gain of a 37.5 MHz DAC tone, transient (dB)
      - -4 to 0
-     - -2.20
+     - -2.24
      -
      -
      - flat, CI
 
-The window of the first row holds its three corners with about 10% either side. The flat channel's bandwidth
-at the default code lies 2.7% below the block-level run's at typical (147.54 MHz), because the flat
+The window of the first row was set from the three corners of an earlier drawing (115.5 to 169.2 MHz) with about
+10% either side, and the corners of this run lie 10% and 9% inside its two ends. The flat channel's bandwidth
+at the default code lies 2.4% below the block-level run's at typical (147.07 MHz), because the flat
 extraction also sees the coupling between the blocks' routes, which the estimates in ``spice/etaq.spice``
 count to ground.
 
@@ -763,7 +766,7 @@ Plots
 
 Each plot is drawn from its run's own data by a committed script that says that it generated the file.
 
-* ``doc/response.png``: magnitude response at all 16 codes at typical, with biquad_n extracted
+* ``doc/response.png``: magnitude response at all 16 codes at typical, with every block extracted
   (``plots/response.py`` on the ``trim`` run of ``make plots``).
 * ``doc/dac_image.png``: spectra of the full-scale 150 MHz DAC tone and its 600 MHz image at the source and at
   the output, at typical (``plots/dac_image.py`` on the ``dac`` run of ``make plots``).
@@ -790,6 +793,8 @@ the largest two-tone level for -40 dBc of IM3 is not built (``views``, ``spur_fr
 the buffer and of the flat channel cannot run on their isolbox p-wells (``buffer:lvs`` and ``etaq_top:lvs``,
 both ``tool:``), and ``make isolbox-lvs`` stands in (see `Layout`_).
 
-biquad_p's Q moves with the code, 0.95 at code 0 to 0.31 at code 15 at typical (``block_ssf_p``, schematic),
-because most of its C2 is switched and its switches sit on x'. The peaking rows hold at every corner's and
-every mismatch sample's best code, so the drift needs no fix of its own (``doc/design_notes.rst``).
+biquad_p's Q moves with the code, 0.70 at code 0 to 0.36 at code 15 at typical (``block_ssf_p``, schematic),
+because two thirds of its C2 is switched and its switches sit on x'. The peaking rows hold at every corner's and
+every mismatch sample's best code, and the PMOS loop keeps 53.05 degrees or more at code 0, where its margin is
+least (``doc/design_notes.rst``). The capacitance at x' stays over the plan's 450 fF (``x_capacitance``), and
+``make crossings`` has no Q of biquad_p at code 15 at ``fast_hot_low`` (``crossings_ssf_p``).

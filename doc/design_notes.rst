@@ -740,6 +740,13 @@ from 648, 619 and 671 fF to 510, 488 and 527 fF, still over the plan's 450 fF (`
 to -29.97 dBc. The loop bench takes about 80 s a corner with every block extracted, against about 10 s for code 8
 alone.
 
+The CI run of commit ab96435 took 32 minutes 10 seconds, 24 minutes 30 seconds of it in ``signoff/etaq.toml``,
+against 18 minutes 31 seconds for commit 19c9658. The decks are not slower on the new banks: run side by side on
+this machine, ``dac`` at fast took 220 s on commit ab96435 and 231 s on commit 1896e98, and ``thd`` at slow 49 and
+51 s. ``linearity`` at slow took 4 minutes 23 seconds alone on ab96435, against the 2 minutes 47 seconds recorded
+in `CI time with every block extracted`_, so most of the difference lies with the machine. CI stays over its
+30-minute aim on this machine.
+
 ``make crossings`` on commit 1c465fc marks ``block_ssf_p`` failed at ``fast_hot_low``. biquad_p's phase at code 15
 turns back at -88.9 degrees there before it reaches -90, so the bench prints its least phase instead of f0 and Q,
 and the crossings' run row and tables want ``q_code15``. Every margin of that run is met (99.2 mV or more). The

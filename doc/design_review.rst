@@ -61,7 +61,7 @@ Plan
      - ``block_banks_n`` and ``block_banks_p`` print capacitance and switch pole per code; ``trim`` prints the
        bandwidth at codes 0 and 15.
      - Met. All switches are 0.5 um long, and every switch pole lies at 3.6 GHz or above at slow and 85 C
-       (3.65 GHz in bank_n_c1, 3.83 GHz in bank_p_c2).
+       (3.65 GHz in bank_n_c1, 3.99 GHz in bank_p_c2).
    * - DR5
      - Q2 = 0.95 left about 50 degrees of loop margin once gm spread, before parasitic poles.
      - high
@@ -143,7 +143,7 @@ First cut
      - First none, while the band-edge THD held. Reopened, because that figure cannot see in-band products.
        M1n now runs at gm/Id 11.2 at 27 C and M1p is degenerated (S7, S8).
      - ``linearity`` at every corner (S6).
-     - Fixed as far as the window allows. IM3 at 130 and 140 MHz is -33.5 dBc at typical and -29.2 dBc at
+     - Fixed as far as the window allows. IM3 at 130 and 140 MHz is -34.3 dBc at typical and -30.0 dBc at
        slow, against -21.2 and -17.6 dBc before.
    * - F6
      - At slow and 85 C, biquad_n's output rises to 0.349 V and M4 of ssf_p leaves saturation at the
@@ -164,10 +164,10 @@ First cut
      - medium
      - The same fixed part in LSBs in C1 and C2 of each biquad, then re-centre.
      - The bank benches' C1/C2 per code, and the SSF benches' Q at codes 0, 8 and 15.
-     - Fixed for the passband. C1/C2 stays put in each biquad. biquad_p's Q still moves with the code (0.76
-       at code 0 to 0.57 at code 15 at typical, ``block_ssf_p``) because its x' capacitance grows with the
-       code, but the peaking row holds at every corner's and every mismatch sample's best code, so the drift
-       needs no fix of its own.
+     - Fixed in biquad_n. biquad_p's banks hold different fixed parts so that the code spans the corners
+       (S13), and its Q moves from 0.70 at code 0 to 0.36 at code 15 at typical (``block_ssf_p``). The
+       peaking rows hold at every corner's and every mismatch sample's best code, and the loop rows take every
+       code (D1).
    * - F9
      - biquad_n's 174 active MIM units need about 236 with a dummy ring.
      - low
@@ -202,7 +202,7 @@ Second release
      - medium
      - x' stays at 0.40 V or less at slow and -40 C, and M2p keeps its Vgs.
      - ``block_ssf_p`` (x') and ``block_banks_p`` (switch poles) at slow and -40 C and slow and 85 C.
-     - Met. x' sits at 0.400 V at slow and -40 C, at the limit, and bank_p_c2's switch poles lie at 3.83 GHz or above at slow and 85 C.
+     - Met. x' sits at 0.400 V at slow and -40 C, at the limit, and bank_p_c2's switch poles lie at 3.99 GHz or above at slow and 85 C.
    * - S3
      - A class-AB drive coupled from x into a 1 um M4 adds 0.3 to 1.4 pF at x and x' and costs 4.8 to
        8.8 dB at 600 MHz.
@@ -210,14 +210,14 @@ Second release
      - Withdrawn with the class-AB device; M4 stays a plain source, and the capacitance at x and x' is held
        at 450 fF per half at code 8.
      - The model's capacitance at x and x', and the attenuation row.
-     - Withdrawn with the class-AB device. The 450 fF budget at x is held, 188.8 fF in the redrawn biquad_n and 289.9 fF in biquad_p at typical, code 8 (``model`` bench).
+     - Withdrawn with the class-AB device. The 450 fF budget holds at x, 195.2 fF in biquad_n at typical, code 8 (``model`` bench), but not at x', 510.4 fF in biquad_p (``x_capacitance`` in ``signoff/pending``).
    * - S4
      - The PMOS gate line recovers from power-down through 5 kohm into about 10 pF, about 100 ns, not 10 ns.
      - medium
      - The wake-up budget counts the loaded gate lines.
      - A wake-up bench that releases pd at every corner.
      - Met. The gate lines' filters are now 1.4 kohm and the PMOS reference branch carries 80 uA, and the
-       ``wake`` bench gives 249, 179 and 134 ns at slow, typical and fast against 500 ns (CI), from a release
+       ``wake`` bench gives 258, 186 and 139 ns at slow, typical and fast against 500 ns (CI), from a release
        of pd after the channel was off. With the first release's bias it gave 823 ns at slow (design notes).
    * - S5
      - A flat extraction joins xd and xg, so Tian's probe cannot be inserted and the loop rows cannot run.
@@ -225,8 +225,8 @@ Second release
      - Both biquads bring xd and xg out as ports, and the loop rows run on the block-level extraction.
      - phase_margin_nmos and phase_margin_pmos with both biquads extracted.
      - Met. biquad_p brings xd and xg out as ports, the channel joins them, and the loop bench inserts its
-       probe there with every block extracted: phase margins of 72.7 to 78.4 (NMOS) and 63.7 to 65.3 degrees
-       (PMOS) in the CI run of commit 19c9658. The flat channel's own configuration holds DRC, LVS and the AC and
+       probe there with every block extracted: least phase margins over the 16 codes of 71.9 to 78.1 (NMOS) and
+       53.1 to 55.5 degrees (PMOS) in the CI run of commit ab96435. The flat channel's own configuration holds DRC, LVS and the AC and
        DAC rows.
    * - S6
      - Trial runs showed that band-edge IM3 arises in the followers (C2's current flows through M1), not in
@@ -234,7 +234,7 @@ Second release
      - high
      - Linearise the followers and win their headroom from M2n's level. F5 is reopened.
      - ``linearity`` (IM3 at 50 and 60, 90 and 100, 130 and 140 MHz, and compression) at every corner.
-     - Built. ``linearity`` runs at every corner. At 130 and 140 MHz IM3 went from -21.2 to -33.5 dBc at typical and from -17.6 to -29.2 dBc at slow.
+     - Built. ``linearity`` runs at every corner. At 130 and 140 MHz IM3 went from -21.2 to -34.3 dBc at typical and from -17.6 to -30.0 dBc at slow.
    * - S7
      - M1p has about 50 mV to spend at slow and 85 C, which holds it near gm/Id 14 if spent on overdrive.
      - high
@@ -255,7 +255,7 @@ Second release
      - C2 follows gm1 and C1 follows gm2 through the divider, and the linearity bench prints each device's
        current swing.
      - ``linearity`` (swing_m1n, swing_m2n, swing_m1p, swing_m2p) and the model's section f0 and Q.
-     - Built. Q1 is set by the divider's bypass rather than by C1 (design notes), and the bench prints each device's swing. M1n swings to 1.02 to 1.55 times its bias and M2n 0.27 to 0.35 times, so M1n still limits.
+     - Built. Q1 is set by the divider's bypass rather than by C1 (design notes), and the bench prints each device's swing. M1n swings to 0.97 to 1.53 times its bias and M2n 0.24 to 0.31 times, so M1n still limits.
    * - S10
      - IM3 targets of -50, -40 and -30 dBc would all fail at the slow corner against about 8 dB of
        improvement.
@@ -263,7 +263,7 @@ Second release
      - Project rows from one estimate at the slow corner: -48, -32 and -26 dBc at full scale and -38 dBc at
        half scale.
      - ``linearity`` at every corner.
-     - Met. Every IM3 row holds at every corner. The slow corner is the worst, at -51.9, -37.0 and -29.2 dBc at full scale and -42.8 dBc at half scale.
+     - Met. Every IM3 row holds at every corner. The slow corner is the worst, at -51.7, -37.3 and -30.0 dBc at full scale and -43.5 dBc at half scale.
    * - S11
      - The level replica follows M2n's Vgs, so M2n's margin at the trough falls to 5 to 15 mV when M2n moves
        deeper into weak inversion.
@@ -297,8 +297,8 @@ work was reviewed by hand analysis against the landed netlists and ``make crossi
        M2n, then draw less wiring at x.
      - ``linearity`` at slow (compression, IM3, ``swing_m1n``), ``block_ssf_n`` at every corner and at slow
        and 85 C.
-     - Met. M1n is 36 um on 124 ohm of rhigh (design notes). Compression at slow is 0.80 dB and IM3 at
-       130 and 140 MHz -29.2 dBc, with ``swing_m1n`` 1.55 (was 2.03).
+     - Met. M1n is 36 um on 124 ohm of rhigh (design notes). Compression at slow is 0.76 dB and IM3 at
+       130 and 140 MHz -30.0 dBc, with ``swing_m1n`` 1.53 (was 2.03).
    * - S13
      - With biquad_n drawn, the slow corner picks code 2 and two slow, -40 C samples code 1, so a drawn
        biquad_p's wiring could leave no code to reach 135 MHz.
@@ -306,10 +306,10 @@ work was reviewed by hand analysis against the landed netlists and ``make crossi
      - Re-proportion the fixed parts of the banks against the extracted wiring once every block is drawn,
        with rows that hold each corner's best code within 2 to 13 and every sample's within 1 to 14.
      - Those rows, with every block extracted.
-     - Met. With every block drawn and extracted, the corners pick codes 8, 4 and 11 and the mismatch samples
-       3 to 5 (CI run of commit 19c9658). The fixed parts alone could not narrow the spread between the
-       corners, so biquad_p's C2 step was doubled in area and the fixed parts of three banks re-proportioned
-       against the drawn wiring (design notes).
+     - Met. With every block drawn and extracted, the corners pick codes 8, 3 and 12 and the mismatch samples
+       2 to 5 (CI run of commit ab96435). The fixed parts alone could not narrow the spread between the
+       corners, so biquad_p's C2 step was enlarged and the fixed parts of the banks re-proportioned against the
+       drawn wiring (design notes).
    * - S14
      - biquad_n's own row held f0 at code 1000 in 100 to 220 MHz while its corners gave 155 to 216 MHz, so a
        drawing error that lowered f0 by a third would pass.
@@ -365,7 +365,7 @@ work was reviewed by hand analysis against the landed netlists and ``make crossi
      - Met. The wake-up is budgeted line by line in the datasheet's section on power-down: the NMOS line
        on the reference alone comes within 1% in 217 ns at slow and -40 C, and the PMOS line, moved by a
        four-times PMOS reference branch (80 uA at 27 C, spent only while awake) through 1.4 kohm filters, in
-       256 ns. The channel wakes in 249, 179 and 134 ns at slow, typical and fast (``wake``, CI).
+       256 ns. The channel wakes in 258, 186 and 139 ns at slow, typical and fast (``wake``, CI).
    * - S20
      - biquad_n's script kept its own copy of ssf_n's sizes and drew no rppd, so a change of M1n would draw
        biquad_n twice and re-make the layout fault twice.
@@ -375,3 +375,9 @@ work was reviewed by hand analysis against the landed netlists and ``make crossi
      - Met. ``layout/biquad_n.py`` reads ssf_n and the bank table, ties every dummy to vss and carries
        164.6 to 170.0 fF of wiring on x and 171.4 to 172.2 fF on the outputs (was 357 to 424 fF). DRC and LVS pass,
        and the re-made layout fault fails LVS.
+   * - D1
+     - The PMOS loop kept 44.3 degrees at code 0 with fast transistors.
+     - low
+     - 7 of biquad_p's 22 C2 units and 4 C1 units fixed.
+     - ``loop`` over all 16 codes at every corner.
+     - Met. 53.05 degrees or more at code 0.

@@ -15,7 +15,7 @@ claimed.
  pd ────►   │      (pd high: lines to the rails, outputs held near vss)
  inp/inn ──► biquad_n ──► biquad_p ──► buffer ──► outp/outn (0.5 pF each)
  (50 ohm)    Q 0.56       Q 0.52       isolated
-             193 MHz      238 MHz      NMOS follower
+             193 MHz      249 MHz      NMOS follower
                  ▲            ▲
  d[3:0] ─────────┴────────────┘ (8 banks, one shared code)
 ```
@@ -27,51 +27,58 @@ their x nodes adds zeros that lift the response near the band edge. They are pla
 
 ## Results
 
-The figures below are from the CI run of commit 19c9658 on 2026-12-23 (`bash .ci/run` in a fresh clone with an
-empty HOME and the specification's folder beside it), which took 18 minutes 31 seconds on 8 cores, 13 minutes 48
-seconds of it in `signoff/etaq.toml`. Every transistor row of `signoff/etaq.toml` runs the channel with each of
-its four blocks extracted from its layout (capacitance only) and the wiring between the blocks estimated from the
-flat channel's extraction. signoff prints the command benches' rows (trim, linearity, model) as "met on the
-schematic", because their leaf cells inside the drawn biquads are listed as schematics, but those benches too run
-the extracted blocks. The last three rows are the flat drawn channel's own, from `signoff/etaq_top.toml`. In that
-run `signoff/etaq.toml` and the configurations of biquad_n, biquad_p and bias ended in SIGNOFF PASS, those of the
-buffer and the flat channel in SIGNOFF OPEN on their `tool:` LVS rows alone (see Layout), and all five planted
-faults were caught. The mismatch rows hold 30 fixed-seed samples at the slow corner at each of -40 and 85 C.
-`doc/datasheet.rst` gives every figure at each corner, the model's figures and the yield estimate.
+The figures below are from the CI run of commit ab96435 started on 2026-12-23 (`bash .ci/run` in a fresh clone with
+an empty HOME and the specification's folder beside it), which took 32 minutes 10 seconds on 8 cores, 24 minutes 30
+seconds of it in `signoff/etaq.toml`. That is over the 30 minutes that CI aims at. The `linearity` bench at slow
+takes 4 minutes 23 seconds alone on this machine, against the 2 minutes 47 seconds recorded when CI took 18 minutes
+31 seconds, and the loop bench now sweeps all 16 codes (`doc/design_notes.rst`). Every transistor row of
+`signoff/etaq.toml` runs the channel with each of its four blocks extracted from its layout (capacitance only) and
+the wiring between the blocks estimated from the flat channel's extraction. signoff prints the command benches'
+rows (trim, linearity, model) as "met on the schematic", because their leaf cells inside the drawn biquads are
+listed as schematics, but those benches too run the extracted blocks. The last three rows are the flat drawn
+channel's own, from `signoff/etaq_top.toml`. In that run `signoff/etaq.toml` and the configurations of biquad_n,
+biquad_p and bias ended in SIGNOFF PASS, those of the buffer and the flat channel in SIGNOFF OPEN on their `tool:`
+LVS rows alone (see Layout), and all five planted faults were caught. The mismatch rows hold 30 fixed-seed samples
+at the slow corner at each of -40 and 85 C. `doc/datasheet.rst` gives every figure at each corner, the model's
+figures and the yield estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| -3 dB bandwidth at the best trim code | at least 135, at most 165 | 147.54 | MHz | typical | 147.54 | 151.1 | met on the schematic | every block extracted |
-| Gain at 10 MHz at the default trim code | at least -4, at most 0 | -2.592 | dB | fast | -2.592 | -2.1686 | met on the schematic | every block extracted |
-| Attenuation at 600 MHz below the 10 MHz gain, at the best trim code | at least 36 | 43.117 | dB | fast | 43.117 | 44.213 | met on the schematic | every block extracted |
-| THD for 300 mVpp differential input at 10 MHz | at most -40 | -68.093 | dBc | fast | -78.14 | -68.093 | met | every block extracted |
-| THD for 300 mVpp differential input at 10 MHz, stretch | at most -46 | -68.093 | dBc | fast | -78.14 | -68.093 | met (stretch) | every block extracted |
-| Differential output noise from 1 to 150 MHz, rms | at most 300 | 152.93 | uV | typical | 152.93 | 152.93 | met | every block extracted, from .noise |
-| Differential output noise from 1 to 150 MHz, rms, stretch | at most 200 | 152.93 | uV | typical | 152.93 | 152.93 | met (stretch) | every block extracted, from .noise |
-| -3 dB bandwidth at the best trim code, every mismatch sample | at least 135, at most 165 | 154.69 | MHz | slow temp=-40 sample 17 | 145.75 | 154.69 | met on the schematic | every block extracted |
-| Gain at 10 MHz at the default trim code, every mismatch sample | at least -4, at most 0 | -2.5568 | dB | slow temp=85 sample 19 | -2.5568 | -2.16 | met on the schematic | every block extracted |
-| THD for 300 mVpp differential input at 10 MHz, every mismatch sample | at most -36 | -69.906 | dBc | slow temp=85 sample 19 | -79.362 | -69.906 | met | every block extracted |
+| -3 dB bandwidth at the best trim code | at least 135, at most 165 | 147.07 | MHz | typical | 147.07 | 149.72 | met on the schematic | every block extracted |
+| Gain at 10 MHz at the default trim code | at least -4, at most 0 | -2.5943 | dB | fast | -2.5943 | -2.1718 | met on the schematic | every block extracted |
+| Attenuation at 600 MHz below the 10 MHz gain, at the best trim code | at least 36 | 43.557 | dB | slow | 43.557 | 44.405 | met on the schematic | every block extracted |
+| THD for 300 mVpp differential input at 10 MHz | at most -40 | -68.118 | dBc | fast | -78.228 | -68.118 | met | every block extracted |
+| THD for 300 mVpp differential input at 10 MHz, stretch | at most -46 | -68.118 | dBc | fast | -78.228 | -68.118 | met (stretch) | every block extracted |
+| Differential output noise from 1 to 150 MHz, rms | at most 300 | 150.25 | uV | typical | 150.25 | 150.25 | met | every block extracted, from .noise |
+| Differential output noise from 1 to 150 MHz, rms, stretch | at most 200 | 150.25 | uV | typical | 150.25 | 150.25 | met (stretch) | every block extracted, from .noise |
+| -3 dB bandwidth at the best trim code, every mismatch sample | at least 135, at most 165 | 154.05 | MHz | slow temp=85 sample 3 | 145.99 | 154.05 | met on the schematic | every block extracted |
+| Gain at 10 MHz at the default trim code, every mismatch sample | at least -4, at most 0 | -2.56 | dB | slow temp=85 sample 19 | -2.56 | -2.1642 | met on the schematic | every block extracted |
+| THD for 300 mVpp differential input at 10 MHz, every mismatch sample | at most -36 | -70.053 | dBc | slow temp=85 sample 19 | -79.473 | -70.053 | met | every block extracted |
 | Supply current at 1.2 V, from a transient | at most 2.6 | 2.0578 | mA | typical | 2.0578 | 2.0578 | met | every block extracted |
-| Phase margin of the NMOS SSF loop | at least 45 | 72.68 | deg | fast | 72.68 | 78.385 | met | every block extracted |
-| Phase margin of the PMOS SSF loop | at least 45 | 63.665 | deg | fast | 63.665 | 65.315 | met | every block extracted |
-| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient | at least 36 | 39.581 | dB | fast | 39.581 | 42.57 | met | every block extracted |
-| Gain of a 37.5 MHz DAC tone, transient | at least -4, at most 0 | -2.2544 | dB | typical | -2.2544 | -2.2544 | met | every block extracted |
-| Largest error of the model's -3 dB bandwidth over the 16 trim codes | at most 5 | 3.5482 | % | typical | 2.6166 | 3.5482 | met on the schematic | model against every block extracted |
-| IM3 of two full-scale tones at 50 and 60 MHz, against the weaker tone, at the best trim code | at most -48 | -50.822 | dBc | slow | -57.563 | -50.822 | met on the schematic | every block extracted |
-| IM3 of two full-scale tones at 90 and 100 MHz, against the weaker tone, at the best trim code | at most -32 | -36.463 | dBc | slow | -45.177 | -36.463 | met on the schematic | every block extracted |
-| IM3 of two full-scale tones at 130 and 140 MHz, against the weaker tone, at the best trim code | at most -26 | -29.477 | dBc | slow | -36.871 | -29.477 | met on the schematic | every block extracted |
-| IM3 of two half-scale tones at 130 and 140 MHz, against the weaker tone, at the best trim code | at most -38 | -42.987 | dBc | slow | -50.011 | -42.987 | met on the schematic | every block extracted |
-| Gain of a full-scale 150 MHz DAC tone against the AC gain at the same code, below it when positive | at least -1, at most 1 | 0.79948 | dB | slow | 0.35041 | 0.79948 | met on the schematic | every block extracted |
-| Passband peaking over the 10 MHz gain at the best trim code | at most 0.5 | 0.26451 | dB | slow | 0.14683 | 0.26451 | met on the schematic | every block extracted |
-| Passband peaking over the 10 MHz gain at the best trim code, every mismatch sample | at most 0.5 | 0.30915 | dB | slow temp=-40 sample 6 | 0.18443 | 0.30915 | met on the schematic | every block extracted |
-| Best trim code, every corner | at least 2, at most 13 | 4 | code | slow | 4 | 11 | met on the schematic | every block extracted |
-| Best trim code, every mismatch sample | at least 1, at most 14 | 3 | code | slow temp=-40 sample 6 | 3 | 5 | met on the schematic | every block extracted |
-| Supply current with pd high, the 20 uA reference excluded, from a transient | at most 1 | 0.35045 | uA | typical | 0.35045 | 0.35045 | met | every block extracted |
-| Supply current with pd high, the 20 uA reference excluded, from a transient, every corner | at most 10 | 2.6473 | uA | fast | 0.35045 | 2.6473 | met | every block extracted |
-| Time from pd's fall until the differential output is within 1 mV and the common mode within 10 mV of their settled values | at most 500 | 257.98 | ns | slow | 139.08 | 257.98 | met | every block extracted |
-| -3 dB bandwidth of the flat drawn channel at the default trim code | at least 104, at most 186 | 115.48 | MHz | slow | 115.48 | 169.15 | met | flat drawn channel, signoff/etaq_top.toml |
-| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient, flat drawn channel | at least 36 | 41.589 | dB | fast | 41.589 | 42.881 | met | flat drawn channel, signoff/etaq_top.toml |
-| Gain of a 37.5 MHz DAC tone, transient, flat drawn channel | at least -4, at most 0 | -2.2009 | dB | typical | -2.2009 | -2.2009 | met | flat drawn channel, signoff/etaq_top.toml |
+| Phase margin of the NMOS SSF loop | at least 45 | 71.858 | deg | fast | 71.858 | 78.059 | met | every block extracted |
+| Phase margin of the PMOS SSF loop | at least 45 | 53.05 | deg | fast | 53.05 | 55.505 | met | every block extracted |
+| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient | at least 36 | 39.653 | dB | fast | 39.653 | 42.924 | met | every block extracted |
+| Gain of a 37.5 MHz DAC tone, transient | at least -4, at most 0 | -2.2909 | dB | typical | -2.2909 | -2.2909 | met | every block extracted |
+| Largest error of the model's -3 dB bandwidth over the 16 trim codes | at most 5 | 2.3042 | % | typical | 1.4359 | 2.3042 | met on the schematic | model against every block extracted |
+| IM3 of two full-scale tones at 50 and 60 MHz, against the weaker tone, at the best trim code | at most -48 | -51.695 | dBc | slow | -57.479 | -51.695 | met on the schematic | every block extracted |
+| IM3 of two full-scale tones at 90 and 100 MHz, against the weaker tone, at the best trim code | at most -32 | -37.303 | dBc | slow | -45.225 | -37.303 | met on the schematic | every block extracted |
+| IM3 of two full-scale tones at 130 and 140 MHz, against the weaker tone, at the best trim code | at most -26 | -29.968 | dBc | slow | -37.019 | -29.968 | met on the schematic | every block extracted |
+| IM3 of two half-scale tones at 130 and 140 MHz, against the weaker tone, at the best trim code | at most -38 | -43.536 | dBc | slow | -50.169 | -43.536 | met on the schematic | every block extracted |
+| Gain of a full-scale 150 MHz DAC tone against the AC gain at the same code, below it when positive | at least -1, at most 1 | 0.75512 | dB | slow | 0.34863 | 0.75512 | met on the schematic | every block extracted |
+| Passband peaking over the 10 MHz gain at the best trim code | at most 0.5 | 0.20349 | dB | slow | 0.073563 | 0.20349 | met on the schematic | every block extracted |
+| Passband peaking over the 10 MHz gain at the best trim code, every mismatch sample | at most 0.5 | 0.23001 | dB | slow temp=-40 sample 6 | 0.094367 | 0.23001 | met on the schematic | every block extracted |
+| Best trim code, every corner | at least 2, at most 13 | 3 | code | slow | 3 | 12 | met on the schematic | every block extracted |
+| Best trim code, every mismatch sample | at least 1, at most 14 | 2 | code | slow temp=-40 sample 6 | 2 | 5 | met on the schematic | every block extracted |
+| Supply current with pd high, the 20 uA reference excluded, from a transient | at most 1 | 0.35281 | uA | typical | 0.35281 | 0.35281 | met | every block extracted |
+| Supply current with pd high, the 20 uA reference excluded, from a transient, every corner | at most 10 | 2.6453 | uA | fast | 0.35281 | 2.6453 | met | every block extracted |
+| Time from pd's fall until the differential output is within 1 mV and the common mode within 10 mV of their settled values | at most 500 | 257.99 | ns | slow | 139.34 | 257.99 | met | every block extracted |
+| -3 dB bandwidth of the flat drawn channel at the default trim code | at least 104, at most 186 | 114.39 | MHz | slow | 114.39 | 170.96 | met | flat drawn channel, signoff/etaq_top.toml |
+| Rejection of the 600 MHz image of a 150 MHz DAC tone, transient, flat drawn channel | at least 36 | 42.002 | dB | fast | 42.002 | 43.544 | met | flat drawn channel, signoff/etaq_top.toml |
+| Gain of a 37.5 MHz DAC tone, transient, flat drawn channel | at least -4, at most 0 | -2.2405 | dB | typical | -2.2405 | -2.2405 | met | flat drawn channel, signoff/etaq_top.toml |
+
+Each phase margin is the least over the 16 trim codes, because a loop's margin moves with the banks. The PMOS
+loop's least falls at code 0 at every corner (54.38, 55.51 and 53.05 degrees at typical, slow and fast, against
+66.06, 66.94 and 64.89 at the default code), and the NMOS loop's at code 3 at typical and slow and code 1 at fast.
 
 Each IM3 figure is the worse of the two third-order products, in dB against the weaker of the two tones at the
 output, at the corner's own best code. Each tone is 150 mVpp differential at full scale, so the pair spans the
@@ -87,8 +94,8 @@ its mismatch samples:
 
 | Condition | Samples | Least (mV) | Greatest (mV) | Mean (mV) | Standard deviation (mV) |
 |---|---|---|---|---|---|
-| slow, 1.08 V, -40 C | 30 | -7.62 | 4.01 | -0.76 | 2.77 |
-| slow, 1.08 V, 85 C | 30 | -7.28 | 4.42 | -0.81 | 2.74 |
+| slow, 1.08 V, -40 C | 30 | -5.55 | 4.82 | -0.43 | 2.53 |
+| slow, 1.08 V, 85 C | 30 | -5.45 | 4.44 | -0.42 | 2.50 |
 
 ### Layout
 
@@ -96,7 +103,7 @@ Each block is drawn by its own klayout.db script with the kit's PCells (`layout/
 `layout/biquad_p.py`, `layout/buffer.py`, `layout/bias.py`), which reads its devices from its SPICE file and the
 banks from the table in `spice/make_banks.py`. `layout/etaq.py` places the four blocks and joins them with
 straight wires on fixed tracks, and `make layout` runs them all into `build/gds/`. The channel measures 287.7 by
-589.6 um and holds 358 MIM devices with the dummies. Every signal node of every block carries 180 fF of wiring
+586.0 um and holds 358 MIM devices with the dummies. Every signal node of every block carries 180 fF of wiring
 or less; `make wiring` extracts each block and the flat channel and prints the wiring on their signal nodes, and
 `doc/datasheet.rst` gives the figures. The banks' MIM arrays are common-centroid with the halves interleaved and
 their dummies on vss, and the matched devices of the halves are placed as cross-quads or interdigitated rows.
