@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 bref vdd iref i=20u tc1=3.332m
 xbias vdd 0 iref vcm vbn vbp 0 bias
 
-* Drive the code at CMOS levels; the sweep below sets each code
+* Drive the code at CMOS levels, set per code by the sweep below
 ecode3 d3 0 vdd 0 1
 ecode2 d2 0 vdd 0 0
 ecode1 d1 0 vdd 0 0
