@@ -49,15 +49,14 @@ save xn xp vprobe_n#branch vprobe_p#branch
 
 * Sweep every code, because the loops' margins move with the banks
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let value = $code
-  let bit3 = floor(value / 8)
-  let bit2 = floor(value / 4) - 2 * floor(value / 8)
-  let bit1 = floor(value / 2) - 2 * floor(value / 4)
-  let bit0 = value - 2 * floor(value / 2)
-  alter ecode3 gain = $&bit3
-  alter ecode2 gain = $&bit2
-  alter ecode1 gain = $&bit1
-  alter ecode0 gain = $&bit0
+  let b0 = $code % 2
+  let b1 = floor($code/2) % 2
+  let b2 = floor($code/4) % 2
+  let b3 = floor($code/8) % 2
+  alter ecode3 gain = $&b3
+  alter ecode2 gain = $&b2
+  alter ecode1 gain = $&b1
+  alter ecode0 gain = $&b0
 
 * Inject voltage, then current, in each loop
   alter @vprobe_n[acmag] = 1
