@@ -5,11 +5,13 @@ Etaq is one differential channel of a fourth-order low-pass reconstruction filte
 paths of a qubit-control chip, on IHP SG13G2 sg13_lv devices at 1.2 V. It passes 150 MHz from a
 current-steering DAC clocked at 750 MS/s and attenuates the DAC's images near 600 MHz. Two super-source-follower
 (SSF) biquads, biquad_n (NMOS) and biquad_p (PMOS), and an NMOS source-follower buffer in an isolated p-well
-run pseudo-differential with no common-mode feedback. A 4-bit code trims all eight capacitor banks by the same
-ratio, so the bandwidth moves and the passband stays within 0.5 dB of its 10 MHz gain. The followers are
-linearised for full-scale tones across the band by source degeneration, M1n in rhigh and M1p in rppd.
-A pin pd powers the channel down; its one inverter is the
-only logic. Cryogenic behaviour lies outside the kit's models and is not claimed.
+run pseudo-differential with no common-mode feedback. A 4-bit code trims all eight capacitor banks, so the
+bandwidth moves. At the best code of the typical, slow and fast corners and of every slow mismatch sample the
+passband peaks 0.5 dB or less over its 10 MHz gain. At wider codes it peaks more: with fast transistors, codes 0
+and 1 peak 0.64 and 0.57 dB (the per-code responses of the CI run's ``trim`` bench). The channel's peaking has not
+been simulated at other pairs of supply and temperature, such as fast transistors at 1.08 V and -40 C. The
+followers are linearised for full-scale tones across the band by source degeneration, M1n in rhigh and M1p in
+rppd. A pin pd powers the channel down; its one inverter is the only logic. Cryogenic behaviour lies outside the kit's models and is not claimed.
 
 Where the figures come from
 ---------------------------
@@ -84,7 +86,10 @@ Operating conditions
    * - Reference
      - 20 uA at 27 C, PTAT (the benches use a behavioural source with tc1 = 1/300.15 per kelvin)
    * - Trim
-     - static; the best code is chosen once per part, for the bandwidth nearest 150 MHz
+     - static; the code nearest 150 MHz is chosen at the part's own supply and temperature, as the bandwidth
+       rows take it. At the slow corner only codes 2 to 4 keep the bandwidth within 135 to 165 MHz (133.8 MHz
+       at code 5, from the per-code responses of CI's ``trim`` at slow), so a code chosen at 1.2 V and 27 C and
+       then held can fall below 135 MHz there. No held code has been simulated.
 
 Specification figures
 ---------------------

@@ -381,3 +381,9 @@ work was reviewed by hand analysis against the landed netlists and ``make crossi
      - 7 of biquad_p's 22 C2 units and 4 C1 units fixed.
      - ``loop`` over all 16 codes at every corner.
      - Met. 53.05 degrees or more at code 0.
+   * - D2
+     - The datasheet had the code chosen once per part and the passband flat at every code.
+     - low
+     - Code chosen at the part's supply and temperature; peaking claimed at best codes only.
+     - ``trim`` per code.
+     - Met. Documents only.

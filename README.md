@@ -4,11 +4,11 @@ Etaq is one differential channel of a fourth-order low-pass reconstruction filte
 paths of a qubit-control chip. It passes 150 MHz from a current-steering DAC clocked at 750 MS/s and
 attenuates the DAC's images near 600 MHz. It is built from two super-source-follower (SSF) biquads and a
 source-follower buffer on IHP SG13G2 sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 85 C), pseudo-differential
-with no common-mode feedback. A 4-bit code trims every filter capacitor by the same ratio, so the bandwidth
-moves and the passband stays flat. The followers of both biquads are linearised for full-scale tones across
-the band by source degeneration in poly resistors: M1n in rhigh, whose negative temperature coefficient puts the
-most degeneration at the cold end, and M1p in rppd. Cryogenic behaviour lies outside the kit's models and is not
-claimed.
+with no common-mode feedback. A 4-bit code trims all eight capacitor banks, so the bandwidth moves; the code is
+chosen at the part's own supply and temperature (`doc/datasheet.rst`, Operating conditions). The followers of both
+biquads are linearised for full-scale tones across the band by source degeneration in poly resistors: M1n in
+rhigh, whose negative temperature coefficient puts the most degeneration at the cold end, and M1p in rppd.
+Cryogenic behaviour lies outside the kit's models and is not claimed.
 
 ```
  iref ──► bias ──► gate lines, vcm (to the DAC's common-mode loop)
@@ -22,8 +22,10 @@ claimed.
 
 The f0 and Q in the diagram are the model's, at typical and code 8 in the CI run that the next section names, each
 section loaded by the next and taken at -90 degrees of its own phase (`doc/datasheet.rst`). Both sections run at a low Q because the capacitance at
-their x nodes adds zeros that lift the response near the band edge. They are placed so that the channel peaks
-0.5 dB or less over its 10 MHz gain.
+their x nodes adds zeros that lift the response near the band edge. They are placed so that, at the best code of
+the typical, slow and fast corners, the channel peaks 0.5 dB or less over its 10 MHz gain. At wider codes it peaks
+more: with fast transistors, 0.64 dB at code 0 (per-code responses of the trim bench in the CI run that the next
+section names). No run has taken the channel's peaking with fast transistors at 1.08 V and -40 C.
 
 ## Results
 
