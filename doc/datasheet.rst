@@ -11,7 +11,8 @@ passband peaks 0.5 dB or less over its 10 MHz gain. At wider codes it peaks more
 and 1 peak 0.64 and 0.57 dB (the per-code responses of the CI run's ``trim`` bench). The channel's peaking has not
 been simulated at other pairs of supply and temperature, such as fast transistors at 1.08 V and -40 C. The
 followers are linearised for full-scale tones across the band by source degeneration, M1n in rhigh and M1p in
-rppd. A pin pd powers the channel down; its one inverter is the only logic. Cryogenic behaviour lies outside the kit's models and is not claimed.
+rppd. A pin pd powers the channel down; its one inverter is the only logic. Cryogenic behaviour lies outside
+the kit's models and is not claimed.
 
 Where the figures come from
 ---------------------------
