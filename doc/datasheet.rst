@@ -379,17 +379,16 @@ Figures of the model over all 16 codes, from the CI run's ``model`` bench:
      - 148.9
      - 152.6
 
-The peaking rows hold at each corner's best code. The largest peaking over any code (0.57 dB at fast) comes at
-code 0, which no corner picks. Image rejection is 20 log10 (\|H(150 MHz)\| / \|H(600 MHz)\|), how much further
-the image falls below the tone at the output than at the source, as the ``function`` row takes it from the DAC
-transient. The least value is at code 0, the widest bandwidth, which no corner picks. The model's noise sums the
-white and flicker channel noise that PSP reports for each device (``sid`` and ``sfl``), the thermal noise of the
-rhigh divider, of both followers' degeneration, of the 50 ohm source and of the banks' switch loss, each through
-its transimpedance to the output. Its 154.8 uVrms at typical lies 3.1% above the 150.25 uVrms of ``.noise``. Its
-largest parts at typical are the divider (85 uV), M3n (55 uV), M3 of ssf_p (54 uV) and M1p (51 uV). The
-degeneration resistors add 38 uV (M1p) and 21 uV (M1n). The capacitance at x' is 510 fF at typical, over the
-450 fF that the plan budgets, because 15 of biquad_p's 22 C2 units are switched on x' (``doc/design_notes.rst``);
-it is listed in ``signoff/pending``.
+The model's largest peaking over any code (0.57 dB at fast) comes at code 0, which no corner picks. Image
+rejection is 20 log10 (\|H(150 MHz)\| / \|H(600 MHz)\|), how much further the image falls below the tone at the
+output than at the source, as the ``function`` row takes it from the DAC transient. The least value is at code 0,
+the widest bandwidth, which no corner picks. The model's noise sums the white and flicker channel noise that PSP
+reports for each device (``sid`` and ``sfl``), the thermal noise of the rhigh divider, of both followers'
+degeneration, of the 50 ohm source and of the banks' switch loss, each through its transimpedance to the output.
+Its 154.8 uVrms at typical lies 3.1% above the 150.25 uVrms of ``.noise``. Its largest parts at typical are the
+divider (85 uV), M3n (55 uV), M3 of ssf_p (54 uV) and M1p (51 uV). The degeneration resistors add 38 uV (M1p) and
+21 uV (M1n). The capacitance at x' is 510 fF at typical, over the 450 fF that the plan budgets, because 15 of
+biquad_p's 22 C2 units are switched on x' (``doc/design_notes.rst``); it is listed in ``signoff/pending``.
 
 Yield
 -----
@@ -800,7 +799,7 @@ the buffer and of the flat channel cannot run on their isolbox p-wells (``buffer
 both ``tool:``), and ``make isolbox-lvs`` stands in (see `Layout`_).
 
 biquad_p's Q moves with the code, 0.70 at code 0 to 0.36 at code 15 at typical (``block_ssf_p``, schematic),
-because two thirds of its C2 is switched and its switches sit on x'. The peaking rows hold at every corner's and
-every mismatch sample's best code, and the PMOS loop keeps 53.05 degrees or more at code 0, where its margin is
-least (``doc/design_notes.rst``). The capacitance at x' stays over the plan's 450 fF (``x_capacitance``), and
-``make crossings`` has no Q of biquad_p at code 15 at ``fast_hot_low`` (``crossings_ssf_p``).
+because two thirds of its C2 is switched and its switches sit on x'. The PMOS loop keeps 53.05 degrees or more at
+code 0, where its margin is least (``doc/design_notes.rst``). The capacitance at x' stays over the plan's 450 fF
+(``x_capacitance``), and ``make crossings`` has no Q of biquad_p at code 15 at ``fast_hot_low``
+(``crossings_ssf_p``).
